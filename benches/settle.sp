@@ -1,0 +1,208 @@
+wessar settle: full-scale step through the sampler, and the C7 step
+
+* supplies and references, ramped up from zero
+Vdda vdda 0 pwl(0 0 {tup} {vdd})
+Vddd vddd 0 pwl(0 0 {tup} {vddd})
+Vhalf half 0 {vdd/2}
+Vrp refp_src 0 pwl(0 0 {tup} {vdd})
+Vrn refn_src 0 0
+Rrp refp_src vrefp 5
+Rrn refn_src vrefn 5
+Xdec0 vrefp vrefn cap_cmim w=40u l=42u
+Xdec1 vrefp vrefn cap_cmim w=40u l=42u
+Xdec2 vrefp vrefn cap_cmim w=40u l=42u
+Xdec3 vrefp vrefn cap_cmim w=40u l=42u
+
+* The run starts from zero with the supplies ramped (uic), because the
+* operating point of the whole sampler does not converge at -40 C.
+* timing: W warms the array up, A to C alternate full scale, D samples
+* mid-scale and then moves C7 as the register does 1.5 clocks after SAMPLE
+* falls. tsamp is 5 ns for the real window and 25 ns for the settled one.
+.param tsamp=5n
+.param tup=0.3n
+.param tr=50p
+.param tclr=1.55n
+.param tw=1n
+.param ta=7.5n
+.param tb={ta+tsamp+3n}
+.param tc={tb+tsamp+3n}
+.param td={tc+tsamp+3n}
+.param te7={td+tsamp+4n}
+.param lo={0.05*vdd}
+.param hi={0.95*vdd}
+.param mid={0.5*vdd}
+.param on={vddd}
+
+* input: -90%, +90%, -90%, +90%, mid-scale, stepped as SAMPLE rises
+Vsp srcp 0 pwl(0 0 {tup} {lo} {ta} {lo} {ta+tr} {hi} {tb} {hi} {tb+tr} {lo} {tc} {lo} {tc+tr} {hi} {td} {hi} {td+tr} {mid})
+Vsn srcn 0 pwl(0 0 {tup} {hi} {ta} {hi} {ta+tr} {lo} {tb} {lo} {tb+tr} {hi} {tc} {hi} {tc+tr} {lo} {td} {lo} {td+tr} {mid})
+Rsp srcp vinp 100
+Rsn srcn vinn 100
+
+* SAMPLE
+Vsample sample_src 0 pwl(0 0 {tw} 0 {tw+tr} {on} {tw+4n} {on} {tw+4n+tr} 0
++ {ta} 0 {ta+tr} {on} {ta+tsamp} {on} {ta+tsamp+tr} 0
++ {tb} 0 {tb+tr} {on} {tb+tsamp} {on} {tb+tsamp+tr} 0
++ {tc} 0 {tc+tr} {on} {tc+tsamp} {on} {tc+tsamp+tr} 0
++ {td} 0 {td+tr} {on} {td+tsamp} {on} {td+tsamp+tr} 0)
+Xbsample sample sample_src vddd 0 sg13g2_buf_4
+
+* register: cleared after each SAMPLE rise, reloaded with the held code
+Venable e_src 0 pwl(0 0 {tup} {on} {tw+tclr} {on} {tw+tclr+tr} 0 {tw+5n} 0 {tw+5n+tr} {on}
++ {ta+tclr} {on} {ta+tclr+tr} 0 {ta+tsamp+1n} 0 {ta+tsamp+1n+tr} {on}
++ {tb+tclr} {on} {tb+tclr+tr} 0 {tb+tsamp+1n} 0 {tb+tsamp+1n+tr} {on}
++ {tc+tclr} {on} {tc+tclr+tr} 0 {tc+tsamp+1n} 0 {tc+tsamp+1n+tr} {on}
++ {td+tclr} {on} {td+tclr+tr} 0)
+Venable7 e7_src 0 pwl(0 0 {tup} {on} {tw+tclr} {on} {tw+tclr+tr} 0 {tw+5n} 0 {tw+5n+tr} {on}
++ {ta+tclr} {on} {ta+tclr+tr} 0 {ta+tsamp+1n} 0 {ta+tsamp+1n+tr} {on}
++ {tb+tclr} {on} {tb+tclr+tr} 0 {tb+tsamp+1n} 0 {tb+tsamp+1n+tr} {on}
++ {tc+tclr} {on} {tc+tclr+tr} 0 {tc+tsamp+1n} 0 {tc+tsamp+1n+tr} {on}
++ {td+tclr} {on} {td+tclr+tr} 0 {te7} 0 {te7+tr} {on})
+
+* held codes: D = 11110011 after a +90% sample, 00001100 after -90%
+Vdhigh dh_src 0 pwl(0 0 {tup} {on} {tw+4.5n} {on} {tw+4.5n+tr} 0
++ {ta+tsamp+0.5n} 0 {ta+tsamp+0.5n+tr} {on} {tb+tsamp+0.5n} {on} {tb+tsamp+0.5n+tr} 0
++ {tc+tsamp+0.5n} 0 {tc+tsamp+0.5n+tr} {on})
+Vdlow dl_src 0 pwl(0 0 {tw+4.5n} 0 {tw+4.5n+tr} {on}
++ {ta+tsamp+0.5n} {on} {ta+tsamp+0.5n+tr} 0 {tb+tsamp+0.5n} 0 {tb+tsamp+0.5n+tr} {on}
++ {tc+tsamp+0.5n} {on} {tc+tsamp+0.5n+tr} 0)
+Vd7 d7_src 0 pwl(0 0 {tup} {on} {tw+4.5n} {on} {tw+4.5n+tr} 0
++ {ta+tsamp+0.5n} 0 {ta+tsamp+0.5n+tr} {on} {tb+tsamp+0.5n} {on} {tb+tsamp+0.5n+tr} 0
++ {tc+tsamp+0.5n} 0 {tc+tsamp+0.5n+tr} {on} {td+tclr+0.5n} {on} {td+tclr+0.5n+tr} 0)
+
+* register outputs through kit buffers
+Xbe7 e7 e7_src vddd 0 sg13g2_buf_4
+Xbe6 e6 e_src vddd 0 sg13g2_buf_4
+Xbe5 e5 e_src vddd 0 sg13g2_buf_4
+Xbe4 e4 e_src vddd 0 sg13g2_buf_4
+Xbe3 e3 e_src vddd 0 sg13g2_buf_4
+Xbe2 e2 e_src vddd 0 sg13g2_buf_4
+Xbe1 e1 e_src vddd 0 sg13g2_buf_4
+Xbe0 e0 e_src vddd 0 sg13g2_buf_4
+Xbd7 d7 d7_src vddd 0 sg13g2_buf_4
+Xbd6 d6 dh_src vddd 0 sg13g2_buf_4
+Xbd5 d5 dh_src vddd 0 sg13g2_buf_4
+Xbd4 d4 dh_src vddd 0 sg13g2_buf_4
+Xbd3 d3 dl_src vddd 0 sg13g2_buf_4
+Xbd2 d2 dl_src vddd 0 sg13g2_buf_4
+Xbd1 d1 dh_src vddd 0 sg13g2_buf_4
+Xbd0 d0 dh_src vddd 0 sg13g2_buf_4
+
+* sampler, array, drivers, common mode
+Xbootp vinp topp sample vdda 0 bootstrap
+Xbootn vinn topn sample vdda 0 bootstrap
+Xdac topp topn vrefp vrefn vcm up7 upb7 dn7 dnb7 cmg7 up6 upb6 dn6 dnb6 cmg6
++ up5 upb5 dn5 dnb5 cmg5 up4 upb4 dn4 dnb4 cmg4 up3 upb3 dn3 dnb3 cmg3
++ up2 upb2 dn2 dnb2 cmg2 up1 upb1 dn1 dnb1 cmg1 up0 upb0 dn0 dnb0 cmg0 vdda 0 cdac
+Xdrv7 e7 d7 up7 upb7 dn7 dnb7 cmg7 vcm vdda 0 refdrv units=8
+Xdrv6 e6 d6 up6 upb6 dn6 dnb6 cmg6 vcm vdda 0 refdrv units=4
+Xdrv5 e5 d5 up5 upb5 dn5 dnb5 cmg5 vcm vdda 0 refdrv units=2
+Xdrv4 e4 d4 up4 upb4 dn4 dnb4 cmg4 vcm vdda 0 refdrv units=1
+Xdrv3 e3 d3 up3 upb3 dn3 dnb3 cmg3 vcm vdda 0 refdrv units=8
+Xdrv2 e2 d2 up2 upb2 dn2 dnb2 cmg2 vcm vdda 0 refdrv units=4
+Xdrv1 e1 d1 up1 upb1 dn1 dnb1 cmg1 vcm vdda 0 refdrv units=2
+Xdrv0 e0 d0 up0 upb0 dn0 dnb0 cmg0 vcm vdda 0 refdrv units=1
+Xvcm vrefp vrefn vcm vcmgen
+
+* comparator input as the top-plate load, held in precharge
+Xcmp topp topn 0 0 q qb op on clkc vdda 0 comparator
+
+.control
+save v(topp) v(topn) v(sample) v(e7) v(half) v(vinp) v(vinn) v(vdda)
++ v(xbootp.gate) v(xbootp.ctop) v(xbootp.cbot) v(xbootp.hold) v(xbootp.mid) v(xbootp.sampleb) v(xbootp.sampled)
++ v(xbootn.gate) v(xbootn.ctop) v(xbootn.cbot) v(xbootn.hold) v(xbootn.mid) v(xbootn.sampleb) v(xbootn.sampled)
+
+* real sampling window
+tran 10p 52n uic
+let h = v(half)[0]
+set hv = "$&h"
+let lsb = 4*h/512
+let vdt = v(topp) - v(topn)
+meas tran tfa when v(sample)=$hv fall=2
+meas tran tfb when v(sample)=$hv fall=3
+let tha = tfa + 0.3n
+let thb = tfb + 0.3n
+meas tran va1 find vdt at=$&tha
+meas tran vb1 find vdt at=$&thb
+
+* C7 step after a mid-scale sample
+meas tran tstep when v(e7)=$hv rise=last
+let tres = tstep + 2.2n
+let tend = tstep + 8n
+meas tran vres find vdt at=$&tres
+meas tran vend find vdt at=$&tend
+let dac = abs(vres - vend)/lsb
+set dac = "$&dac"
+set lsb = "$&lsb"
+set va1 = "$&va1"
+set vb1 = "$&vb1"
+
+* largest gate-oxide voltage of either sampler
+let vox = 0
+foreach side p n
+  let vg = v(xboot{$side}.gate)
+  let vt = v(xboot{$side}.ctop)
+  let vb = v(xboot{$side}.cbot)
+  let vh = v(xboot{$side}.hold)
+  let vm = v(xboot{$side}.mid)
+  let vsb = v(xboot{$side}.sampleb)
+  let vsd = v(xboot{$side}.sampled)
+  let vi = v(vin{$side})
+  let vo = v(top{$side})
+  let vs = v(sample)
+  let vd = v(vdda)
+  let x = vecmax(abs(vg - vi))
+  let vox = vox + (x - vox)*(x gt vox)
+  let x = vecmax(abs(vg - vo))
+  let vox = vox + (x - vox)*(x gt vox)
+  let x = vecmax(abs(vg - vt))
+  let vox = vox + (x - vox)*(x gt vox)
+  let x = vecmax(abs(vg - vd))
+  let vox = vox + (x - vox)*(x gt vox)
+  let x = vecmax(abs(vg - vb))
+  let vox = vox + (x - vox)*(x gt vox)
+  let x = vecmax(abs(vg - vh))
+  let vox = vox + (x - vox)*(x gt vox)
+  let x = vecmax(abs(vh - vt))
+  let vox = vox + (x - vox)*(x gt vox)
+  let x = vecmax(abs(vd - vm))
+  let vox = vox + (x - vox)*(x gt vox)
+  let x = vecmax(abs(vd - vg))
+  let vox = vox + (x - vox)*(x gt vox)
+  let x = vecmax(abs(vs - vh))
+  let vox = vox + (x - vox)*(x gt vox)
+  let x = vecmax(abs(vs - vb))
+  let vox = vox + (x - vox)*(x gt vox)
+  let x = vecmax(abs(vs - vd))
+  let vox = vox + (x - vox)*(x gt vox)
+  let x = vecmax(abs(vsb - vb))
+  let vox = vox + (x - vox)*(x gt vox)
+  let x = vecmax(abs(vsb - vm))
+  let vox = vox + (x - vox)*(x gt vox)
+  let x = vecmax(abs(vs - vsb))
+  let vox = vox + (x - vox)*(x gt vox)
+  let x = vecmax(abs(vsd - vb))
+  let vox = vox + (x - vox)*(x gt vox)
+end
+set vox = "$&vox"
+
+* settled reference: the same edges with a 25 ns window
+alterparam tsamp=25n
+reset
+tran 10p 62n uic
+let vdt = v(topp) - v(topn)
+meas tran tfa when v(sample)=$hv fall=2
+meas tran tfb when v(sample)=$hv fall=3
+let tha = tfa + 0.3n
+let thb = tfb + 0.3n
+meas tran va2 find vdt at=$&tha
+meas tran vb2 find vdt at=$&thb
+
+let erra = abs($va1 - va2)/$lsb
+let errb = abs($vb1 - vb2)/$lsb
+let err = erra + (errb - erra)*(errb gt erra)
+echo "err_lsb = $&err"
+echo "vox_max_v = $vox"
+echo "dac_err_lsb = $dac"
+.endc
+.end

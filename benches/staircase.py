@@ -1,0 +1,121 @@
+#!/usr/bin/env python3
+"""DC staircase through the whole channel."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+import measure  # noqa: E402
+
+ROOT = HERE.parent
+LEVELS = 16
+SPAN = 0.9
+PERIOD = 40e-9
+
+# The first whole conversion samples from about 15.4 ns to 20.4 ns (reset released
+# at 7.5 ns, counter preset to 14), and its code is out about 40 ns later. Each
+# level is applied mid-conversion, well before its own sampling phase.
+FIRST_SAMPLE = 15.4e-9
+FIRST_CHANGE = FIRST_SAMPLE + 15e-9
+
+
+def expand(path):
+    """Inline the project's includes and put the project root in for $ROOT."""
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        match = re.match(r"\s*\.include\s+\$ROOT/(\S+)", line, re.IGNORECASE)
+        if match:
+            lines.extend(expand(ROOT / match.group(1)))
+        else:
+            lines.append(line.replace("$ROOT", str(ROOT)))
+    return lines
+
+
+def levels_v(vdd):
+    """Differential levels evenly over +-90% of full scale (2*vdd pp)."""
+    step = 2 * SPAN * vdd / (LEVELS - 1)
+    return [-SPAN * vdd + k * step for k in range(LEVELS)]
+
+
+def source_lines(vdd, levels):
+    """Piecewise-linear input pair, one level a conversion."""
+    points_p, points_n = [], []
+    for k, level in enumerate(levels):
+        start = 0.0 if k == 0 else FIRST_CHANGE + (k - 1) * PERIOD
+        end = start + 0.1e-9 if k else 0.0
+        for t in ([start, end] if k else [0.0]):
+            points_p.append(f"{t:.4e} {vdd / 2 + level / 2:.6f}")
+            points_n.append(f"{t:.4e} {vdd / 2 - level / 2:.6f}")
+    return [
+        "Vsigp srcp 0 pwl(" + " ".join(points_p) + ")",
+        "Vsign srcn 0 pwl(" + " ".join(points_n) + ")",
+        "Rsp srcp vinp 100",
+        "Rsn srcn vinn 100",
+    ]
+
+
+def deck(vdd, header, netlist, kit_cells, levels, title):
+    lines = [f"wessar {title}: {len(levels)} DC levels through the whole channel",
+             f".include {header}", f".include {netlist}", f".include {kit_cells}"]
+    lines += expand(HERE / "channel_fixture.sp")
+    lines += source_lines(vdd, levels)
+    lines += [
+        "* Loosen reltol for the whole channel, as the convert bench does",
+        ".option reltol=1e-3",
+        ".control",
+        "save v(halfd) v(dvalid) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4)"
+        " v(dout3) v(dout2) v(dout1) v(dout0)",
+        f"tran 50p {FIRST_SAMPLE + len(levels) * PERIOD + 2e-9:.4e} uic",
+        f"let conversions = {len(levels)}",
+        f"source {HERE / 'read_codes.ngs'}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def run_levels(levels, title):
+    """Convert each differential level (V) once on transistors; returns the codes."""
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    except (KeyError, ValueError) as error:
+        raise ValueError(f"environment incomplete: {error}") from None
+    if not kit.is_file():
+        raise ValueError(f"no kit cells at {kit}")
+
+    path = folder / f"{title}.sp"
+    path.write_text(deck(vdd, header, netlist, kit, levels, title))
+    print(f"running {path}", flush=True)
+    run = subprocess.run(["ngspice", "-b", str(path)], cwd=folder,
+                         capture_output=True, text=True)
+    (folder / f"{title}.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise ValueError(f"ngspice exited with {run.returncode}")
+    return measure.codes_from_log(run.stdout, len(levels))
+
+
+def main():
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        lsb = 2 * vdd / 512
+        levels = levels_v(vdd)
+        codes = run_levels(levels, "staircase")
+        error = measure.endpoint_fit([level / lsb for level in levels], codes)
+    except (KeyError, ValueError) as problem:
+        print(f"staircase: {problem}", file=sys.stderr)
+        return 1
+    print("codes: " + " ".join(str(int(c)) for c in codes))
+    print(f"max_err_lsb = {error:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,105 @@
+wessar datasheet
+================
+
+wessar is a 9-bit, 25 MS/s SAR ADC channel for IHP SG13G2. It samples a differential input
+on the top plates of a VCM-based split capacitor array through two bootstrapped switches,
+resolves the four MSBs in two clocks each and overlaps the last five decisions, one clock
+each. Every figure on this page comes from schematic simulation with estimated wire loads
+and names the run that made it. Nothing is drawn or extracted yet, and the behavioural
+model is not built yet.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - function
+   * - VINP, VINN
+     - in
+     - differential input, common mode VDD/2, full scale 2 VDD peak-to-peak, for a
+       source of 100 ohm per side
+   * - VDDA, VSSA
+     - supply
+     - analog supply, 1.08 to 1.32 V
+   * - VREFP, VREFN
+     - in
+     - references, tied to VDDA and VSSA on their own routing
+   * - VDDD, VSSD
+     - supply
+     - logic supply
+   * - CLK
+     - in
+     - 400 MHz, 16 clocks a conversion
+   * - RST_N
+     - in
+     - asynchronous reset, released synchronously inside
+   * - PHASE[2:0]
+     - in
+     - the counter starts at 2 PHASE after reset, so eight channels can run two
+       clocks apart
+   * - DOUT[8:0], DVALID
+     - out
+     - offset-binary code, and DVALID high for one clock when DOUT changes
+
+Timing
+------
+
+Clock k starts at the rising edge k of CLK (T = 2.5 ns).
+
+.. list-table::
+   :header-rows: 1
+
+   * - clocks
+     - what happens
+   * - falling edge of 15 to falling edge of 1
+     - SAMPLE high, the bootstrapped switches track
+   * - rising edge of 0
+     - the register clears, every bottom plate returns to VCM
+   * - 2, 4, 6, 8
+     - the comparator decides D8, D7, D6, D5, and the register moves C7..C4 at the
+       next edge
+   * - 10 to 13
+     - the comparator decides D4..D1, and each capture latch moves C3..C0 within the
+       same clock
+   * - 14
+     - the comparator decides D0
+   * - rising edge of 15
+     - DOUT loads, DVALID rises
+
+In reset SAMPLE, CEN, ARM and SEL are low and every E is high, so the boost capacitors of
+the sampling switches and of the VCM switch gates are charged before the first
+conversion. DVALID first rises for a conversion that began with a whole SAMPLE.
+
+Results
+-------
+
+RESULTS_TABLE
+
+.. figure:: typical.png
+
+   Codes of the -1 dBFS tone at 10.94 MHz against the fitted input, tt, 27 C
+   (``make typical``, schematic).
+
+Design notes
+------------
+
+The DAC steps reach the top plates attenuated by the top-plate parasitic and by the one
+unit that the LSB sub-array presents through the bridge. The convert bench at tt fitted
+241.9 LSB to the 228.2 LSB tone, a DAC gain of 0.943, so the array spans about 94% of
+full scale and covers both the -1 dBFS tone and the +-90% staircase.
+
+The comparator's input pair is 14 um^2 per side, a trade between offset and the
+top-plate parasitic (34 fF of input capacitance per side in precharge). Its offset sigma
+misses the specification at ff_hot (2.75 mV over 30 samples, limit 2.5 mV), and the
+1.5 mV stretch is missed at every corner. A larger latch device lowered the offset but
+slowed ss_cold beyond the delay limit.
+
+Open budgets of the plan, measured on the block benches: the comparator with its clock
+driver draws 119 uW at tt (budget 100 uW), the eight reference drivers 46 uW (budget
+25 uW with the multiplexers), the sampling switch's resistance varies by about 20% over
+the input range (budget 15%), and the multiplexer takes 0.26 ns from OP to E at ss_cold
+(budget 0.25 ns with the driver, which alone takes 0.8 ns). The whole channel still
+draws 0.20 mW at tt.

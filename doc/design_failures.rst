@@ -1,0 +1,106 @@
+Design failures
+===============
+
+Each entry gives a failure met while the channel was built, its cause and its fix. The
+figures come from schematic runs of the block's own bench unless an entry says otherwise.
+
+Channel and logic
+-----------------
+
+First conversion with weak VCM switches
+   In the first whole-channel run the VCM switch gates sat at 1.15 V through the first
+   conversion, and neighbouring bottom plates were kicked by 0.4 V when C7 moved. The
+   reference drivers boost CMG only when E falls, and E never rose during reset. The SAR
+   register now holds every E high in reset, so the first clear boosts every CMG before
+   the first conversion.
+
+Logic outputs above bit 31 read back wrong
+   With one 36-bit output vector, SAMPLE copied DOUT[2] and CEN never toggled. The d_cosim
+   shim of ngspice 45 tests output bits with a 32-bit shift. The co-simulation wrapper
+   now has two 18-bit output vectors.
+
+Whole-channel run far too slow
+   A ``tran 10p`` line limits the step to 10 ps, and the channel took about 37 ms a time
+   point. The whole-channel benches now give a 50 ps step and relax reltol to 1e-3, which
+   halves the time points. A 16-conversion run still takes about 35 CPU minutes at tt.
+
+Sourced ngspice script ignored
+   A file read by ``source`` inside ``.control`` lost its first line and ran nothing,
+   because ngspice reads that line as a title. The code reader now has a title line and
+   its own ``.control`` block.
+
+Sampling network and array
+--------------------------
+
+VCM sagged under the boosted gates
+   The first CMG driver was bootstrapped on VCM, so every conversion drew the gate charge
+   from the 100 kohm divider. VCM dropped by about 0.1 V, and settle read 7.6 LSB at
+   ss_cold. CMG is now charged from VDD and stacked on VDD, with its capacitor three times
+   its load, which gives about 1.5 VDD.
+
+CMG never rose at ss_cold
+   The NMOS pulling the pass gate's hold node to VCM had only VDD - VCM of drive. A short
+   pulse now pulls the node to VSS while the capacitor top is still at VDD, and a
+   0.5 um long device then rests it at VCM.
+
+Boost lost and devices overstressed
+   The boost capacitor's top lifted before the pass PMOS conducted, which reached about
+   2.08 V at ff_hot. The lift is delayed by a skewed inverter, and its drive is scaled with
+   the bit's weight. A diode clamp tried first loaded VCM and was removed.
+
+Bit-0 VCM switch at 1.63 V
+   Small bits' CMG rose while the plate still sat at VREFN. The lift device is now sized
+   with the bit's weight, which brought the worst to 1.51 V.
+
+Bootstrap bottom plate below VSS
+   Released too early, the boost capacitor's bottom plate was pulled 0.3 V below VSS,
+   which put 1.645 V across one device at ff_hot. Its reset is released two gate delays
+   later (1.45 V).
+
+Bootstrap gate drive only 0.7 VDD
+   The gate node with the PMOS wells carries about 60 fF, not the 24 fF of the switch gate,
+   so R_on reached 95 to 301 ohm at tt. The boost capacitor went from 137 fF to 296 fF
+   (67 to 103 ohm).
+
+Operating point of the sampler failed at -40 C
+   gmin and source stepping both ended in NaN. The settle bench starts from zero with
+   ramped supplies (``uic``).
+
+Comparator and overlap multiplexer
+----------------------------------
+
+Hysteresis from the SR latch load
+   Driven straight from the latch nodes, the NAND SR latch loaded them unevenly with its
+   held state, and +2 mV after -20 mV was decided wrong. The SR latch is now fed through
+   the OP/ON inverters.
+
+Latch too slow at ss_cold
+   Minimum-length latch NMOS were weak near 0.5 V (1.10 ns). They are now 0.3 um long,
+   which gives about 4.6 times the current per um at 0.54 V.
+
+Offset from the latch
+   Offset sigma was 4.4 mV on four samples, mostly from the latch NMOS. A larger latch and
+   a 14 um^2 input pair brought tt to 2.24 mV over 30 samples. With minimum-length latch
+   PMOS, the kit's length mismatch gave 3.49 mV at ff_hot, and 0.3 um brought it to
+   2.75 mV, still over the limit. Doubling the latch NMOS width left precharge incomplete,
+   and with larger precharge devices ss_cold reached 1.43 ns, so that change was
+   reverted.
+
+Memory in the pair drains
+   Left without precharge, the pair drains kept part of the last decision, over 1 mV of
+   hysteresis at tt. They are precharged again.
+
+Latch outputs sagging at ss_cold, 85 C
+   Long latch NMOS and high-trip output inverters let both latch nodes sag to 0.45 V, so
+   OP and ON both rose and Q fell only at precharge (1.56 ns). The latch NMOS are 0.3 um
+   long and the inverters balanced.
+
+Capture-latch fallback too weak
+   The four-high set stack lost to the keeper at ss_cold. A NOR3 now computes the fallback
+   so that the stack is three high, CLR-driven pull-ups restore the set nodes, and the
+   stacks are wider.
+
+Unresolved decision voided the delay bench
+   When the comparator did not resolve, the delay measure failed and the run was void, so
+   a slow design could not be caught. The bench forces Q across at 2.4 ns and reports
+   2.4 ns for a decision not made within its pulse.

@@ -1,0 +1,155 @@
+Design review
+=============
+
+The plan was reviewed once before design, by working concrete cases through it at the
+worst corner, and a second time later on the same basis. Each finding below gives the
+failing case, its severity, what was done about it, and the test or run that covers it.
+A finding whose test belongs to a part that is not built yet names that part; the part
+stands on the pending list (``signoff/pending``) until it exists.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-1
+     - A sine through 100 ohm and the sampling switch lags the source by 0.13 to
+       0.18 ns, worth 2 to 3 LSB near each zero crossing, and a gain and offset fit
+       cannot remove a time shift.
+     - high
+     - The converted sine is scored after a three-parameter fit at the known
+       frequency (amplitude, phase, offset).
+     - ``benches/convert_post.py``; ``tests/test_measure.py`` feeds an ideal sine
+       delayed by 0.5 ns, which reads below 0.1 LSB.
+   * - DR-2
+     - At ss_cold a decision that resolves after CLKC falls leaves C3 on VCM while
+       the register stores the stale Q, so the code ends 8 LSB off.
+     - high
+     - The capture latch in each overlap multiplexer takes the first RZ output while
+       armed, takes Q/QB if still clear when CLKC falls, and the register stores
+       D4..D1 from these latches.
+     - ``make dr2`` converts DC levels within 0.2 mV of the D4 and D3 thresholds at
+       ss_cold (``tests/cases/dr2_thresholds``); the model's count of unresolved
+       decisions comes with the model.
+   * - DR-3
+     - With 5 x 5 um units the top-plate parasitic reaches 8 to 16% of 16 units at
+       ff_hot, so the DAC no longer spans the +90% staircase level.
+     - high
+     - Units of 60 to 75 fF and a top-plate parasitic of at most 7% of 16 units,
+       comparator input included.
+     - ``comp_delay`` prints the comparator's input capacitance in precharge
+       (``cin_ff``); the staircase row at ff_hot.
+   * - DR-4
+     - At ss_cold the logic's clock-to-output leaves no room for the comparator
+       clock delay, so D8 would be decided before the sampling switch opens.
+     - high
+     - SAMPLE and CEN come from falling-edge registers, SAMPLE ends half a clock
+       before the first CLKC, and t_d is 0.4 to 0.6 ns at the slow corner.
+     - ``convert`` prints the measured ``t_q_ns`` and ``t_d_ns``; the flow's port
+       budgets come with the flow.
+   * - DR-5
+     - d_cosim's own output delay defaults to 1 ns, so D8 would be decided on a
+       tracking input.
+     - medium
+     - The d_cosim delay is 1 ps, and the logic's clock-to-output is placed in the
+       output bridges.
+     - ``convert`` prints ``t_q_ns``.
+   * - DR-6
+     - A bridge capacitor 3% off gives 0.57 LSB of DNL at the sub-array boundary.
+     - high
+     - The bridge is sized within 1% of (16 Cu + C_par,LSB) / 15.
+     - The dnl row on extracted weights and the planted bridge fault come with the
+       layout and the model.
+   * - DR-7
+     - Settling to 0.5 LSB at each decision moves thresholds by up to 0.5 LSB.
+     - medium
+     - Each decision sees at most 1/8 LSB of DAC settling error (tau of 0.32 ns for
+       the MSB, 0.24 ns for the overlapped bits).
+     - Own row ``dac_settle`` (``settle.dac_err_lsb``); the model's settling term
+       comes with the model.
+   * - DR-8
+     - Timed from the block's CLK pin, the comparator delay includes its own clock
+       driver and reads 0.4 to 0.6 ns too long.
+     - medium
+     - ``t_resolve_ns`` is timed from CLKC at the StrongARM, and t_d is printed as
+       its own figure.
+     - ``comp_delay``.
+   * - DR-9
+     - At ff_hot a bootstrapped gate rising while the top plate still holds the
+       previous sample puts 1.5 to 1.7 V across the drain-side oxide.
+     - medium
+     - The bottom plates return to VCM only after the switch is on, and the gate
+       rises over about two RC of the top-plate network.
+     - ``settle`` prints ``vox_max_v`` with alternating full-scale samples.
+   * - DR-10
+     - With PHASE = 0 the boost capacitors never charge during reset, and the first
+       DVALID flags a junk code.
+     - low
+     - SAMPLE, CEN, ARM and SEL are low in reset, and DVALID first rises for a
+       conversion that began with a whole SAMPLE.
+     - ``make logic-check`` (every PHASE); the Icarus reset row comes with the logic
+       bench.
+   * - DR-11
+     - Whole-channel runs of 256 clocks and 90 offset runs put CI at 30 to 72 minutes
+       on 8 cores.
+     - medium
+     - 16 conversions per whole-channel deck, the offset by bisection inside one run,
+       only the needed nodes saved.
+     - The CPU time of each bench in the CI log.
+   * - DR-12
+     - The 1.5 mV offset stretch needs about 14 um^2 per input device, which adds
+       top-plate parasitic.
+     - low
+     - None; the stretch row stays printed and the trade-off is given in the
+       datasheet.
+     - ``comparator_offset_stretch`` (printed, not gating).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R2-1
+     - At ss_cold a transmission gate at VCM = 0.54 V gets at most 0.54 V of gate
+       drive. A 1 um gate measured 150 kohm there (1.0 kohm with its NMOS gate at
+       VCM + VDD), and every sampling current flows through these switches.
+     - high
+     - The VCM switches are NMOS only, 1 um per unit, with a boosted gate (CMG) of
+       about 1.5 VDD from a capacitor charged to VDD in each reference driver. The
+       boost costs power: the eight drivers draw 46 uW at tt against a budget of
+       25 uW for drivers and multiplexers, which stays open.
+     - ``settle`` at ss_cold (sampling through the VCM switches) and the own row
+       ``dac_settle`` (settling through them after the C7 step).
+   * - R2-2
+     - The register clears 1.25 ns after SAMPLE rises, so 3.5 ns remain, not 4.6 ns,
+       and clearing a near-full-scale code kicks the top plates by about 230 LSB.
+       A bench that steps only the input would pass a sampler that leaves 1.2 LSB.
+     - high
+     - The settle bench starts from a held near-full-scale code, clears it at its
+       real time after SAMPLE rises, and takes the worse of both input polarities.
+       The sampling budget is 3.5 ns.
+     - ``settle`` (row ``settle``).
+   * - R2-3
+     - An input that the StrongARM has not resolved when CLKC falls leaves Q at its
+       previous state, which shifts each threshold by up to that input and can
+       narrow a code by twice it.
+     - medium
+     - The comparator is sized so that the largest unresolved input is a small
+       fraction of an LSB at every corner, and the model is to carry this
+       hysteresis.
+     - Own row ``comparator_hysteresis`` (``comp_hysteresis.unresolved_mv``); the
+       model's part comes with the model.

@@ -1,0 +1,82 @@
+// Phase generator
+
+module phase_gen (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic [2:0] phase,
+    output logic       run,
+    output logic       sample,
+    output logic       cen,
+    output logic [3:0] arm,
+    output logic [3:0] sel,
+    output logic       strobe_clear,
+    output logic [3:0] strobe_msb,
+    output logic [3:0] strobe_lsb,
+    output logic       strobe_out
+);
+
+    logic [1:0]  sync;
+    logic        hold;
+    logic [3:0]  count;
+    logic [15:0] slot;
+
+    // Synchronise reset release
+    // hold is a separate copy of the inverted run flag, because the counter uses
+    // it as a synchronous load while run drives asynchronous resets.
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            sync <= 2'b00;
+            hold <= 1'b1;
+        end else begin
+            sync <= {sync[0], 1'b1};
+            hold <= ~sync[0];
+        end
+
+    assign run = sync[1];
+
+    // Count clocks from 2*PHASE
+    // The count is reloaded on every edge while held, so an asynchronous release
+    // of RST_N near an edge is harmless here.
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)    count <= 4'd0;
+        else if (hold) count <= {phase, 1'b0};
+        else           count <= count + 4'd1;
+
+    // Decode the clock number
+    always_comb begin
+        slot = 16'd0;
+        slot[count] = 1'b1;
+    end
+
+    // Sample and comparator enable on the falling edge
+    always_ff @(negedge clk or negedge run)
+        if (!run) begin
+            sample <= 1'b0;
+            cen    <= 1'b0;
+        end else begin
+            sample <= slot[15] | slot[0];
+            cen    <= slot[1] | slot[3] | slot[5] | slot[7] | (|slot[13:9]);
+        end
+
+    // Arm and select the overlap multiplexers
+    always_ff @(posedge clk or negedge run)
+        if (!run) begin
+            arm <= 4'd0;
+            sel <= 4'd0;
+        end else begin
+            for (int j = 0; j < 4; j++) begin
+                arm[j] <= slot[12 - j];
+                sel[j] <= slot[12 - j] | slot[13 - j];
+            end
+        end
+
+    // Strobe the register at the end of each clock
+    assign strobe_clear = slot[15];
+    assign strobe_out   = slot[14];
+    always_comb
+        for (int j = 0; j < 4; j++) begin
+            strobe_msb[j] = slot[8 - 2 * j];
+            strobe_lsb[j] = slot[13 - j];
+        end
+
+endmodule

@@ -1,0 +1,41 @@
+// SAR register
+
+module sar_reg (
+    input  logic       clk,
+    input  logic       run,
+    input  logic       strobe_clear,
+    input  logic [3:0] strobe_msb,
+    input  logic [3:0] strobe_lsb,
+    input  logic       q,
+    input  logic [3:0] le,
+    input  logic [3:0] ld,
+    output logic [7:0] e,
+    output logic [7:0] d
+);
+
+    // Hold every capacitor on a reference in reset. The first clear then drops
+    // every E, which boosts the VCM switch gates before the first conversion.
+    always_ff @(posedge clk or negedge run)
+        if (!run) begin
+            e <= 8'hff;
+            d <= 8'd0;
+        end else if (strobe_clear) begin
+            e <= 8'd0;
+            d <= 8'd0;
+        end else begin
+            // Take D8..D5 from the comparator
+            for (int j = 0; j < 4; j++)
+                if (strobe_msb[j]) begin
+                    e[4 + j] <= 1'b1;
+                    d[4 + j] <= q;
+                end
+
+            // Take D4..D1 from the overlap latches
+            for (int j = 0; j < 4; j++)
+                if (strobe_lsb[j]) begin
+                    e[j] <= le[j];
+                    d[j] <= ld[j];
+                end
+        end
+
+endmodule

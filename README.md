@@ -1,0 +1,62 @@
+# wessar
+
+wessar is a 9-bit, 25 MS/s SAR ADC channel for IHP SG13G2 (sg13_lv devices, cap_cmim
+capacitors). It is meant to sit eight times behind the track-and-hold of a short-reach
+optical-link receiver, where its codes drive equalizer adaptation. Its main figure is 50 dB
+SNDR near Nyquist from a 1.2 V supply.
+
+The channel uses overlapped SAR conversion steps. The comparator presets each of the last
+four capacitors within the clock in which the bit before it resolves, through a capture
+latch and a transmission-gate multiplexer per bit, so each of the last five decisions
+takes one clock instead of two. The array is a VCM-based split capacitor DAC of 4+4 bits
+with a bridge capacitor, 31 cap_cmim units per side.
+
+## Block diagram
+
+```
+ VINP --[bootstrap]--+ TOPP --------------+---> [comparator] --Q/QB---------> logic: SAR register
+ VINN --[bootstrap]--+ TOPN ------------+ |     StrongARM, SR latch --OP/ON--+
+                     |                  | |     clock driver (CLK AND CEN)    | CLKC
+          +----------+------------------+-+---------+                         v
+          | cdac: per side 4+4 split array, bridge,  |<== refdrv x4 <== E/D C7..C4 (register)
+ VCM ---->| 31 units switched to VREFP, VCM, VREFN   |<== refdrv x4 <== [ovmux] x4 <== OP/ON, Q/QB, CLKC,
+ [vcmgen] +------------------------------------------+                  |          ARM, SEL, E/D C3..C0
+                                                                        +--> LE/LD --> SAR register (D4..D1)
+ CLK --> logic (SystemVerilog, co-simulated): phase generator, SAR register, output register
+         --> SAMPLE, CEN, ARM[3:0], SEL[3:0], E[7:0], D[7:0], DOUT[8:0], DVALID
+```
+
+## Results
+
+Every figure below comes from the schematic (transistors, with estimated wire loads) and
+names the run that made it. Nothing is drawn or extracted yet, and the behavioural model
+is not built yet. Rows that are not met are listed in `signoff/pending` with their
+figures.
+
+RESULTS_TABLE
+
+## Use
+
+You need ngspice 45 with OSDI and XSPICE, Verilator, Icarus Verilog, Yosys, Python 3 with
+numpy, pytest and matplotlib, the IHP SG13G2 PDK under `$PDK_ROOT`, and the sign-off
+command `signoff`. `.ci/run` installs the Python and system packages.
+
+| command | what it does |
+|---|---|
+| `make typical` | converts the near-Nyquist sine through the whole channel at 27 C (tt), prints the codes and writes `doc/typical.png` |
+| `make test` | builds the logic from source, runs the logic and measurement tests, then `signoff run` on each configuration in `signoff/` and prints the open items |
+
+`signoff` is the project's sign-off tool. Its last line gives the verdict, and only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the
+pending list (`signoff/pending`).
+
+## Layout of the project
+
+| folder | holds |
+|---|---|
+| spice/ | one block a file, `spice/wessar.sp` the channel |
+| rtl/ | the logic, one module a file, its co-simulation wrapper and its testbench |
+| benches/ | one ngspice deck per row, the command benches and the measurement code |
+| signoff/ | `wessar.toml`, the locked limits and the pending list |
+| doc/ | the datasheet, the design review, the design failures and plots |
+| tests/ | own test inputs (cases), planted faults and unit tests |
