@@ -42,17 +42,16 @@ def levels_v(vdd):
 
 
 def source_lines(vdd, levels):
-    """Piecewise-linear input pair, one level a conversion."""
-    points_p, points_n = [], []
-    for k, level in enumerate(levels):
-        start = 0.0 if k == 0 else FIRST_CHANGE + (k - 1) * PERIOD
-        end = start + 0.1e-9 if k else 0.0
-        for t in ([start, end] if k else [0.0]):
-            points_p.append(f"{t:.4e} {vdd / 2 + level / 2:.6f}")
-            points_n.append(f"{t:.4e} {vdd / 2 - level / 2:.6f}")
+    """Piecewise-linear input pair, one level a conversion, 0.1 ns steps."""
+    points = [(0.0, levels[0])]
+    for k in range(1, len(levels)):
+        start = FIRST_CHANGE + (k - 1) * PERIOD
+        points += [(start, levels[k - 1]), (start + 0.1e-9, levels[k])]
+    pos = " ".join(f"{t:.4e} {vdd / 2 + level / 2:.6f}" for t, level in points)
+    neg = " ".join(f"{t:.4e} {vdd / 2 - level / 2:.6f}" for t, level in points)
     return [
-        "Vsigp srcp 0 pwl(" + " ".join(points_p) + ")",
-        "Vsign srcn 0 pwl(" + " ".join(points_n) + ")",
+        f"Vsigp srcp 0 pwl({pos})",
+        f"Vsign srcn 0 pwl({neg})",
         "Rsp srcp vinp 100",
         "Rsn srcn vinn 100",
     ]

@@ -24,6 +24,17 @@ Whole-channel run far too slow
    point. The whole-channel benches now give a 50 ps step and relax reltol to 1e-3, which
    halves the time points. A 16-conversion run still takes about 35 CPU minutes at tt.
 
+Channel operating point failed at ss_cold
+   At ss_cold the whole channel's operating point failed (timestep too small in the
+   transient fallback), as the sampler's alone did at -40 C. The channel benches now start
+   from zero (``uic``) with the supplies ramped during reset and VCM preset to VDD/2.
+
+Staircase levels ramped instead of stepping
+   The first staircase source listed only the new level at each change, so ngspice ramped
+   linearly from one level to the next over a whole conversion, and every code read about
+   24 codes high (22 LSB after the endpoint fit at tt and ff_hot). Each change now holds
+   the old level up to the step.
+
 Sourced ngspice script ignored
    A file read by ``source`` inside ``.control`` lost its first line and ran nothing,
    because ngspice reads that line as a title. The code reader now has a title line and

@@ -73,7 +73,7 @@ let sample_width = (t_sample_fall - t_sample_rise) * 1e9
 let frame = (t_sample_next - t_sample_rise) * 1e9
 let dvalid_width = (t_dvalid_fall - t_dvalid_rise) * 1e9
 let dvalid_period = (t_dvalid_next - t_dvalid_rise) * 1e9
-let dvalid_lead = (t_sample_next - t_dvalid_rise) * 1e9
+let dvalid_ahead = (t_sample_next - t_dvalid_rise) * 1e9
 let arm3_lag = (t_arm3 - t_sample_rise) * 1e9
 let arm_step = (t_arm2 - t_arm3) * 1e9
 let arm_step2 = (t_arm1 - t_arm2) * 1e9
@@ -81,7 +81,7 @@ let sel0_end = (t_sel0_fall - t_sample_rise) * 1e9
 let cen_long = (t_cen_fall - t_cen_rise) * 1e9
 echo "cut sample high $&cut_width ns, first whole sample high $&sample_width ns"
 echo "frame $&frame ns, dvalid high $&dvalid_width ns every $&dvalid_period ns"
-echo "dvalid rises $&dvalid_lead ns before the next sample"
+echo "dvalid rises $&dvalid_ahead ns before the next sample"
 echo "arm3 rises $&arm3_lag ns after sample, arm2 and arm1 follow by $&arm_step and $&arm_step2 ns"
 echo "sel0 falls $&sel0_end ns after sample, cen held $&cen_long ns over clocks 10 to 14"
 
@@ -92,7 +92,7 @@ let good = good + (abs(sample_width - 5) lt 0.1)
 let good = good + (abs(frame - 40) lt 0.1)
 let good = good + (abs(dvalid_width - 2.5) lt 0.1)
 let good = good + (abs(dvalid_period - 40) lt 0.1)
-let good = good + (abs(dvalid_lead - 1.25) lt 0.1)
+let good = good + (abs(dvalid_ahead - 1.25) lt 0.1)
 let good = good + (t_dvalid_rise gt t_sample_rise)
 let good = good + (abs(arm3_lag - 26.25) lt 0.1)
 let good = good + (abs(arm_step - 2.5) lt 0.1)
