@@ -76,7 +76,78 @@ conversion. DVALID first rises for a conversion that began with a whole SAMPLE.
 Results
 -------
 
-RESULTS_TABLE
+The figures come from ``signoff run signoff/wessar.toml`` ("signoff run" below) and, for the whole-channel runs that it did not complete, from ``signoff sim signoff/wessar.toml BENCH --corner CORNER`` ("signoff sim"). All are schematic figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - figure
+     - where
+     - run
+   * - function_typical
+     - at most 2 LSB
+     - 0.46 LSB
+     - tt
+     - signoff run, convert
+   * - function
+     - at most 2 LSB
+     - 0.46 / 1.79 / 0.24 LSB
+     - tt / ss_cold / ff_hot
+     - signoff run, convert (ss_cold: signoff sim)
+   * - staircase
+     - at most 2 LSB
+     - 1.13 / 2.53 / 0.60 LSB, missed at ss_cold
+     - tt / ss_cold / ff_hot
+     - signoff sim, staircase
+   * - settle
+     - at most 0.5 LSB
+     - 0.235 LSB
+     - ss_cold, -40 C (worst of 9)
+     - signoff run, settle
+   * - comparator_delay
+     - at most 1.2 ns
+     - 1.075 ns
+     - ss_cold, 85 C (worst of 9)
+     - signoff run, comp_delay
+   * - comparator_offset
+     - sigma at most 2.5 mV
+     - 2.24 / 1.77 / 2.75 mV, missed at ff_hot
+     - tt / ss_cold / ff_hot, 30 samples
+     - signoff run, comp_offset
+   * - comparator_offset_stretch
+     - sigma at most 1.5 mV
+     - 2.75 mV, missed (stretch)
+     - ff_hot
+     - signoff run, comp_offset
+   * - power
+     - at most 0.3 mW
+     - 0.214 mW
+     - tt
+     - signoff run, convert
+   * - dac_settle (own)
+     - at most 0.125 LSB
+     - 0.0017 LSB
+     - ss_cold
+     - signoff run, settle
+   * - comparator_hysteresis (own)
+     - at most 0.2 mV
+     - 0.1 mV
+     - ss_cold
+     - signoff run, comp_hysteresis
+   * - dnl, inl, sndr, sfdr_stretch, agreement
+     - 
+     - not built yet (model)
+     - 
+     - 
+   * - logic_bench, logic_reset, flow_*
+     - 
+     - not built yet (logic bench, flow)
+     - 
+     - 
+
+Timing measured in the convert bench (signoff run, schematic): the logic's clock-to-output at the pin t_q is 0.44 ns at tt and 0.23 ns at ff_hot, and the clock to CLKC at the StrongARM t_d is 0.40 ns at tt and 0.32 ns at ff_hot (1.02 and 0.56 ns at ss_cold, signoff sim). The comparator's input capacitance in precharge is 34 fF per side (comp_delay).
 
 .. figure:: typical.png
 
@@ -102,4 +173,10 @@ driver draws 119 uW at tt (budget 100 uW), the eight reference drivers 46 uW (bu
 25 uW with the multiplexers), the sampling switch's resistance varies by about 20% over
 the input range (budget 15%), and the multiplexer takes 0.26 ns from OP to E at ss_cold
 (budget 0.25 ns with the driver, which alone takes 0.8 ns). The whole channel still
-draws 0.20 mW at tt.
+draws 0.21 mW at tt (``signoff run``, convert).
+
+The logic's clock-to-output is modelled in the output bridges as 0.25 ns at 1.2 V,
+scaled with the eighth power of 1.2 V over the logic supply, ahead of a kit buffer. At
+ss_cold this gives 1.02 ns at the pin, more than the 0.7 ns that the stock flow is to
+meet, so the ss_cold conversion (1.79 LSB) has less DAC settling time than the
+budget gives.

@@ -35,6 +35,12 @@ Staircase levels ramped instead of stepping
    24 codes high (22 LSB after the endpoint fit at tt and ff_hot). Each change now holds
    the old level up to the step.
 
+First conversion after reset off at ss_cold (open)
+   At ss_cold the first conversion after reset reads about 2 LSB high, in the convert
+   bench (residual 1.79 LSB, every later one within 0.61 LSB) and in the staircase, where
+   it tilts the endpoint line to 2.53 LSB. At tt and ff_hot the first conversion is as good
+   as the rest. The cause is not traced yet, so the staircase row stays open.
+
 Sourced ngspice script ignored
    A file read by ``source`` inside ``.control`` lost its first line and ran nothing,
    because ngspice reads that line as a title. The code reader now has a title line and
