@@ -76,7 +76,7 @@ conversion. DVALID first rises for a conversion that began with a whole SAMPLE.
 Results
 -------
 
-The figures come from ``signoff run signoff/wessar.toml`` ("signoff run" below) and, for the whole-channel runs that it did not complete, from ``signoff sim signoff/wessar.toml BENCH --corner CORNER`` ("signoff sim"). All are schematic figures.
+Every figure comes from one ``signoff run signoff/wessar.toml``, as ``make test`` runs it, and is a schematic figure.
 
 .. list-table::
    :header-rows: 1
@@ -95,12 +95,12 @@ The figures come from ``signoff run signoff/wessar.toml`` ("signoff run" below) 
      - at most 2 LSB
      - 0.46 / 1.79 / 0.24 LSB
      - tt / ss_cold / ff_hot
-     - signoff run, convert (ss_cold: signoff sim)
+     - signoff run, convert
    * - staircase
      - at most 2 LSB
      - 1.13 / 2.53 / 0.60 LSB, missed at ss_cold
      - tt / ss_cold / ff_hot
-     - signoff sim, staircase
+     - signoff run, staircase
    * - settle
      - at most 0.5 LSB
      - 0.235 LSB
@@ -147,7 +147,7 @@ The figures come from ``signoff run signoff/wessar.toml`` ("signoff run" below) 
      - 
      - 
 
-Timing measured in the convert bench (signoff run, schematic): the logic's clock-to-output at the pin t_q is 0.44 ns at tt and 0.23 ns at ff_hot, and the clock to CLKC at the StrongARM t_d is 0.40 ns at tt and 0.32 ns at ff_hot (1.02 and 0.56 ns at ss_cold, signoff sim). The comparator's input capacitance in precharge is 34 fF per side (comp_delay).
+Timing measured in the convert bench (signoff run, schematic): the logic's clock-to-output at the pin t_q is 0.44 ns at tt and 0.23 ns at ff_hot, and the clock to CLKC at the StrongARM t_d is 0.40 ns at tt and 0.32 ns at ff_hot (1.02 and 0.56 ns at ss_cold). The comparator's input capacitance in precharge is 34 fF per side (comp_delay).
 
 .. figure:: typical.png
 

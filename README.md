@@ -28,19 +28,16 @@ with a bridge capacitor, 31 cap_cmim units per side.
 
 ## Results
 
-Every figure below comes from the schematic (transistors, with estimated wire loads).
-Nothing is drawn or extracted yet, and the behavioural model is not built yet. Rows that
-are not met are listed in `signoff/pending` with their figures.
-
-The figures come from `signoff run signoff/wessar.toml` ("signoff run" below) and, for the
-whole-channel runs that it did not complete, from `signoff sim signoff/wessar.toml BENCH
---corner CORNER` ("signoff sim"). All are schematic figures.
+Every figure below comes from one `signoff run signoff/wessar.toml`, as `make test`
+runs it, on the schematic (transistors, with estimated wire loads). Nothing is drawn or
+extracted yet, and the behavioural model is not built yet. Rows that are not met are
+listed in `signoff/pending` with their figures.
 
 | row | limit | figure | where | run |
 |---|---|---|---|---|
 | function_typical | at most 2 LSB | 0.46 LSB | tt | signoff run, convert |
-| function | at most 2 LSB | 0.46 / 1.79 / 0.24 LSB | tt / ss_cold / ff_hot | signoff run, convert (ss_cold: signoff sim) |
-| staircase | at most 2 LSB | 1.13 / 2.53 / 0.60 LSB, **missed at ss_cold** | tt / ss_cold / ff_hot | signoff sim, staircase |
+| function | at most 2 LSB | 0.46 / 1.79 / 0.24 LSB | tt / ss_cold / ff_hot | signoff run, convert |
+| staircase | at most 2 LSB | 1.13 / 2.53 / 0.60 LSB, **missed at ss_cold** | tt / ss_cold / ff_hot | signoff run, staircase |
 | settle | at most 0.5 LSB | 0.235 LSB | ss_cold, -40 C (worst of 9) | signoff run, settle |
 | comparator_delay | at most 1.2 ns | 1.075 ns | ss_cold, 85 C (worst of 9) | signoff run, comp_delay |
 | comparator_offset | sigma at most 2.5 mV | 2.24 / 1.77 / 2.75 mV, **missed at ff_hot** | tt / ss_cold / ff_hot, 30 samples | signoff run, comp_offset |
@@ -53,7 +50,7 @@ whole-channel runs that it did not complete, from `signoff sim signoff/wessar.to
 
 Timing measured in the convert bench (signoff run, schematic): the logic's clock-to-output at the
 pin t_q is 0.44 ns at tt and 0.23 ns at ff_hot, and the clock to CLKC at the StrongARM t_d
-is 0.40 ns at tt and 0.32 ns at ff_hot (1.02 and 0.56 ns at ss_cold, signoff sim).
+is 0.40 ns at tt and 0.32 ns at ff_hot (1.02 and 0.56 ns at ss_cold).
 The comparator's input capacitance in precharge is 34 fF per side (comp_delay).
 
 ## Use
