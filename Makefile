@@ -76,4 +76,4 @@ logic-lint: $(COSIM_TOP) $(RTL_SOURCES)
 
 # Test the measurement code
 test-measure:
-	$(PYTHON) -m pytest -q tests/test_measure.py
+	$(PYTHON) -m pytest -q tests/test_measure.py tests/test_staircase.py

@@ -1,0 +1,49 @@
+"""Tests of the staircase source."""
+
+import importlib.util
+import re
+from pathlib import Path
+
+import pytest
+
+# Load benches/staircase.py by path
+_SPEC = importlib.util.spec_from_file_location(
+    "staircase", Path(__file__).resolve().parent.parent / "benches" / "staircase.py")
+staircase = importlib.util.module_from_spec(_SPEC)
+_SPEC.loader.exec_module(staircase)
+
+
+def _points(line):
+    numbers = [float(x) for x in re.search(r"pwl\((.*)\)", line).group(1).split()]
+    return list(zip(numbers[0::2], numbers[1::2]))
+
+
+def _value(points, t):
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if t0 <= t <= t1:
+            return v0 + (v1 - v0) * (t - t0) / (t1 - t0)
+    return points[-1][1]
+
+
+def test_levels_span_ninety_percent_both_ways():
+    levels = staircase.levels_v(1.2)
+    assert len(levels) == 16
+    assert levels[0] == pytest.approx(-1.08)
+    assert levels[-1] == pytest.approx(1.08)
+
+
+@pytest.mark.parametrize("vdd", [1.08, 1.32])
+def test_each_conversion_samples_its_own_level(vdd):
+    levels = staircase.levels_v(vdd)
+    positive, negative = (_points(line) for line in staircase.source_lines(vdd, levels)[:2])
+    for k, level in enumerate(levels):
+        # Check the middle of each sampling window
+        t = staircase.FIRST_SAMPLE + k * staircase.PERIOD + 2.5e-9
+        assert _value(positive, t) - _value(negative, t) == pytest.approx(level, abs=1e-6)
+
+
+def test_levels_step_rather_than_ramp():
+    levels = staircase.levels_v(1.2)
+    positive = _points(staircase.source_lines(1.2, levels)[0])
+    steps = [t1 - t0 for (t0, v0), (t1, v1) in zip(positive, positive[1:]) if v1 != v0]
+    assert max(steps) <= 0.11e-9
