@@ -39,8 +39,8 @@ First review
        ss_cold (``tests/cases/dr2_thresholds.py``, schematic). It read 7 of 8 codes
        within 1 LSB. The level 0.2 mV above the negative D3 threshold read 241 for 248,
        which looks like the split that this finding describes (not traced yet), so the
-       case is a listed miss and stays
-       open. The model's count of unresolved decisions comes with the model.
+       case is a listed miss and stays open. The model's count of unresolved decisions
+       comes with the model.
    * - DR-3
      - With 5 x 5 um units the top-plate parasitic reaches 8 to 16% of 16 units at
        ff_hot, so the DAC no longer spans the +90% staircase level.
