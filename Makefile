@@ -6,7 +6,7 @@ LOGIC_DIR   := build/logic
 LOGIC_LIB   := $(LOGIC_DIR)/wessar_cosim.so
 PYTHON      ?= python3
 
-.PHONY: test typical dr2 signoff logic-lib logic-smoke logic-check logic-lint test-measure
+.PHONY: test typical corners mismatch crossed dr2 signoff logic-lib logic-smoke logic-check logic-lint test-measure
 
 SIGNOFF_CONFIG := signoff/wessar.toml
 
@@ -27,6 +27,25 @@ signoff: logic-lib
 typical: logic-lib
 	signoff sim $(SIGNOFF_CONFIG) convert --corner tt
 	$(PYTHON) benches/plot_typical.py build/signoff/wessar.sim.convert/spec/convert/tt/run.log doc/typical.png
+
+# Run the transistor rows at every corner, without mismatch
+corners: logic-lib
+	signoff sim $(SIGNOFF_CONFIG) convert staircase startup settle comp_delay comp_hysteresis \
+	    --corner tt,ss_cold,ff_hot --samples 0 --out build/signoff/corners
+
+# Run the offset rows with their mismatch samples
+mismatch:
+	signoff sim $(SIGNOFF_CONFIG) comp_offset --corner tt,ss_cold,ff_hot --out build/signoff/mismatch
+
+# Run each block's shortest bench once at the crossed corners, each at its own temperature
+CROSSED := ss_cold_hv:-40 ff_hot_lv:85 ss_passive_bcs:-40 ff_passive_wcs:85
+crossed:
+	@for pair in $(CROSSED); do \
+	    corner=$${pair%%:*}; temp=$${pair##*:}; \
+	    echo "crossed corner $$corner at $$temp C"; \
+	    signoff sim tests/cases/crossed.toml settle comp_delay comp_hysteresis \
+	        --corner $$corner --at temp=$$temp --out build/signoff/crossed_$$corner || exit 1; \
+	done
 
 # Convert DC levels at the D4 and D3 thresholds at ss_cold
 dr2: logic-lib

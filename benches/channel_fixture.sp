@@ -3,24 +3,29 @@
 
 * supplies ramped from zero, references on their own routing
 * The channel's operating point does not converge at -40 C, so every run starts
-* from zero (uic) with VCM preset, and the supplies ramp up during reset.
+* from zero (uic) with every node at zero, as the ramp leaves it, and the
+* supplies come up while RST_N is held low.
 .param tup=0.3n
 Vdda vdda 0 pwl(0 0 {tup} {vdd})
 Vrefp vrefp_src 0 pwl(0 0 {tup} {vdd})
 Rrefp vrefp_src vrefp 0.5
 Vrefn vrefn 0 0
 Vddd vddd 0 pwl(0 0 {tup} {vddd})
-.ic v(xdut.vcm)={vdd/2}
 Vhalf half 0 {vdd/2}
 Vhalfd halfd 0 {vddd/2}
+
+* start-up
+* RST_N is held for the start-up time t_start after the supplies are up, and
+* released 0.6 of a clock after a rising edge, as in every channel bench.
+.param tstart=100n
+.param trelease=102.5n
 
 * 400 MHz clock through a real driver
 Vclk clk_src 0 pulse(0 {vddd} 1n 50p 50p 1.2n 2.5n)
 Xck1 clk_buf clk_src vddd 0 sg13g2_buf_2
 Xck2 clk clk_buf vddd 0 sg13g2_buf_8
 
-* reset for three clocks; PHASE = 7 starts the counter at 14
-Vrst rst_n 0 pwl(0 0 7.4n 0 7.5n {vddd})
+* PHASE = 7 starts the counter at 14
 Vph2 phase2 0 {vddd}
 Vph1 phase1 0 {vddd}
 Vph0 phase0 0 {vddd}

@@ -1,5 +1,7 @@
 wessar convert: near-Nyquist sine through the whole channel
 .include $ROOT/benches/channel_fixture.sp
+.include $ROOT/benches/channel_reset.sp
+.csparam trelease={trelease}
 
 * -1 dBFS at 25 MHz * 7/16 through 100 ohm per side
 .param fin=10.9375meg
@@ -16,8 +18,9 @@ Rsn srcn vinn 100
 .control
 save vdda#branch vrefp#branch v(half) v(halfd) v(clk) v(dvalid)
 + v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
-+ v(xdut.arm3) v(xdut.clkc)
-tran 50p 658n uic
++ v(xdut.arm3) v(xdut.clkc) v(xdut.sample)
+let tstop = trelease + 650.5n
+tran 50p $&tstop uic
 let h = v(half)[0]
 let vsup = 2*h
 let conversions = 16
@@ -42,5 +45,11 @@ let tsearch = tclkc - 1.25n
 meas tran tclk2 when v(clk)=$&hd rise=1 td=$&tsearch
 let td = (tclkc - tclk2)*1e9
 echo "t_d_ns = $&td"
+
+* SAMPLE falling at the sampler to the first evaluation
+meas tran tsfall when v(xdut.sample)=$&hd fall=1
+meas tran tfirsteval when v(xdut.clkc)=$&h rise=1 td=$&tsfall
+let tfe = (tfirsteval - tsfall)*1e9
+echo "t_first_eval_ns = $&tfe"
 .endc
 .end

@@ -18,6 +18,8 @@ Xdec3 vrefp vrefn cap_cmim w=40u l=42u
 * timing: W warms the array up, A to C alternate full scale, D samples
 * mid-scale and then moves C7 as the register does 1.5 clocks after SAMPLE
 * falls. tsamp is 5 ns for the real window and 25 ns for the settled one.
+* A and B clear held codes of both polarities, so every VCM switch turns on
+* once with its plate at VREFP and once at VREFN on each side.
 .param tsamp=5n
 .param tup=0.3n
 .param tr=50p
@@ -70,23 +72,23 @@ Vd7 d7_src 0 pwl(0 0 {tup} {on} {tw+4.5n} {on} {tw+4.5n+tr} 0
 + {ta+tsamp+0.5n} 0 {ta+tsamp+0.5n+tr} {on} {tb+tsamp+0.5n} {on} {tb+tsamp+0.5n+tr} 0
 + {tc+tsamp+0.5n} 0 {tc+tsamp+0.5n+tr} {on} {td+tclr+0.5n} {on} {td+tclr+0.5n+tr} 0)
 
-* register outputs through kit buffers
-Xbe7 e7 e7_src vddd 0 sg13g2_buf_4
-Xbe6 e6 e_src vddd 0 sg13g2_buf_4
-Xbe5 e5 e_src vddd 0 sg13g2_buf_4
-Xbe4 e4 e_src vddd 0 sg13g2_buf_4
-Xbe3 e3 e_src vddd 0 sg13g2_buf_4
-Xbe2 e2 e_src vddd 0 sg13g2_buf_4
-Xbe1 e1 e_src vddd 0 sg13g2_buf_4
-Xbe0 e0 e_src vddd 0 sg13g2_buf_4
-Xbd7 d7 d7_src vddd 0 sg13g2_buf_4
-Xbd6 d6 dh_src vddd 0 sg13g2_buf_4
-Xbd5 d5 dh_src vddd 0 sg13g2_buf_4
-Xbd4 d4 dh_src vddd 0 sg13g2_buf_4
-Xbd3 d3 dl_src vddd 0 sg13g2_buf_4
-Xbd2 d2 dl_src vddd 0 sg13g2_buf_4
-Xbd1 d1 dh_src vddd 0 sg13g2_buf_4
-Xbd0 d0 dh_src vddd 0 sg13g2_buf_4
+* register outputs through kit buffers, as at the channel's pins
+Xbe7 e7 e7_src vddd 0 sg13g2_buf_1
+Xbe6 e6 e_src vddd 0 sg13g2_buf_1
+Xbe5 e5 e_src vddd 0 sg13g2_buf_1
+Xbe4 e4 e_src vddd 0 sg13g2_buf_1
+Xbe3 e3 e_src vddd 0 sg13g2_buf_1
+Xbe2 e2 e_src vddd 0 sg13g2_buf_1
+Xbe1 e1 e_src vddd 0 sg13g2_buf_1
+Xbe0 e0 e_src vddd 0 sg13g2_buf_1
+Xbd7 d7 d7_src vddd 0 sg13g2_buf_1
+Xbd6 d6 dh_src vddd 0 sg13g2_buf_1
+Xbd5 d5 dh_src vddd 0 sg13g2_buf_1
+Xbd4 d4 dh_src vddd 0 sg13g2_buf_1
+Xbd3 d3 dl_src vddd 0 sg13g2_buf_1
+Xbd2 d2 dl_src vddd 0 sg13g2_buf_1
+Xbd1 d1 dh_src vddd 0 sg13g2_buf_1
+Xbd0 d0 dh_src vddd 0 sg13g2_buf_1
 
 * sampler, array, drivers, common mode
 Xbootp vinp topp sample vdda 0 bootstrap
@@ -107,8 +109,39 @@ Xvcm vrefp vrefn vcm vcmgen
 * comparator input as the top-plate load, held in precharge
 Xcmp topp topn 0 0 q qb op on clkc vdda 0 comparator
 
+* clock-to-output and comparator clock delay, timed from one clock edge
+* The C7 step must settle from E7 at its driver to the next evaluation, which
+* comes T + t_d - t_q later. Both delays are measured here on a clock edge
+* through the channel's clock buffers, the logic's output bridge and a kit
+* buffer, and a second comparator whose inputs sit at mid-scale.
+.include $ROOT/spice/logic_timing.sp
+.param tprobe=3n
+Vpclk pclk_src 0 pwl(0 0 {tprobe} 0 {tprobe+tr} {on} {tprobe+1.25n} {on} {tprobe+1.25n+tr} 0)
+Xpck1 pclk_buf pclk_src vddd 0 sg13g2_buf_2
+Xpck2 pclk pclk_buf vddd 0 sg13g2_buf_8
+Xpin pclk_in pclk vddd 0 sg13g2_buf_1
+Apin [pclk_in] [pclk_dig] logic_in
+Apout [pclk_dig] [pq_ramp] logic_out
+Xpout pq pq_ramp vddd 0 sg13g2_buf_1
+Xwpq pq 0 cparasitic c=10f
+Xpcen pcen vddd vddd 0 sg13g2_buf_2
+Xpcmp half half pclk pcen pq1 pqb1 pop pon pclkc vdda 0 comparator
+Xwpclkc pclkc 0 cparasitic c=26f
+
 .control
-save v(topp) v(topn) v(sample) v(e7) v(half) v(vinp) v(vinn) v(vdda)
+save v(topp) v(topn) v(sample) v(e7) v(half) v(vinp) v(vinn) v(vdda) v(vddd) v(vcm)
++ v(pclk) v(pq) v(pclkc)
++ v(cmg7) v(cmg6) v(cmg5) v(cmg4) v(cmg3) v(cmg2) v(cmg1) v(cmg0)
++ v(xdac.bp7) v(xdac.bp6) v(xdac.bp5) v(xdac.bp4) v(xdac.bp3) v(xdac.bp2) v(xdac.bp1) v(xdac.bp0)
++ v(xdac.bn7) v(xdac.bn6) v(xdac.bn5) v(xdac.bn4) v(xdac.bn3) v(xdac.bn2) v(xdac.bn1) v(xdac.bn0)
++ v(xdrv7.ctop) v(xdrv7.hold) v(xdrv7.cmon) v(xdrv7.hx) v(xdrv7.late) v(xdrv7.mid) v(xdrv7.cmidle) v(xdrv7.cbot) v(xdrv7.cbn) v(xdrv7.k1)
++ v(xdrv6.ctop) v(xdrv6.hold) v(xdrv6.cmon) v(xdrv6.hx) v(xdrv6.late) v(xdrv6.mid) v(xdrv6.cmidle) v(xdrv6.cbot) v(xdrv6.cbn) v(xdrv6.k1)
++ v(xdrv5.ctop) v(xdrv5.hold) v(xdrv5.cmon) v(xdrv5.hx) v(xdrv5.late) v(xdrv5.mid) v(xdrv5.cmidle) v(xdrv5.cbot) v(xdrv5.cbn) v(xdrv5.k1)
++ v(xdrv4.ctop) v(xdrv4.hold) v(xdrv4.cmon) v(xdrv4.hx) v(xdrv4.late) v(xdrv4.mid) v(xdrv4.cmidle) v(xdrv4.cbot) v(xdrv4.cbn) v(xdrv4.k1)
++ v(xdrv3.ctop) v(xdrv3.hold) v(xdrv3.cmon) v(xdrv3.hx) v(xdrv3.late) v(xdrv3.mid) v(xdrv3.cmidle) v(xdrv3.cbot) v(xdrv3.cbn) v(xdrv3.k1)
++ v(xdrv2.ctop) v(xdrv2.hold) v(xdrv2.cmon) v(xdrv2.hx) v(xdrv2.late) v(xdrv2.mid) v(xdrv2.cmidle) v(xdrv2.cbot) v(xdrv2.cbn) v(xdrv2.k1)
++ v(xdrv1.ctop) v(xdrv1.hold) v(xdrv1.cmon) v(xdrv1.hx) v(xdrv1.late) v(xdrv1.mid) v(xdrv1.cmidle) v(xdrv1.cbot) v(xdrv1.cbn) v(xdrv1.k1)
++ v(xdrv0.ctop) v(xdrv0.hold) v(xdrv0.cmon) v(xdrv0.hx) v(xdrv0.late) v(xdrv0.mid) v(xdrv0.cmidle) v(xdrv0.cbot) v(xdrv0.cbn) v(xdrv0.k1)
 + v(xbootp.gate) v(xbootp.ctop) v(xbootp.cbot) v(xbootp.hold) v(xbootp.mid) v(xbootp.sampleb) v(xbootp.sampled)
 + v(xbootn.gate) v(xbootn.ctop) v(xbootn.cbot) v(xbootn.hold) v(xbootn.mid) v(xbootn.sampleb) v(xbootn.sampled)
 
@@ -125,14 +158,29 @@ let thb = tfb + 0.3n
 meas tran va1 find vdt at=$&tha
 meas tran vb1 find vdt at=$&thb
 
-* C7 step after a mid-scale sample
-meas tran tstep when v(e7)=$hv rise=last
-let tres = tstep + 2.2n
+* clock-to-output and clock delay on the probe edge
+let hd = v(vddd)[length(v(vddd)) - 1] / 2
+meas tran tpclk when v(pclk)=$&hd rise=1
+meas tran tpq when v(pq)=$&hd rise=1
+meas tran tpclkc when v(pclkc)=$hv rise=1
+let t_q = tpq - tpclk
+let t_d = tpclkc - tpclk
+let window = 2.5n + t_d - t_q
+
+* C7 step after a mid-scale sample, read at the next evaluation
+meas tran tstep when v(e7)=$&hd rise=last
+let tres = tstep + window
 let tend = tstep + 8n
 meas tran vres find vdt at=$&tres
 meas tran vend find vdt at=$&tend
 let dac = abs(vres - vend)/lsb
 set dac = "$&dac"
+let t_q_ns = t_q * 1e9
+let t_d_ns = t_d * 1e9
+let window_ns = window * 1e9
+set tqns = "$&t_q_ns"
+set tdns = "$&t_d_ns"
+set windowns = "$&window_ns"
 set lsb = "$&lsb"
 set va1 = "$&va1"
 set vb1 = "$&vb1"
@@ -184,7 +232,42 @@ foreach side p n
   let x = vecmax(abs(vsd - vb))
   let vox = vox + (x - vox)*(x gt vox)
 end
+
+* largest gate-oxide voltage of the boosted VCM switches
+* Each switch is checked gate to source and gate to drain on both sides, which
+* includes the clear of a held code, when CMG rises with the plate at a rail.
+let voxvcm = 0
+foreach k 0 1 2 3 4 5 6 7
+  let vg = v(cmg{$k})
+  let x = max(abs(vg - v(vcm)), max(abs(vg - v(xdac.bp{$k})), abs(vg - v(xdac.bn{$k}))))
+  let voxvcm = max(voxvcm, vecmax(x))
+end
+
+* and of every device of the boost circuit in each reference driver
+let voxdrv = 0
+foreach k 0 1 2 3 4 5 6 7
+  let vg = v(cmg{$k})
+  let vt = v(xdrv{$k}.ctop)
+  let vh = v(xdrv{$k}.hold)
+  let vc = v(xdrv{$k}.cmon)
+  let vl = v(xdrv{$k}.late)
+  let vm = v(xdrv{$k}.mid)
+  let vn = v(xdrv{$k}.cbn)
+  let x = max(abs(vg - vt), abs(vg - v(vdda)))
+  let x = max(x, max(abs(vh - vg), abs(vh - vt)))
+  let x = max(x, max(abs(vc - vh), abs(vc - v(vdda))))
+  let x = max(x, max(abs(vc - v(xdrv{$k}.hx)), abs(v(xdrv{$k}.k1) - v(xdrv{$k}.hx))))
+  let x = max(x, max(abs(vl - vh), abs(vl - v(vcm))))
+  let x = max(x, max(abs(v(vdda) - vg), abs(v(vdda) - vm)))
+  let x = max(x, abs(v(xdrv{$k}.cmidle) - vm))
+  let x = max(x, max(abs(vn - v(xdrv{$k}.cbot)), abs(vn - v(vdda))))
+  let voxdrv = max(voxdrv, vecmax(x))
+end
+let voxall = max(vox, max(voxvcm, voxdrv))
 set vox = "$&vox"
+set voxvcm = "$&voxvcm"
+set voxdrv = "$&voxdrv"
+set voxall = "$&voxall"
 
 * settled reference: the same edges with a 25 ns window
 alterparam tsamp=25n
@@ -202,7 +285,13 @@ let erra = abs($va1 - va2)/$lsb
 let errb = abs($vb1 - vb2)/$lsb
 let err = erra + (errb - erra)*(errb gt erra)
 echo "err_lsb = $&err"
-echo "vox_max_v = $vox"
+echo "vox_sampler_v = $vox"
+echo "vox_vcm_switch_v = $voxvcm"
+echo "vox_refdrv_v = $voxdrv"
+echo "vox_max_v = $voxall"
+echo "t_q_ns = $tqns"
+echo "t_d_ns = $tdns"
+echo "dac_window_ns = $windowns"
 echo "dac_err_lsb = $dac"
 .endc
 .end

@@ -16,10 +16,20 @@ LEVELS = 16
 SPAN = 0.9
 PERIOD = 40e-9
 
-# The first whole conversion samples from about 15.4 ns to 20.4 ns (reset released
-# at 7.5 ns, counter preset to 14), and its code is out about 40 ns later. Each
+
+def release_time(path):
+    """RST_N release time (s), the trelease parameter of the channel fixture."""
+    text = Path(path).read_text()
+    match = re.search(r"^\.param\s+trelease\s*=\s*([0-9.]+)n\s*$", text, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise ValueError(f"no trelease parameter in {path}")
+    return float(match.group(1)) * 1e-9
+
+
+# The first whole conversion samples from 7.9 ns after the reset is released
+# (counter preset to 14) for 5 ns, and its code is out about 40 ns later. Each
 # level is applied mid-conversion, well before its own sampling phase.
-FIRST_SAMPLE = 15.4e-9
+FIRST_SAMPLE = release_time(HERE / "channel_fixture.sp") + 7.9e-9
 FIRST_CHANGE = FIRST_SAMPLE + 15e-9
 
 
@@ -61,6 +71,7 @@ def deck(vdd, header, netlist, kit_cells, levels, title):
     lines = [f"wessar {title}: {len(levels)} DC levels through the whole channel",
              f".include {header}", f".include {netlist}", f".include {kit_cells}"]
     lines += expand(HERE / "channel_fixture.sp")
+    lines += expand(HERE / "channel_reset.sp")
     lines += source_lines(vdd, levels)
     lines += [
         "* Loosen reltol for the whole channel, as the convert bench does",

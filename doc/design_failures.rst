@@ -27,7 +27,7 @@ Whole-channel run far too slow
 Channel operating point failed at ss_cold
    At ss_cold the whole channel's operating point failed (timestep too small in the
    transient fallback), as the sampler's alone did at -40 C. The channel benches now start
-   from zero (``uic``) with the supplies ramped during reset and VCM preset to VDD/2.
+   from zero (``uic``) with the supplies ramped during reset.
 
 Staircase levels ramped instead of stepping
    The first staircase source listed only the new level at each change, so ngspice ramped
@@ -35,11 +35,21 @@ Staircase levels ramped instead of stepping
    24 codes high (22 LSB after the endpoint fit at tt and ff_hot). Each change now holds
    the old level up to the step.
 
-First conversion after reset off at ss_cold (open)
-   At ss_cold the first conversion after reset reads about 2 LSB high, in the convert
+First conversion after reset off at ss_cold
+   At ss_cold the first conversion after reset read about 2 LSB high, in the convert
    bench (residual 1.79 LSB, every later one within 0.61 LSB) and in the staircase, where
-   it tilts the endpoint line to 2.53 LSB. At tt and ff_hot the first conversion is as good
-   as the rest. The cause is not traced yet, so the staircase row stays open.
+   it tilted the endpoint line to 2.53 LSB. The channel benches preset VCM to VDD/2 under
+   ``uic`` while the references ramped from zero, so the split decoupling lifted VCM
+   towards VDD: 0.773 V at 10 ns and 0.602 V at 40 ns against 0.54 V, and it drifted by
+   about 10 mV/ns through the first conversion. The benches now start with every node at
+   zero, as the supply ramp leaves it, and hold RST_N for the start-up time of 100 ns.
+
+VCM started 12 to 18 mV low after a supply step
+   With every node starting at zero, the split decoupling put VCM 12 mV (ss_cold) to
+   18 mV (ff_hot) below the references' midpoint, because the node's own load to ground
+   (switch junctions, wire) sits on the lower side. The 100 kohm divider takes 50 to 90 ns
+   a time constant to remove it. The upper decoupling capacitor is now larger by 7.4%,
+   which leaves VCM within 3.2 mV at 10 ns at every corner (``startup``).
 
 Sourced ngspice script ignored
    A file read by ``source`` inside ``.control`` lost its first line and ran nothing,

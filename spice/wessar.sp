@@ -60,6 +60,8 @@ Xwd6 D6 VSSA cparasitic c=2f
 Xwe7 E7 VSSA cparasitic c=2f
 Xwd7 D7 VSSA cparasitic c=2f
 
+.include $ROOT/spice/logic_timing.sp
+
 * logic inputs, each loaded by one kit buffer
 Xinrst_n RST_N_buf RST_N VDDD VSSD sg13g2_buf_1
 Xinphase2 PHASE2_buf PHASE2 VDDD VSSD sg13g2_buf_1
@@ -76,7 +78,6 @@ Xinld2 LD2_buf LD2 VDDD VSSD sg13g2_buf_1
 Xinld1 LD1_buf LD1 VDDD VSSD sg13g2_buf_1
 Xinld0 LD0_buf LD0 VDDD VSSD sg13g2_buf_1
 Ainputs [RST_N_buf PHASE2_buf PHASE1_buf PHASE0_buf CLK_buf Q_buf LE3_buf LE2_buf LE1_buf LE0_buf LD3_buf LD2_buf LD1_buf LD0_buf] [RST_N_dig PHASE2_dig PHASE1_dig PHASE0_dig CLK_dig Q_dig LE3_dig LE2_dig LE1_dig LE0_dig LD3_dig LD2_dig LD1_dig LD0_dig] logic_in
-.model logic_in adc_bridge(in_low={0.4*vddd} in_high={0.6*vddd} rise_delay=1p fall_delay=1p)
 
 * co-simulated logic
 * The model's own output delay is cut to 1 ps, because the clock-to-output of
@@ -85,11 +86,7 @@ Alogic [RST_N_dig PHASE2_dig PHASE1_dig PHASE0_dig CLK_dig Q_dig LE3_dig LE2_dig
 .model wessar_logic_cosim d_cosim(simulation="$ROOT/build/logic/wessar_cosim.so" delay=1p)
 
 * logic outputs, each through a kit buffer
-* The bridge ramps over twice the logic's clock-to-output, so each output
-* crosses mid-rail about tq_logic after its clock edge (0.25 ns at 1.2 V).
-.param tq_logic={0.25n*pow(1.2/vddd, 8)}
 Aoutputs [SAMPLE_dig CEN_dig ARM3_dig ARM2_dig ARM1_dig ARM0_dig SEL3_dig SEL2_dig SEL1_dig SEL0_dig E7_dig E6_dig E5_dig E4_dig RE3_dig RE2_dig RE1_dig RE0_dig D7_dig D6_dig D5_dig D4_dig RD3_dig RD2_dig RD1_dig RD0_dig DOUT8_dig DOUT7_dig DOUT6_dig DOUT5_dig DOUT4_dig DOUT3_dig DOUT2_dig DOUT1_dig DOUT0_dig DVALID_dig] [SAMPLE_ramp CEN_ramp ARM3_ramp ARM2_ramp ARM1_ramp ARM0_ramp SEL3_ramp SEL2_ramp SEL1_ramp SEL0_ramp E7_ramp E6_ramp E5_ramp E4_ramp RE3_ramp RE2_ramp RE1_ramp RE0_ramp D7_ramp D6_ramp D5_ramp D4_ramp RD3_ramp RD2_ramp RD1_ramp RD0_ramp DOUT8_ramp DOUT7_ramp DOUT6_ramp DOUT5_ramp DOUT4_ramp DOUT3_ramp DOUT2_ramp DOUT1_ramp DOUT0_ramp DVALID_ramp] logic_out
-.model logic_out dac_bridge(out_low=0 out_high={vddd} out_undef={vddd/2} input_load=1f t_rise={2*tq_logic} t_fall={2*tq_logic})
 Xoutsample SAMPLE SAMPLE_ramp VDDD VSSD sg13g2_buf_4
 Xoutcen CEN CEN_ramp VDDD VSSD sg13g2_buf_2
 Xoutarm3 ARM3 ARM3_ramp VDDD VSSD sg13g2_buf_1

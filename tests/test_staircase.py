@@ -47,3 +47,30 @@ def test_levels_step_rather_than_ramp():
     positive = _points(staircase.source_lines(1.2, levels)[0])
     steps = [t1 - t0 for (t0, v0), (t1, v1) in zip(positive, positive[1:]) if v1 != v0]
     assert max(steps) <= 0.11e-9
+
+
+# Release time of the fixture
+
+def test_release_time_reads_the_fixture(tmp_path):
+    fixture = tmp_path / "fixture.sp"
+    fixture.write_text("* fixture\n.param tstart=100n\n.param trelease=102.5n\n")
+    assert staircase.release_time(fixture) == pytest.approx(102.5e-9)
+
+
+def test_first_sample_follows_the_fixture():
+    release = staircase.release_time(staircase.HERE / "channel_fixture.sp")
+    assert staircase.FIRST_SAMPLE == pytest.approx(release + 7.9e-9)
+
+
+@pytest.mark.parametrize("text", ["", "* no release here\n", ".param trelease=\n",
+                                  ".param trelease=102.5u\n", ".param treleased=102.5n\n"])
+def test_release_time_rejects_garbled_fixture(tmp_path, text):
+    fixture = tmp_path / "fixture.sp"
+    fixture.write_text(text)
+    with pytest.raises(ValueError):
+        staircase.release_time(fixture)
+
+
+def test_release_time_rejects_missing_fixture(tmp_path):
+    with pytest.raises(OSError):
+        staircase.release_time(tmp_path / "absent.sp")

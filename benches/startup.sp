@@ -1,0 +1,78 @@
+wessar startup: start-up time, then a reset that cuts a conversion
+.include $ROOT/benches/channel_fixture.sp
+.csparam trelease={trelease}
+.csparam tup={tup}
+
+* DC input at +37% of full scale through 100 ohm per side
+.param level={0.37*vdd}
+Vsigp srcp 0 {vdd/2 + level/2}
+Vsign srcn 0 {vdd/2 - level/2}
+Rsp srcp vinp 100
+Rsn srcn vinn 100
+
+* RST_N: released after t_start, asserted again in the overlapped bits of the
+* third conversion and released three clocks later at the usual point of the clock
+.param tcut={trelease + 7.9n + 80n + 30n}
+.param trestart={trelease + 125n}
+.csparam trestart={trestart}
+Vrst rst_n 0 pwl(0 0 {trelease-0.1n} 0 {trelease} {vddd} {tcut} {vddd} {tcut+0.1n} 0
++ {trestart-0.1n} 0 {trestart} {vddd})
+
+.option reltol=1e-3
+
+.control
+save v(half) v(halfd) v(vdda) v(vrefp) v(vrefn) v(xdut.vcm) v(dvalid)
++ v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
++ v(xdut.xbootp.ctop) v(xdut.xbootn.ctop)
++ v(xdut.xdrv7.ctop) v(xdut.xdrv6.ctop) v(xdut.xdrv5.ctop) v(xdut.xdrv4.ctop)
++ v(xdut.xdrv3.ctop) v(xdut.xdrv2.ctop) v(xdut.xdrv1.ctop) v(xdut.xdrv0.ctop)
+let tstop = trestart + 50n
+tran 50p $&tstop uic
+let h = v(half)[0]
+let vsup = 2*h
+
+* last time in reset that VCM or a boost capacitor was not yet ready
+* VCM must sit within 2 mV of the references' midpoint, and every boost
+* capacitor within 1% of the supply.
+let inreset = time lt trelease
+let vcmerr = abs(v(xdut.vcm) - (v(vrefp) + v(vrefn))/2)
+let late = vecmax(time * inreset * (vcmerr gt 2m))
+foreach node xbootp xbootn xdrv7 xdrv6 xdrv5 xdrv4 xdrv3 xdrv2 xdrv1 xdrv0
+  let low = v(xdut.{$node}.ctop) lt 0.99*vsup
+  let late = max(late, vecmax(time * inreset * low))
+end
+let t_start_ns = (late - tup)*1e9
+meas tran vcm_release find v(xdut.vcm) at=$&trelease
+meas tran vrefp_release find v(vrefp) at=$&trelease
+let vcm_error_mv = (vcm_release - vrefp_release/2)*1e3
+
+* codes at each DVALID: two conversions, the cut one, then one whole
+let conversions = 3
+source $ROOT/benches/read_codes.ngs
+
+* count DVALID pulses, and find the last one
+let above = v(dvalid) gt hd
+let n = length(above)
+let rising = above[1,n-1] * (1 - above[0,n-2])
+let pulses = mean(rising) * (n - 1)
+meas tran tlast when v(dvalid)=$&hd rise=3
+
+* count errors
+* A pulse too many or too few, a pulse for the cut conversion, and a first
+* conversion after start-up or after the reset more than 1 LSB from the second.
+let reset_errors = abs(pulses - 3)
+if tlast < trestart
+  let reset_errors = reset_errors + 1
+end
+if abs(codes[0] - codes[1]) > 1
+  let reset_errors = reset_errors + 1
+end
+if abs(codes[2] - codes[1]) > 1
+  let reset_errors = reset_errors + 1
+end
+echo "vcm_error_mv = $&vcm_error_mv"
+echo "t_start_ns = $&t_start_ns"
+echo "dvalid_pulses = $&pulses"
+echo "reset_errors = $&reset_errors"
+.endc
+.end
