@@ -160,9 +160,10 @@ meas tran vb1 find vdt at=$&thb
 
 * clock-to-output and clock delay on the probe edge
 let hd = v(vddd)[length(v(vddd)) - 1] / 2
-meas tran tpclk when v(pclk)=$&hd rise=1
-meas tran tpq when v(pq)=$&hd rise=1
-meas tran tpclkc when v(pclkc)=$hv rise=1
+* The search starts after the supply ramp, whose edge the buffers pass on.
+meas tran tpclk when v(pclk)=$&hd rise=1 td=2n
+meas tran tpq when v(pq)=$&hd rise=1 td=$&tpclk
+meas tran tpclkc when v(pclkc)=$hv rise=1 td=$&tpclk
 let t_q = tpq - tpclk
 let t_d = tpclkc - tpclk
 let window = 2.5n + t_d - t_q

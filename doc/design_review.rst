@@ -156,3 +156,99 @@ Second review
        hysteresis.
      - Own row ``comparator_hysteresis`` (``comp_hysteresis.unresolved_mv``); the
        model's part comes with the model.
+
+Review of the first landing
+---------------------------
+
+The first transistor build was read block by block, a whole-channel run at ss_cold was read
+as waveforms, and the revised plan was worked through again by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R3-1
+     - The channel benches preset VCM to VDD/2 under ``uic`` while the references
+       ramped from zero, so VCM sat at 0.773 V at 10 ns and 0.602 V at 40 ns against
+       0.54 V at ss_cold, and the first conversion read 1.8 to 2.5 LSB off.
+     - high
+     - Every channel bench starts with every node at zero as the supply ramp leaves
+       it, and holds RST_N for the start-up time of 100 ns. The upper half of the VCM
+       decoupling is larger by the node's own load, so VCM starts within 3.2 mV of
+       the references' midpoint.
+     - Own rows ``start_up`` (``startup.t_start_ns``) and ``reset_cut``
+       (``startup.reset_errors``: a reset in the third conversion raises no DVALID
+       for it, and the next whole conversion reads within 1 LSB).
+   * - R3-2
+     - ``make dr2`` at ss_cold read 241 for 248 at 0.2 mV above the negative D3
+       threshold. CLKC falls 1.69 ns after the clock edge, the fallback starts only
+       then, and the register took the latch at the next edge.
+     - high
+     - OVERLAP_FIX
+     - OVERLAP_COVER
+   * - R3-3
+     - The output bridges put 0.25 ns x (1.2/vddd)^8 of clock-to-output on the logic,
+       a law with no process or temperature term, while 1.02 ns was measured at the
+       pin at ss_cold.
+     - medium
+     - The law is kept in one place (``spice/logic_timing.sp``), which every bench
+       that models the logic's pins includes, until the stock flow's timing report
+       gives the clock-to-output at each corner.
+     - Open until the logic's flow runs. ``convert`` and ``settle`` print the
+       measured ``t_q_ns``.
+   * - R3-4
+     - At ss_cold a decision at the design target plus the multiplexer (0.26 ns) and
+       the driver (0.8 ns) moves C3 0.44 ns before the next evaluation, which leaves
+       about twice the 1/8 LSB budget.
+     - high
+     - PATH_FIX
+     - PATH_COVER
+   * - R3-5
+     - The boosted VCM switch gates and the sampler's gate were measured only while
+       designing, and ``vox_max_v`` had no row.
+     - medium
+     - Own row ``oxide`` on the settle bench, at most 1.65 V.
+     - ``oxide`` (``settle.vox_max_v``) at -40, 27 and 85 C at every corner.
+   * - R3-6
+     - The settle bench timed the C7 step 2.2 ns after E7, while the window from E7
+       at the driver to the next evaluation is T + t_d - t_q, 2.0 ns at ss_cold.
+     - medium
+     - The settle bench measures t_q (through the channel's clock buffers, the
+       logic's output bridge and a kit buffer) and t_d (through a second comparator's
+       clock driver) on one clock edge, and reads the C7 step T + t_d - t_q after E7
+       reaches its driver.
+     - Own row ``dac_settle``; the bench prints ``dac_window_ns``.
+   * - R3-7
+     - Levels 0.2 mV from a threshold are resolved before CLKC falls, so they never
+       reach the fallback, and D1 was not tested.
+     - medium
+     - FALLBACK_FIX
+     - FALLBACK_COVER
+   * - R3-8
+     - At the clear, a VCM switch whose plate sits at VREFN turns on with its gate at
+       the boosted level, up to 1.98 V gate to drain at ff_hot.
+     - medium
+     - The CMG lift is slowed in proportion to the bit's load, so CMG passes
+       1.65 V above a rail plate only after the plate has left the rail.
+     - ``oxide`` checks every VCM switch gate to source and to drain on both sides,
+       and every device of each boost circuit, while held codes of both polarities are
+       cleared through the real drivers.
+   * - R3-9
+     - SAMPLE falls t_q after the falling edge of clock 1, so the first evaluation
+       comes T/2 + t_d - t_q after it, 0.79 ns at ss_cold, not 1.0 ns.
+     - low
+     - The budget counts t_q. The sampling switch is off before the first
+       evaluation, so only margin is lost.
+     - ``convert`` prints ``t_first_eval_ns``, from SAMPLE falling at the sampler to
+       the first CLKC at the StrongARM.
+   * - R3-10
+     - Bit errors of +0.25, -0.25 and -0.25 LSB on C6, C5 and C4, each inside a
+       per-bit limit of 0.25 LSB, give 0.75 LSB of DNL at one transition.
+     - low
+     - The cdac's own row bounds the DNL computed from the extracted weights.
+     - ``cdac_dnl`` in ``signoff/cdac.toml`` (at most 0.2 LSB at every corner).
