@@ -53,6 +53,12 @@ pin t_q is 0.44 ns at tt and 0.23 ns at ff_hot, and the clock to CLKC at the Str
 is 0.40 ns at tt and 0.32 ns at ff_hot (1.02 and 0.56 ns at ss_cold).
 The comparator's input capacitance in precharge is 34 fF per side (comp_delay).
 
+## Start-up
+
+Hold RST_N low for at least 100 ns after the supplies are up. VCM then sits within 2 mV
+of the references' midpoint and every boost capacitor is charged. The `startup` bench
+measures this time at every corner and cuts a conversion with a reset.
+
 ## Use
 
 You need ngspice 45 with OSDI and XSPICE, Verilator, Icarus Verilog, Yosys, Python 3 with
