@@ -6,7 +6,10 @@ LOGIC_DIR   := build/logic
 LOGIC_LIB   := $(LOGIC_DIR)/wessar_cosim.so
 PYTHON      ?= python3
 
-.PHONY: test typical dr2 signoff logic-lib logic-smoke logic-check logic-lint test-measure
+KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+CDAC_GDS     := build/layout/cdac.gds
+
+.PHONY: test typical dr2 signoff logic-lib logic-smoke logic-check logic-lint test-measure layout extract
 
 SIGNOFF_CONFIG := signoff/wessar.toml
 
@@ -14,7 +17,7 @@ SIGNOFF_CONFIG := signoff/wessar.toml
 test: logic-lib logic-smoke logic-check logic-lint test-measure signoff
 
 # Sign off every configuration, then list what is still open
-signoff: logic-lib
+signoff: logic-lib layout
 	@for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    echo "signoff run $$config"; \
@@ -27,6 +30,19 @@ signoff: logic-lib
 typical: logic-lib
 	signoff sim $(SIGNOFF_CONFIG) convert --corner tt
 	$(PYTHON) benches/plot_typical.py build/signoff/wessar.sim.convert/spec/convert/tt/run.log doc/typical.png
+
+# Draw the cdac and take its picture
+layout: $(CDAC_GDS) doc/cdac_layout.png
+
+$(CDAC_GDS): layout/cdac.py
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/cdac.py
+
+doc/cdac_layout.png: $(CDAC_GDS) layout/picture.py
+	klayout -zz -rd gds=$(CDAC_GDS) -rd lyp=$(KLAYOUT_TECH)/tech/sg13g2.lyp -rd png=$@ -r layout/picture.py
+
+# Convert the DC staircase at the typical corner on the extracted cdac
+extract: logic-lib layout
+	signoff sim $(SIGNOFF_CONFIG) staircase --corner tt
 
 # Convert DC levels at the D4 and D3 thresholds at ss_cold
 dr2: logic-lib
@@ -76,4 +92,4 @@ logic-lint: $(COSIM_TOP) $(RTL_SOURCES)
 
 # Test the measurement code
 test-measure:
-	$(PYTHON) -m pytest -q tests/test_measure.py tests/test_staircase.py
+	$(PYTHON) -m pytest -q tests/test_measure.py tests/test_staircase.py tests/test_cdac_dnl.py
