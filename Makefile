@@ -27,7 +27,7 @@ signoff: logic-lib layout
 	@cat signoff/pending
 
 # Convert the sine at the typical corner and plot it
-typical: logic-lib
+typical: logic-lib layout
 	signoff sim $(SIGNOFF_CONFIG) convert --corner tt
 	$(PYTHON) benches/plot_typical.py build/signoff/wessar.sim.convert/spec/convert/tt/run.log doc/typical.png
 
@@ -45,7 +45,7 @@ extract: logic-lib layout
 	signoff sim $(SIGNOFF_CONFIG) staircase --corner tt
 
 # Convert DC levels at the D4 and D3 thresholds at ss_cold
-dr2: logic-lib
+dr2: logic-lib layout
 	signoff sim tests/cases/dr2.toml dr2 --corner ss_cold
 
 # Build the d_cosim library
