@@ -6,7 +6,10 @@ LOGIC_DIR   := build/logic
 LOGIC_LIB   := $(LOGIC_DIR)/wessar_cosim.so
 PYTHON      ?= python3
 
-.PHONY: test typical corners mismatch crossed dr2 signoff logic-lib logic-smoke logic-check logic-lint test-measure
+KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+CDAC_GDS     := build/layout/cdac.gds
+
+.PHONY: test typical corners mismatch crossed dr2 signoff logic-lib logic-smoke logic-check logic-lint test-measure layout extract
 
 SIGNOFF_CONFIG := signoff/wessar.toml
 
@@ -14,7 +17,7 @@ SIGNOFF_CONFIG := signoff/wessar.toml
 test: logic-lib logic-smoke logic-check logic-lint test-measure signoff
 
 # Sign off every configuration, then list what is still open
-signoff: logic-lib
+signoff: logic-lib layout
 	@for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    echo "signoff run $$config"; \
@@ -24,12 +27,25 @@ signoff: logic-lib
 	@cat signoff/pending
 
 # Convert the sine at the typical corner and plot it
-typical: logic-lib
+typical: logic-lib layout
 	signoff sim $(SIGNOFF_CONFIG) convert --corner tt
 	$(PYTHON) benches/plot_typical.py build/signoff/wessar.sim.convert/spec/convert/tt/run.log doc/typical.png
 
+# Draw the cdac and take its picture
+layout: $(CDAC_GDS) doc/cdac_layout.png
+
+$(CDAC_GDS): layout/cdac.py
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/cdac.py
+
+doc/cdac_layout.png: $(CDAC_GDS) layout/picture.py
+	klayout -zz -rd gds=$(CDAC_GDS) -rd lyp=$(KLAYOUT_TECH)/tech/sg13g2.lyp -rd png=$@ -r layout/picture.py
+
+# Convert the DC staircase at the typical corner on the extracted cdac
+extract: logic-lib layout
+	signoff sim $(SIGNOFF_CONFIG) staircase --corner tt
+
 # Run the transistor rows at every corner, without mismatch
-corners: logic-lib
+corners: logic-lib layout
 	signoff sim $(SIGNOFF_CONFIG) convert staircase startup settle comp_delay comp_hysteresis \
 	    --corner tt,ss_cold,ff_hot --samples 0 --out build/signoff/corners
 
@@ -39,7 +55,7 @@ mismatch:
 
 # Run each block's shortest bench once at the crossed corners, each at its own temperature
 CROSSED := ss_cold_hv:-40 ff_hot_lv:85 ss_passive_bcs:-40 ff_passive_wcs:85
-crossed:
+crossed: layout
 	@for pair in $(CROSSED); do \
 	    corner=$${pair%%:*}; temp=$${pair##*:}; \
 	    echo "crossed corner $$corner at $$temp C"; \
@@ -48,7 +64,7 @@ crossed:
 	done
 
 # Convert DC levels at the D4 and D3 thresholds at ss_cold
-dr2: logic-lib
+dr2: logic-lib layout
 	signoff sim tests/cases/dr2.toml dr2 --corner ss_cold
 
 # Build the d_cosim library
@@ -95,4 +111,4 @@ logic-lint: $(COSIM_TOP) $(RTL_SOURCES)
 
 # Test the measurement code
 test-measure:
-	$(PYTHON) -m pytest -q tests/test_measure.py tests/test_staircase.py
+	$(PYTHON) -m pytest -q tests/test_measure.py tests/test_staircase.py tests/test_cdac_dnl.py
