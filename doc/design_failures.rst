@@ -93,6 +93,35 @@ Operating point of the sampler failed at -40 C
    gmin and source stepping both ended in NaN. The settle bench starts from zero with
    ramped supplies (``uic``).
 
+Drawn array
+-----------
+
+Top-plate parasitic of 115 fF
+   The first drawing ran each top plate in a 2 um TopMetal1 ring over the Metal5 plane
+   tied to VCM, which extracted 115 fF per side against 17 fF estimated on the schematic.
+   The top plate now runs on TopMetal2 along two rows with one link and no ring, which
+   gives 40 fF (3.9% of 16 units at tt, ``signoff run signoff/cdac.toml``).
+
+DNL of 0.55 LSB on the first extraction
+   The bridge was sized for the estimated 5 fF on the LSB node, while 50.6 fF was
+   extracted, and the C7 and C5 bottom-plate tracks ran under the bridge's bottom plate,
+   which is the top plate, so each of those bits was about 0.2 LSB heavy. The tracks now
+   step aside beside the bridge, and the bridge is 6.85 um square, within 1% of
+   (16 Cu + C_par,LSB) / 15. ``cdac_dnl`` reads 0.134 / 0.172 / 0.088 LSB at tt /
+   ss_cold / ff_hot.
+
+DRC errors on the first run
+   TopMetal1 shield segments were too narrow where they met (TM1.a), a sized Metal5
+   region had bevelled corners off the grid, and the middle pads of the via stacks were
+   under the Metal3 minimum area. The segments now run through the crossing square, the
+   keep-outs are drawn as boxes, and the pads are 0.4 um.
+
+Bridge formula and DNL optimum 0.75% apart
+   The LSB units carry about 0.25 fF more fringe to their bottom plates than the MSB
+   units, from the TopMetal1 joins over their plate edges, so the bridge that the
+   formula gives is not the one with the least DNL. The bridge is kept within 1% of the
+   formula, which leaves 0.028 LSB of margin to the cdac's own DNL row at ss_cold.
+
 Comparator and overlap multiplexer
 ----------------------------------
 
