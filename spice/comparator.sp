@@ -26,11 +26,11 @@ XMD10 CLKC d4 VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.
 Xw1 CLKC VSS cparasitic c=4f
 
 * tail and input pair
-XM0 tail CLKC VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ well above the pair current
-XM1 dp INP tail VSS sg13_lv_nmos w=10u l=0.7u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ half of 14 um2 for offset, L=0.7 for 0.54 V headroom
-XM1b dp INP tail VSS sg13_lv_nmos w=10u l=0.7u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ second half of M1
-XM2 dn INN tail VSS sg13_lv_nmos w=10u l=0.7u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ half of 14 um2 for offset, L=0.7 for 0.54 V headroom
-XM2b dn INN tail VSS sg13_lv_nmos w=10u l=0.7u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ second half of M2
+XM0 tail CLKC VSS VSS sg13_lv_nmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u $ limits the pair current at ff_hot, so the pair integrates longer before the latch fires
+XM1 dp INP tail VSS sg13_lv_nmos w=15u l=0.5u as=5.1p ad=5.1p ps=30.68u pd=30.68u $ half of 15 um2, wide and 0.5 um long for gm/ID at ff_hot
+XM1b dp INP tail VSS sg13_lv_nmos w=15u l=0.5u as=5.1p ad=5.1p ps=30.68u pd=30.68u $ second half of M1
+XM2 dn INN tail VSS sg13_lv_nmos w=15u l=0.5u as=5.1p ad=5.1p ps=30.68u pd=30.68u $ half of 15 um2, wide and 0.5 um long for gm/ID at ff_hot
+XM2b dn INN tail VSS sg13_lv_nmos w=15u l=0.5u as=5.1p ad=5.1p ps=30.68u pd=30.68u $ second half of M2
 
 * regenerative latch
 XM3 xp xn dp VSS sg13_lv_nmos w=8u l=0.3u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 2.4 um2 for offset, L=0.3 for most current per fF near 0.5 V
