@@ -63,11 +63,15 @@ Clock k starts at the rising edge k of CLK (T = 2.5 ns).
        next edge
    * - 10 to 13
      - the comparator decides D4..D1, and each capture latch moves C3..C0 within the
-       same clock
+       same clock, through its multiplexer (SEL[j] high in clocks 13-j to 15-j)
+   * - 11 to 14
+     - the register takes each capture latch at the edge that ends the clock after
+       its decision, when the latch is final even after a fallback
    * - 14
      - the comparator decides D0
    * - rising edge of 15
-     - DOUT loads, DVALID rises
+     - DOUT loads D8..D2 from the register, D1 from its capture latch and D0 from the
+       comparator, DVALID rises
 
 In reset SAMPLE, CEN, ARM and SEL are low and every E is high, so the boost capacitors of
 the sampling switches and of the VCM switch gates are charged before the first
