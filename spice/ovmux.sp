@@ -59,16 +59,16 @@ Xw2 bn VSS cparasitic c=1f
 * latch outputs
 XME1 LE an le1 VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ series pair, drives a gate and the logic
 XME2 le1 bn VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ series pair, drives a gate and the logic
-XME3 LE an VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ rising edge is the timed one
-XME4 LE bn VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ rising edge is the timed one
+XME3 LE an VDD VDD sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ rising edge is the timed one, into the discharge gate
+XME4 LE bn VDD VDD sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ rising edge is the timed one, into the discharge gate
 XME5 LD an VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives a gate and the logic
 XME6 LD an VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ rising edge is the timed one
 
 * select latch or register
 XMS1 seln SEL VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ local select complement
 XMS2 seln SEL VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ local select complement
-XMS3 LE SEL E VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ pass gate into one refdrv
-XMS4 LE seln E VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ pass gate into one refdrv
+XMS3 LE SEL E VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ pass gate into one refdrv, timed
+XMS4 LE seln E VDD sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ pass gate into one refdrv, timed
 XMS5 RE seln E VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ pass gate into one refdrv
 XMS6 RE SEL E VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ pass gate into one refdrv
 XMS7 LD SEL D VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ pass gate into one refdrv
