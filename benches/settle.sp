@@ -130,18 +130,18 @@ Xwpclkc pclkc 0 cparasitic c=26f
 
 .control
 save v(topp) v(topn) v(sample) v(e7) v(half) v(vinp) v(vinn) v(vdda) v(vddd) v(vcm)
-+ v(pclk) v(pq) v(pclkc)
++ v(pclk) v(pq) v(pclkc) v(e6) v(e5) v(e4) v(e3) v(e2) v(e1) v(e0)
 + v(cmg7) v(cmg6) v(cmg5) v(cmg4) v(cmg3) v(cmg2) v(cmg1) v(cmg0)
 + v(xdac.bp7) v(xdac.bp6) v(xdac.bp5) v(xdac.bp4) v(xdac.bp3) v(xdac.bp2) v(xdac.bp1) v(xdac.bp0)
 + v(xdac.bn7) v(xdac.bn6) v(xdac.bn5) v(xdac.bn4) v(xdac.bn3) v(xdac.bn2) v(xdac.bn1) v(xdac.bn0)
-+ v(xdrv7.ctop) v(xdrv7.hold) v(xdrv7.cmon) v(xdrv7.hx) v(xdrv7.late) v(xdrv7.mid) v(xdrv7.cmidle) v(xdrv7.cbot) v(xdrv7.cbn) v(xdrv7.k1)
-+ v(xdrv6.ctop) v(xdrv6.hold) v(xdrv6.cmon) v(xdrv6.hx) v(xdrv6.late) v(xdrv6.mid) v(xdrv6.cmidle) v(xdrv6.cbot) v(xdrv6.cbn) v(xdrv6.k1)
-+ v(xdrv5.ctop) v(xdrv5.hold) v(xdrv5.cmon) v(xdrv5.hx) v(xdrv5.late) v(xdrv5.mid) v(xdrv5.cmidle) v(xdrv5.cbot) v(xdrv5.cbn) v(xdrv5.k1)
-+ v(xdrv4.ctop) v(xdrv4.hold) v(xdrv4.cmon) v(xdrv4.hx) v(xdrv4.late) v(xdrv4.mid) v(xdrv4.cmidle) v(xdrv4.cbot) v(xdrv4.cbn) v(xdrv4.k1)
-+ v(xdrv3.ctop) v(xdrv3.hold) v(xdrv3.cmon) v(xdrv3.hx) v(xdrv3.late) v(xdrv3.mid) v(xdrv3.cmidle) v(xdrv3.cbot) v(xdrv3.cbn) v(xdrv3.k1)
-+ v(xdrv2.ctop) v(xdrv2.hold) v(xdrv2.cmon) v(xdrv2.hx) v(xdrv2.late) v(xdrv2.mid) v(xdrv2.cmidle) v(xdrv2.cbot) v(xdrv2.cbn) v(xdrv2.k1)
-+ v(xdrv1.ctop) v(xdrv1.hold) v(xdrv1.cmon) v(xdrv1.hx) v(xdrv1.late) v(xdrv1.mid) v(xdrv1.cmidle) v(xdrv1.cbot) v(xdrv1.cbn) v(xdrv1.k1)
-+ v(xdrv0.ctop) v(xdrv0.hold) v(xdrv0.cmon) v(xdrv0.hx) v(xdrv0.late) v(xdrv0.mid) v(xdrv0.cmidle) v(xdrv0.cbot) v(xdrv0.cbn) v(xdrv0.k1)
++ v(xdrv7.ctop) v(xdrv7.hold) v(xdrv7.cmon) v(xdrv7.hx) v(xdrv7.late) v(xdrv7.mid) v(xdrv7.cbot) v(xdrv7.cbn) v(xdrv7.k1)
++ v(xdrv6.ctop) v(xdrv6.hold) v(xdrv6.cmon) v(xdrv6.hx) v(xdrv6.late) v(xdrv6.mid) v(xdrv6.cbot) v(xdrv6.cbn) v(xdrv6.k1)
++ v(xdrv5.ctop) v(xdrv5.hold) v(xdrv5.cmon) v(xdrv5.hx) v(xdrv5.late) v(xdrv5.mid) v(xdrv5.cbot) v(xdrv5.cbn) v(xdrv5.k1)
++ v(xdrv4.ctop) v(xdrv4.hold) v(xdrv4.cmon) v(xdrv4.hx) v(xdrv4.late) v(xdrv4.mid) v(xdrv4.cbot) v(xdrv4.cbn) v(xdrv4.k1)
++ v(xdrv3.ctop) v(xdrv3.hold) v(xdrv3.cmon) v(xdrv3.hx) v(xdrv3.late) v(xdrv3.mid) v(xdrv3.cbot) v(xdrv3.cbn) v(xdrv3.k1)
++ v(xdrv2.ctop) v(xdrv2.hold) v(xdrv2.cmon) v(xdrv2.hx) v(xdrv2.late) v(xdrv2.mid) v(xdrv2.cbot) v(xdrv2.cbn) v(xdrv2.k1)
++ v(xdrv1.ctop) v(xdrv1.hold) v(xdrv1.cmon) v(xdrv1.hx) v(xdrv1.late) v(xdrv1.mid) v(xdrv1.cbot) v(xdrv1.cbn) v(xdrv1.k1)
++ v(xdrv0.ctop) v(xdrv0.hold) v(xdrv0.cmon) v(xdrv0.hx) v(xdrv0.late) v(xdrv0.mid) v(xdrv0.cbot) v(xdrv0.cbn) v(xdrv0.k1)
 + v(xbootp.gate) v(xbootp.ctop) v(xbootp.cbot) v(xbootp.hold) v(xbootp.mid) v(xbootp.sampleb) v(xbootp.sampled)
 + v(xbootn.gate) v(xbootn.ctop) v(xbootn.cbot) v(xbootn.hold) v(xbootn.mid) v(xbootn.sampleb) v(xbootn.sampled)
 
@@ -260,7 +260,7 @@ foreach k 0 1 2 3 4 5 6 7
   let x = max(x, max(abs(vc - v(xdrv{$k}.hx)), abs(v(xdrv{$k}.k1) - v(xdrv{$k}.hx))))
   let x = max(x, max(abs(vl - vh), abs(vl - v(vcm))))
   let x = max(x, max(abs(v(vdda) - vg), abs(v(vdda) - vm)))
-  let x = max(x, abs(v(xdrv{$k}.cmidle) - vm))
+  let x = max(x, abs(v(e{$k}) - vm))
   let x = max(x, max(abs(vn - v(xdrv{$k}.cbot)), abs(vn - v(vdda))))
   let voxdrv = max(voxdrv, vecmax(x))
 end
