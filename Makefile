@@ -111,4 +111,4 @@ logic-lint: $(COSIM_TOP) $(RTL_SOURCES)
 
 # Test the measurement code
 test-measure:
-	$(PYTHON) -m pytest -q tests/test_measure.py tests/test_staircase.py tests/test_cdac_dnl.py
+	$(PYTHON) -m pytest -q tests/test_measure.py tests/test_staircase.py tests/test_cdac_dnl.py tests/test_overlap_post.py
