@@ -57,7 +57,7 @@ logic-smoke: $(LOGIC_LIB)
 	@echo "running tests/cases/cosim_smoke.sp"
 	ngspice -b tests/cases/cosim_smoke.sp > $(LOGIC_DIR)/cosim_smoke.log 2>&1 \
 	    || { cat $(LOGIC_DIR)/cosim_smoke.log; exit 1; }
-	@grep -E "^(cut sample|frame |dvalid rises|arm3 rises|sel0 falls|[0-9]+ of 12)" $(LOGIC_DIR)/cosim_smoke.log || true
+	@grep -E "^(cut sample|frame |dvalid rises|arm3 rises|sel0 falls|cen held|[0-9]+ of 13)" $(LOGIC_DIR)/cosim_smoke.log || true
 	@grep -q "^cosim smoke passed" $(LOGIC_DIR)/cosim_smoke.log || { echo "cosim smoke failed"; exit 1; }
 	@echo "cosim smoke passed"
 

@@ -6,7 +6,8 @@ module out_reg (
     input  logic       sample,
     input  logic       strobe_clear,
     input  logic       strobe_out,
-    input  logic [7:0] d,
+    input  logic [7:1] d,
+    input  logic       ld,
     input  logic       q,
     output logic [8:0] dout,
     output logic       dvalid
@@ -25,8 +26,10 @@ module out_reg (
             // falling edge of clock 15, which a conversion cut by reset misses.
             if (strobe_clear && sample) whole <= 1'b1;
 
-            // Load the code with D0 from the comparator
-            if (strobe_out) dout <= {d, q};
+            // Load the code with D1 from its latch and D0 from the comparator
+            // The register takes D1 at this same edge, so its own copy is not
+            // ready yet.
+            if (strobe_out) dout <= {d, ld, q};
             dvalid <= strobe_out & whole;
         end
 

@@ -66,17 +66,20 @@ module phase_gen (
         end else begin
             for (int j = 0; j < 4; j++) begin
                 arm[j] <= slot[12 - j];
-                sel[j] <= slot[12 - j] | slot[13 - j];
+                sel[j] <= slot[12 - j] | slot[13 - j] | slot[14 - j];
             end
         end
 
     // Strobe the register at the end of each clock
+    // An overlap latch is taken at the end of the clock after its evaluation
+    // clock, because its fallback path only starts when CLKC falls and can end
+    // after the evaluation clock does.
     assign strobe_clear = slot[15];
     assign strobe_out   = slot[14];
     always_comb
         for (int j = 0; j < 4; j++) begin
             strobe_msb[j] = slot[8 - 2 * j];
-            strobe_lsb[j] = slot[13 - j];
+            strobe_lsb[j] = slot[14 - j];
         end
 
 endmodule

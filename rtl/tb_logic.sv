@@ -69,8 +69,17 @@ module tb_logic;
     // Comparator and overlap latch stand-in
     // The DAC subtracts each moved capacitor from the held input. An overlapped
     // capacitor follows its latch while SEL is high and the register otherwise.
+    // A latch that falls back to Q is final only after CLKC has fallen, which can
+    // be later than the end of its evaluation clock, so LE and LD are unknown
+    // from the decision until T_FINAL after the evaluation edge. A register that
+    // takes a latch at the end of its evaluation clock then stores an unknown.
+    localparam real T_FINAL = PERIOD + 0.2;
+
     real vin = 0.0;
     real held = 0.0;
+    bit [3:0] armed_taken = 4'd0;
+    bit [3:0] pending = 4'd0;
+    bit [3:0] pending_value = 4'd0;
 
     function automatic real dac_level();
         real level;
@@ -94,16 +103,32 @@ module tb_logic;
             #(T_CMP);
             Q = (held - dac_level()) > 0.0;
             for (int j = 0; j < 4; j++)
-                if (ARM[j] === 1'b1 && !LE[j]) begin
-                    LE[j] = 1'b1;
-                    LD[j] = Q;
+                if (ARM[j] === 1'b1 && !armed_taken[j]) begin
+                    armed_taken[j] = 1'b1;
+                    pending[j] = 1'b1;
+                    pending_value[j] = Q;
+                    LE[j] = 1'bx;
+                    LD[j] = 1'bx;
                 end
         end
+
+    // Settle the latches one clock after their decision
+    always @(posedge CLK) begin
+        #(T_FINAL - PERIOD);
+        for (int j = 0; j < 4; j++)
+            if (pending[j]) begin
+                pending[j] = 1'b0;
+                LE[j] = 1'b1;
+                LD[j] = pending_value[j];
+            end
+    end
 
     always @(SAMPLE)
         if (SAMPLE === 1'b1) begin
             LE = 4'd0;
             LD = 4'd0;
+            armed_taken = 4'd0;
+            pending = 4'd0;
         end
 
     // Reference clock number
@@ -137,7 +162,7 @@ module tb_logic;
                 case (ref_clock)
                     0:              ref_enable = 8'd0;
                     3, 5, 7, 9:     ref_enable[7 - (ref_clock - 3) / 2] = 1'b1;
-                    11, 12, 13, 14: ref_enable[14 - ref_clock] = 1'b1;
+                    12, 13, 14, 15: ref_enable[15 - ref_clock] = 1'b1;
                     default: ;
                 endcase
             end
@@ -159,8 +184,14 @@ module tb_logic;
             check(CEN == (!first_clock && CEN_EARLY[ref_clock]), "CEN, first half");
             for (int j = 0; j < 4; j++) begin
                 check(ARM[j] == (!first_clock && ref_clock == 13 - j), $sformatf("ARM[%0d]", j));
-                check(SEL[j] == (!first_clock && (ref_clock == 13 - j || ref_clock == 14 - j)),
+                check(SEL[j] == (!first_clock && ref_clock >= 13 - j && ref_clock <= 15 - j),
                       $sformatf("SEL[%0d]", j));
+
+                // Hand over between equal levels in the last clock of SEL
+                if (ref_whole && ref_clock == 15 - j)
+                    check(E[j] === LE[j] && D[j] === LD[j],
+                          $sformatf("register E/D[%0d] = %b%b, latch %b%b at the hand-over",
+                                    j, E[j], D[j], LE[j], LD[j]));
             end
             check(DVALID == (ref_clock == 15 && ref_whole), "DVALID window");
             if (ref_whole) check(E == ref_enable, $sformatf("E = %b, expected %b", E, ref_enable));

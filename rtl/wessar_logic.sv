@@ -57,7 +57,8 @@ module wessar_logic (
         .sample       (SAMPLE),
         .strobe_clear (strobe_clear),
         .strobe_out   (strobe_out),
-        .d            (D),
+        .d            (D[7:1]),
+        .ld           (LD[0]),
         .q            (Q),
         .dout         (DOUT),
         .dvalid       (DVALID)

@@ -48,6 +48,7 @@ let t_arm3 = -1
 let t_arm2 = -1
 let t_arm1 = -1
 let t_sel0_fall = -1
+let t_sel0_rise = -1
 let t_cen_rise = -1
 let t_cen_fall = -1
 
@@ -63,6 +64,7 @@ meas tran t_dvalid_next when v(dvalid_a)=0.6 rise=2
 meas tran t_arm3 when v(arm3_a)=0.6 rise=2
 meas tran t_arm2 when v(arm2_a)=0.6 rise=2
 meas tran t_arm1 when v(arm1_a)=0.6 rise=2
+meas tran t_sel0_rise when v(sel0_a)=0.6 rise=2
 meas tran t_sel0_fall when v(sel0_a)=0.6 fall=2
 meas tran t_cen_rise when v(cen_a)=0.6 rise=10
 meas tran t_cen_fall when v(cen_a)=0.6 fall=10
@@ -78,12 +80,14 @@ let arm3_lag = (t_arm3 - t_sample_rise) * 1e9
 let arm_step = (t_arm2 - t_arm3) * 1e9
 let arm_step2 = (t_arm1 - t_arm2) * 1e9
 let sel0_end = (t_sel0_fall - t_sample_rise) * 1e9
+let sel0_width = (t_sel0_fall - t_sel0_rise) * 1e9
 let cen_long = (t_cen_fall - t_cen_rise) * 1e9
 echo "cut sample high $&cut_width ns, first whole sample high $&sample_width ns"
 echo "frame $&frame ns, dvalid high $&dvalid_width ns every $&dvalid_period ns"
 echo "dvalid rises $&dvalid_ahead ns before the next sample"
 echo "arm3 rises $&arm3_lag ns after sample, arm2 and arm1 follow by $&arm_step and $&arm_step2 ns"
-echo "sel0 falls $&sel0_end ns after sample, cen held $&cen_long ns over clocks 10 to 14"
+echo "sel0 falls $&sel0_end ns after sample, high $&sel0_width ns"
+echo "cen held $&cen_long ns over clocks 10 to 14"
 
 * Count the checks that pass, so that a failed expression cannot pass
 let good = 0
@@ -97,10 +101,11 @@ let good = good + (t_dvalid_rise gt t_sample_rise)
 let good = good + (abs(arm3_lag - 26.25) lt 0.1)
 let good = good + (abs(arm_step - 2.5) lt 0.1)
 let good = good + (abs(arm_step2 - 2.5) lt 0.1)
-let good = good + (abs(sel0_end - 38.75) lt 0.1)
+let good = good + (abs(sel0_end - 41.25) lt 0.1)
+let good = good + (abs(sel0_width - 7.5) lt 0.1)
 let good = good + (abs(cen_long - 12.5) lt 0.1)
-echo "$&good of 12 checks passed"
-if good = 12
+echo "$&good of 13 checks passed"
+if good = 13
   echo "cosim smoke passed"
   quit 0
 end
