@@ -6,7 +6,7 @@ LOGIC_DIR   := build/logic
 LOGIC_LIB   := $(LOGIC_DIR)/wessar_cosim.so
 PYTHON      ?= python3
 
-.PHONY: test typical dr2 signoff logic-lib logic-smoke logic-check logic-lint test-measure
+.PHONY: test typical overlap signoff logic-lib logic-smoke logic-check logic-lint test-measure
 
 SIGNOFF_CONFIG := signoff/wessar.toml
 
@@ -28,9 +28,10 @@ typical: logic-lib
 	signoff sim $(SIGNOFF_CONFIG) convert --corner tt
 	$(PYTHON) benches/plot_typical.py build/signoff/wessar.sim.convert/spec/convert/tt/run.log doc/typical.png
 
-# Convert DC levels at the D4 and D3 thresholds at ss_cold
-dr2: logic-lib
-	signoff sim tests/cases/dr2.toml dr2 --corner ss_cold
+# Convert DC levels either side of the overlapped thresholds at both extremes
+overlap: logic-lib
+	signoff sim $(SIGNOFF_CONFIG) overlap_thresholds --corner ss_cold --out build/signoff/overlap_ss_cold
+	signoff sim $(SIGNOFF_CONFIG) overlap_thresholds --corner ff_hot --out build/signoff/overlap_ff_hot
 
 # Build the d_cosim library
 # vlnggen names the library after its first .v argument and leaves its objects
@@ -76,4 +77,4 @@ logic-lint: $(COSIM_TOP) $(RTL_SOURCES)
 
 # Test the measurement code
 test-measure:
-	$(PYTHON) -m pytest -q tests/test_measure.py tests/test_staircase.py
+	$(PYTHON) -m pytest -q tests/test_measure.py tests/test_staircase.py tests/test_overlap_thresholds.py
