@@ -26,16 +26,16 @@ OVERLAPPED = (4, 3, 2, 1)
 LARGE_V = 10e-3
 INPUT_LEAD = 0.4e-9
 
-# Signs of each conversion's residues, D8 first. "band" marks a residue well
-# inside the unresolved band and "edge" one that resolves as CLKC falls; each
-# takes the sign opposite to the decision before it, so a late resolution
-# fights the fallback, which takes the comparator's previous state.
+# Residues of each conversion, D8 first, as signs of LARGE_V. "band" marks
+# the input at which the comparator is balanced after the decision before it,
+# and "edge" the one that resolves as CLKC falls. Both lean against the
+# decision before them, so a late resolution fights the fallback, which
+# takes the comparator's previous state.
 CONVERSIONS = [
     {8: 1, 7: -1, 6: 1, 5: 1, 4: "band", 3: -1, 2: "band", 1: 1, 0: -1},
     {8: -1, 7: 1, 6: -1, 5: -1, 4: 1, 3: "band", 2: -1, 1: "band", 0: 1},
     {8: 1, 7: 1, 6: -1, 5: 1, 4: -1, 3: "edge", 2: 1, 1: "edge", 0: -1},
 ]
-BAND_FRACTION = 1 / 30
 
 SIGNALS = ["clk", "clkc", "op", "on", "sample", "dvalid"]
 SIGNALS += [f"{name}{j}" for name in ("e", "d", "re", "rd") for j in (3, 2, 1, 0)]
@@ -50,7 +50,9 @@ def first_clock_zero():
 
 
 def residues(band_v, edge_v):
-    """Differential comparator input of every evaluation, in order."""
+    """Differential comparator input of every evaluation, in order. band_v
+    and edge_v are taken after a negative decision, so they are mirrored
+    after a positive one."""
     values = []
     for conversion in CONVERSIONS:
         for decision in range(8, -1, -1):
@@ -58,7 +60,7 @@ def residues(band_v, edge_v):
             if sign in ("band", "edge"):
                 previous = conversion[decision + 1]
                 size = band_v if sign == "band" else edge_v
-                values.append(-math.copysign(size, previous))
+                values.append(-previous * size)
             else:
                 values.append(sign * LARGE_V)
     return values
@@ -84,18 +86,30 @@ def stop_time():
 
 
 def boundary_deck(vdd, vddd, header, netlist, kit_cells):
-    """Smallest input that the comparator resolves before CLKC falls, by a
-    bisection in decades, loaded by four unarmed capture latches. Each trial
-    follows an evaluation of the opposite sign, as in a conversion. Resolved
-    means that exactly one RZ output crossed mid-rail, because while the
-    latch is metastable both can rise."""
+    """Inputs that leave the comparator balanced and that resolve as CLKC
+    falls, each found by bisection with the comparator loaded by four unarmed
+    capture latches. Every trial follows an evaluation of -LARGE_V, as in a
+    conversion, so both include the comparator's hysteresis."""
+    trial = [
+        "  alter vinp = half_input",
+        "  tran 5p 4.7n",
+        "  meas tran trise when v(clkc)=$&half rise=2",
+        "  meas tran tfall when v(clkc)=$&half fall=2",
+        "  meas tran peak_p max v(op) from=$&trise to=$&tfall",
+        "  meas tran peak_n max v(on) from=$&trise to=$&tfall",
+        "  meas tran end_p find v(op) at=$&tfall",
+        "  meas tran end_n find v(on) at=$&tfall",
+        "  let positive = end_p gt end_n",
+        "  let resolved = (peak_p gt half) * (peak_n lt half)",
+        "  destroy",
+    ]
     return "\n".join([
-        "wessar overlap fallback: input that resolves as CLKC falls",
+        "wessar overlap fallback: balanced input and input that resolves as CLKC falls",
         f".include {header}", f".include {netlist}", f".include {kit_cells}",
         f"Vdd vdd 0 {vdd}",
         f"Vddd vddd 0 {vddd}",
         f"Vcm cm 0 {vdd / 2}",
-        f"Vpre inp_pre cm pwl(0 {-LARGE_V} 2.4n {-LARGE_V} 2.45n 0)",
+        f"Vpre inp_pre cm pwl(0 {-LARGE_V / 2} 2.4n {-LARGE_V / 2} 2.45n 0)",
         "Vinp inp_src inp_pre 0",
         "Einn inn_src cm inp_src cm -1",
         "Rinp inp_src inp 100",
@@ -116,45 +130,50 @@ def boundary_deck(vdd, vddd, header, netlist, kit_cells):
         ".control",
         "save v(op) v(on) v(clkc)",
         f"let half = {vdd / 2}",
+        "let positive = 0",
+        "let resolved = 0",
+        "",
+        "* balance: the input at which the outputs are level when CLKC falls",
+        "let lo = -2e-3",
+        "let hi = 2e-3",
+        "let half_input = lo / 2",
+        *trial,
+        'echo "positive_at_low $&positive"',
+        "let half_input = hi / 2",
+        *trial,
+        'echo "positive_at_high $&positive"',
+        "repeat 14",
+        "  let half_input = (lo + hi) / 4",
+        *trial,
+        "  if positive",
+        "    let hi = (lo + hi) / 2",
+        "  else",
+        "    let lo = (lo + hi) / 2",
+        "  end",
+        "end",
+        "let balance = (lo + hi) / 2",
+        'echo "balance $&balance"',
+        "",
+        "* edge: the smallest step above balance that one output crosses in time",
         "let lo = -7",
         "let hi = -2",
-        "let step = 0",
-        "while step < 16",
-        "  if step = 0",
-        "    let trial = hi",
+        "let half_input = (balance + 10^lo) / 2",
+        *trial,
+        'echo "resolved_at_low $&resolved"',
+        "let half_input = (balance + 10^hi) / 2",
+        *trial,
+        'echo "resolved_at_high $&resolved"',
+        "repeat 10",
+        "  let half_input = (balance + 10^((lo + hi) / 2)) / 2",
+        *trial,
+        "  if resolved",
+        "    let hi = (lo + hi) / 2",
         "  else",
-        "    if step = 1",
-        "      let trial = lo",
-        "    else",
-        "      let trial = (lo + hi) / 2",
-        "    end",
+        "    let lo = (lo + hi) / 2",
         "  end",
-        "  let half_input = 10^trial / 2",
-        "  alter vinp = half_input",
-        "  tran 5p 4.7n",
-        "  meas tran trise when v(clkc)=$&half rise=2",
-        "  meas tran tfall when v(clkc)=$&half fall=2",
-        "  meas tran peak_p max v(op) from=$&trise to=$&tfall",
-        "  meas tran peak_n max v(on) from=$&trise to=$&tfall",
-        "  let resolved = ((peak_p gt half) + (peak_n gt half)) eq 1",
-        "  if step = 0",
-        '    echo "resolved_at_high $&resolved"',
-        "  else",
-        "    if step = 1",
-        '      echo "resolved_at_low $&resolved"',
-        "    else",
-        "      if resolved",
-        "        let hi = trial",
-        "      else",
-        "        let lo = trial",
-        "      end",
-        "    end",
-        "  end",
-        "  destroy",
-        "  let step = step + 1",
         "end",
-        "let boundary = 10^((lo + hi) / 2)",
-        'echo "boundary $&boundary"',
+        "let edge = balance + 10^((lo + hi) / 2)",
+        'echo "edge $&edge"',
         ".endc",
         ".end",
     ]) + "\n"
@@ -258,22 +277,30 @@ def fallback_deck(vdd, vddd, header, netlist, kit_cells, library, band_v, edge_v
 
 
 def read_boundary(text):
-    """Boundary input from the bisection, checked against its end points."""
+    """Balanced and edge inputs from the bisections, checked against their
+    end points."""
+    names = ("balance", "edge", "positive_at_low", "positive_at_high",
+             "resolved_at_low", "resolved_at_high")
     found = {}
     for line in (text or "").splitlines():
         words = line.split()
-        if words and words[0] in ("boundary", "resolved_at_high", "resolved_at_low"):
+        if words and words[0] in names:
             if len(words) != 2 or words[0] in found:
                 raise ValueError(f"garbled bisection line: {line.strip()!r}")
             try:
                 found[words[0]] = float(words[1])
             except ValueError:
                 raise ValueError(f"garbled bisection line: {line.strip()!r}") from None
-    if set(found) != {"boundary", "resolved_at_high", "resolved_at_low"}:
+    if set(found) != set(names):
         raise ValueError(f"bisection incomplete, found {sorted(found)}")
-    if found["resolved_at_high"] != 1 or found["resolved_at_low"] != 0:
-        raise ValueError("the comparator must resolve 10 mV and leave 0.1 uV unresolved")
-    return found["boundary"]
+    if found["positive_at_low"] != 0 or found["positive_at_high"] != 1:
+        raise ValueError("the comparator must take -2 mV as negative and +2 mV as positive")
+    if found["resolved_at_low"] != 0 or found["resolved_at_high"] != 1:
+        raise ValueError("the comparator must resolve 10 mV above balance in time, "
+                         "and not 0.1 uV above it")
+    if not found["balance"] < found["edge"]:
+        raise ValueError("the edge input must lie above the balanced one")
+    return found["balance"], found["edge"]
 
 
 def _crossings(t, v, level, rising):
@@ -419,17 +446,16 @@ def main():
         if not library.is_file():
             raise ValueError(f"no logic library at {library}, run make logic-lib")
 
-        # Find the input that resolves just as CLKC falls
-        boundary = read_boundary(_simulate(folder, "fallback_boundary",
-                                           boundary_deck(vdd, vddd, header, netlist, kit)))
-        band = boundary * BAND_FRACTION
-        print(f"comparator resolves {boundary * 1e3:.5f} mV as CLKC falls; "
-              f"band residue {band * 1e3:.5f} mV")
+        # Find the balanced input and the one that resolves as CLKC falls
+        band, edge = read_boundary(_simulate(folder, "fallback_boundary",
+                                             boundary_deck(vdd, vddd, header, netlist, kit)))
+        print(f"after a negative decision the comparator is balanced at {band * 1e3:+.5f} mV "
+              f"and resolves {edge * 1e3:+.5f} mV as CLKC falls")
 
         # Convert with residues in the band and at its edge
         table = folder / "fallback.txt"
         _simulate(folder, "fallback", fallback_deck(vdd, vddd, header, netlist, kit, library,
-                                                    band, boundary, table))
+                                                    band, edge, table))
         mismatches, fallbacks, both, report = check(read_waves(table), vdd)
     except (KeyError, ValueError) as problem:
         print(f"overlap_fallback: {problem}", file=sys.stderr)

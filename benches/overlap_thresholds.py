@@ -16,13 +16,15 @@ THRESHOLDS = [("D4", 16), ("D4", -16), ("D3", 8), ("D3", -8),
 DECISION = {"D4": 4, "D3": 3, "D2": 2, "D1": 1}
 OFFSET_V = 0.2e-3
 
-# Front-end timing of the threshold search, one segment a threshold
-SEGMENT = 20e-9
+# Front-end timing of the threshold search, one conversion a threshold
+PERIOD = 2.5e-9
+CLOCKS = 16
+SEGMENT = CLOCKS * PERIOD
 START = 10e-9
-SAMPLE_HIGH = 5e-9
-CLEAR_AFTER = 1.25e-9
-MOVE_AFTER = 1.5e-9
-MEASURE_AFTER = 12e-9
+CLOCK_DELAY = 1e-9
+EVALUATION = {8: 2, 7: 4, 6: 6, 5: 8, 4: 10, 3: 11, 2: 12, 1: 13, 0: 14}
+LOGIC_DELAY = 0.6e-9
+OVERLAP_MOVE = 1.8e-9
 GAIN_STEP_V = 4e-3
 EDGE = 50e-12
 
@@ -72,10 +74,18 @@ def _logic_wave(vddd, changes, initial):
     return _pwl(points)
 
 
+def clock_zero(k):
+    """Rising clock edge that starts segment k."""
+    return START + CLOCK_DELAY + k * SEGMENT
+
+
 def search_deck(vdd, vddd, header, netlist, kit_cells, plan):
     """Front end at the corner: samplers, array, drivers and the comparator,
-    with SAMPLE and E/D from kit buffers. Prints the top-plate residue of
-    each segment once the moved capacitors have settled."""
+    with SAMPLE, CEN and E/D from kit buffers on the channel's schedule.
+    Each segment is a conversion forced to the code above its threshold,
+    with the comparator evaluating every bit, because each evaluation kicks
+    charge onto the floating top plates. Prints the top-plate residue as
+    CLKC rises for the decision at the threshold."""
     lines = ["wessar overlap thresholds: top-plate residue at each overlapped decision",
              f".include {header}", f".include {netlist}", f".include {kit_cells}", ""]
     lines += [
@@ -90,13 +100,17 @@ def search_deck(vdd, vddd, header, netlist, kit_cells, plan):
         "Xdec2 vrefp vrefn cap_cmim w=40u l=42u",
         "Xdec3 vrefp vrefn cap_cmim w=40u l=42u",
         "",
+        "* 400 MHz clock through a real driver",
+        f"Vclk clk_src 0 pulse(0 {vddd} {CLOCK_DELAY:.4e} 50p 50p 1.2n {PERIOD:.4e})",
+        "Xck1 clk_buf clk_src vddd 0 sg13g2_buf_2",
+        "Xck2 clk clk_buf vddd 0 sg13g2_buf_8",
+        "",
     ]
 
     # Input held at each segment's level from the middle of the one before
-    starts = [START + k * SEGMENT for k in range(len(plan))]
     pos, neg = [(0.0, vdd / 2 + plan[0][0] / 2)], [(0.0, vdd / 2 - plan[0][0] / 2)]
     for k in range(1, len(plan)):
-        change = starts[k] - SEGMENT / 2
+        change = clock_zero(k) - SEGMENT / 2
         for points, sign in ((pos, 1), (neg, -1)):
             points += [(change, vdd / 2 + sign * plan[k - 1][0] / 2),
                        (change + EDGE, vdd / 2 + sign * plan[k][0] / 2)]
@@ -109,19 +123,29 @@ def search_deck(vdd, vddd, header, netlist, kit_cells, plan):
         "",
     ]
 
-    # SAMPLE, then the register's clear and the moves of each segment
-    sample = []
+    # SAMPLE, CEN, the register's clear and the moves of each segment
+    sample, cen = [], []
     enable = {j: [] for j in range(8)}
     direction = {j: [] for j in range(8)}
-    for start, (_, state) in zip(starts, plan):
-        sample += [(start, 1), (start + SAMPLE_HIGH, 0)]
+    for k, (_, state) in enumerate(plan):
+        zero = clock_zero(k)
+        sample += [(zero - PERIOD / 2 + LOGIC_DELAY, 1), (zero + 1.5 * PERIOD + LOGIC_DELAY, 0)]
+        for clock in range(CLOCKS):
+            high = int(clock in EVALUATION.values())
+            cen.append((zero + (clock - 0.5) * PERIOD + LOGIC_DELAY, high))
         for j in range(8):
-            enable[j].append((start + CLEAR_AFTER, 0))
-            direction[j].append((start + SAMPLE_HIGH + MOVE_AFTER - 0.3e-9, state[j][1]))
-            enable[j].append((start + SAMPLE_HIGH + MOVE_AFTER, state[j][0]))
-    lines.append("* SAMPLE and register outputs through kit buffers")
+            enable[j].append((zero + LOGIC_DELAY, 0))
+            if not state[j][0]:
+                continue
+            evaluated = zero + EVALUATION[j + 1] * PERIOD
+            move = evaluated + (PERIOD + LOGIC_DELAY if j >= 4 else OVERLAP_MOVE)
+            direction[j].append((move - 0.1e-9, state[j][1]))
+            enable[j].append((move, 1))
+    lines.append("* SAMPLE, CEN and register outputs through kit buffers")
     lines.append(f"Vsample sample_src 0 pwl({_logic_wave(vddd, sample, 0)})")
     lines.append("Xbsample sample sample_src vddd 0 sg13g2_buf_4")
+    lines.append(f"Vcen cen_src 0 pwl({_logic_wave(vddd, cen, 0)})")
+    lines.append("Xbcen cen cen_src vddd 0 sg13g2_buf_2")
     for j in range(8):
         lines.append(f"Ve{j} e{j}_src 0 pwl({_logic_wave(vddd, enable[j], 1)})")
         lines.append(f"Vd{j} d{j}_src 0 pwl({_logic_wave(vddd, direction[j], j % 2)})")
@@ -131,7 +155,7 @@ def search_deck(vdd, vddd, header, netlist, kit_cells, plan):
 
     gates = " ".join(f"up{j} upb{j} dn{j} dnb{j} cmg{j}" for j in range(7, -1, -1))
     lines += [
-        "* samplers, array and drivers",
+        "* samplers, array, drivers and comparator",
         "Xbootp vinp topp sample vdda 0 bootstrap",
         "Xbootn vinn topn sample vdda 0 bootstrap",
         f"Xdac topp topn vrefp vrefn vcm {gates} vdda 0 cdac",
@@ -140,25 +164,27 @@ def search_deck(vdd, vddd, header, netlist, kit_cells, plan):
     for j, units in zip(range(7, -1, -1), (8, 4, 2, 1, 8, 4, 2, 1)):
         lines.append(f"Xdrv{j} e{j} d{j} up{j} upb{j} dn{j} dnb{j} cmg{j} vcm vdda 0 refdrv units={units}")
     lines += [
-        "",
-        "* comparator held in precharge, as it is while the capacitors move",
-        "Xlow low 0 vddd 0 sg13g2_buf_1",
-        "Xcmp topp topn low low q qb op on clkc vdda 0 comparator",
+        "Xcmp topp topn clk cen q qb op on clkc vdda 0 comparator",
+        "Xlq q_l q vddd 0 sg13g2_buf_1",
         "Xwq q 0 cparasitic c=4f",
         "Xwqb qb 0 cparasitic c=2f",
         "Xwop op 0 cparasitic c=5f",
         "Xwon on 0 cparasitic c=5f",
         "Xwclkc clkc 0 cparasitic c=6f",
         "",
+        ".option reltol=1e-3",
         ".control",
-        "save v(topp) v(topn)",
-        f"tran 20p {starts[-1] + SEGMENT:.5e} uic",
+        "save v(topp) v(topn) v(clkc)",
+        f"tran 50p {clock_zero(len(plan)):.5e} uic",
+        f"let half = {vdd / 2}",
     ]
-    for k, start in enumerate(starts):
-        at = start + SAMPLE_HIGH + MEASURE_AFTER
+    for k, (_, state) in enumerate(plan):
+        decision = min(j for j in range(8) if state[j][0])
+        edge = clock_zero(k) + EVALUATION[decision] * PERIOD
         lines += [
-            f"meas tran rp{k} find v(topp) at={at:.5e}",
-            f"meas tran rn{k} find v(topn) at={at:.5e}",
+            f"meas tran tc{k} when v(clkc)=$&half rise=1 td={edge:.5e}",
+            f"meas tran rp{k} find v(topp) at=$&tc{k}",
+            f"meas tran rn{k} find v(topn) at=$&tc{k}",
             f"let r{k} = rp{k} - rn{k}",
             f'echo "residue {k} $&r{k}"',
         ]

@@ -149,10 +149,13 @@ def test_missing_or_garbled_waveforms_fail():
 
 
 def test_read_boundary():
-    text = "resolved_at_high 1\nresolved_at_low 0\nboundary 1.5e-05\n"
-    assert fallback.read_boundary(text) == pytest.approx(1.5e-5)
-    for bad in (None, "", "boundary 1e-5\n", text.replace("1.5e-05", "x"),
-                text.replace("resolved_at_low 0", "resolved_at_low 1"), text + "boundary 2e-5\n"):
+    text = ("positive_at_low 0\npositive_at_high 1\nbalance 4.0e-05\n"
+            "resolved_at_low 0\nresolved_at_high 1\nedge 1.5e-04\n")
+    assert fallback.read_boundary(text) == pytest.approx((4e-5, 1.5e-4))
+    for bad in (None, "", "edge 1e-5\n", text.replace("1.5e-04", "x"),
+                text.replace("resolved_at_low 0", "resolved_at_low 1"),
+                text.replace("positive_at_high 1", "positive_at_high 0"),
+                text.replace("1.5e-04", "3e-05"), text + "edge 2e-4\n"):
         with pytest.raises(ValueError):
             fallback.read_boundary(bad)
 

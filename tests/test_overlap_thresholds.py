@@ -110,17 +110,32 @@ def test_search_deck_samples_each_level_and_moves_its_bits():
     plan = overlap.segments(vdd)
     deck = overlap.search_deck(vdd, vdd, "h", "n", "k", plan)
     positive, negative = _pwl(deck, "Vsigp"), _pwl(deck, "Vsign")
-    sample = _pwl(deck, "Vsample")
+    sample, cen = _pwl(deck, "Vsample"), _pwl(deck, "Vcen")
+    period = overlap.PERIOD
     for k, (level, state) in enumerate(plan):
-        start = overlap.START + k * overlap.SEGMENT
+        zero = overlap.clock_zero(k)
         # Check the input in the middle of the sampling window
-        middle = start + overlap.SAMPLE_HIGH / 2
+        middle = zero + 0.5 * period + overlap.LOGIC_DELAY
         assert _value(sample, middle) == pytest.approx(vdd)
         assert _value(positive, middle) - _value(negative, middle) == pytest.approx(level, abs=1e-7)
-        # Check the capacitors where the residue is read
-        read = start + overlap.SAMPLE_HIGH + overlap.MEASURE_AFTER
+        # Check the capacitors and CEN as the decision at the threshold starts
+        decision = min(j for j in range(8) if state[j][0])
+        read = zero + overlap.EVALUATION[decision] * period + 0.4e-9
         assert _value(sample, read) == pytest.approx(0)
+        assert _value(cen, read) == pytest.approx(vdd)
         for j in range(8):
             assert _value(_pwl(deck, f"Ve{j}"), read) == pytest.approx(state[j][0] * vdd)
             if state[j][0]:
                 assert _value(_pwl(deck, f"Vd{j}"), read) == pytest.approx(state[j][1] * vdd)
+        # Check that CEN is low in the clocks without an evaluation
+        for clock in (0, 1, 3, 9, 15):
+            assert _value(cen, zero + clock * period + 0.4e-9) == pytest.approx(0)
+
+
+def test_search_deck_times_increase():
+    plan = overlap.segments(1.2)
+    deck = overlap.search_deck(1.2, 1.2, "h", "n", "k", plan)
+    names = ["Vsigp", "Vsign", "Vsample", "Vcen"] + [f"V{x}{j}" for x in "ed" for j in range(8)]
+    for name in names:
+        times = [t for t, _ in _pwl(deck, name)]
+        assert all(b > a for a, b in zip(times, times[1:])), name
