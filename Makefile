@@ -77,4 +77,4 @@ logic-lint: $(COSIM_TOP) $(RTL_SOURCES)
 
 # Test the measurement code
 test-measure:
-	$(PYTHON) -m pytest -q tests/test_measure.py tests/test_staircase.py tests/test_overlap_thresholds.py
+	$(PYTHON) -m pytest -q tests/test_measure.py tests/test_staircase.py tests/test_overlap_thresholds.py tests/test_overlap_fallback.py

@@ -44,7 +44,8 @@ SIGNALS += [f"dout{m}" for m in OVERLAPPED]
 
 def first_clock_zero():
     """Rising edge that starts clock 0 of the first conversion. The counter
-    is loaded with 2*PHASE = 14 at the second edge after release."""
+    holds 2*PHASE = 14 up to the second edge after release, so clock 0
+    starts at the fourth."""
     first = math.ceil((RELEASE - CLOCK_DELAY) / PERIOD)
     return CLOCK_DELAY + (first + 3) * PERIOD
 
@@ -223,7 +224,7 @@ def fallback_deck(vdd, vddd, header, netlist, kit_cells, library, band_v, edge_v
         "* comparator, capture latches and drivers of C3..C0",
         "Xcmp INP INN CLK CEN Q QB OP ON CLKC VDDA 0 comparator",
     ]
-    for j, units in zip((3, 2, 1, 0), (8, 4, 2, 1)):
+    for j in (3, 2, 1, 0):
         lines.append(f"Xmux{j} OP ON Q QB CLKC ARM{j} SAMPLE SEL{j} RE{j} RD{j} E{j} D{j} LE{j} LD{j} VDDA 0 ovmux")
     for j, units in zip((3, 2, 1, 0), (8, 4, 2, 1)):
         lines.append(f"Xdrv{j} E{j} D{j} UP{j} UPB{j} DN{j} DNB{j} CMG{j} VCM VDDA 0 refdrv units={units}")
@@ -262,6 +263,7 @@ def fallback_deck(vdd, vddd, header, netlist, kit_cells, library, band_v, edge_v
     saved = " ".join(f"v({name.upper()})" for name in SIGNALS)
     lines += [
         "",
+        "* loosen reltol for the co-simulated logic, as the channel benches do",
         ".option reltol=1e-3",
         ".control",
         f"save {saved}",

@@ -23,6 +23,10 @@ SEGMENT = CLOCKS * PERIOD
 START = 10e-9
 CLOCK_DELAY = 1e-9
 EVALUATION = {8: 2, 7: 4, 6: 6, 5: 8, 4: 10, 3: 11, 2: 12, 1: 13, 0: 14}
+# Register outputs follow their clock edge by about the logic's t_q. An
+# overlapped capacitor is moved OVERLAP_MOVE after its evaluation edge, a
+# little later than the capture latch moved C3 in the ss_cold channel run
+# (1.49 ns), so the search does not flatter the overlap path's settling.
 LOGIC_DELAY = 0.6e-9
 OVERLAP_MOVE = 1.8e-9
 GAIN_STEP_V = 4e-3
@@ -172,6 +176,7 @@ def search_deck(vdd, vddd, header, netlist, kit_cells, plan):
         "Xwon on 0 cparasitic c=5f",
         "Xwclkc clkc 0 cparasitic c=6f",
         "",
+        "* loosen reltol as the channel benches do",
         ".option reltol=1e-3",
         ".control",
         "save v(topp) v(topn) v(clkc)",
