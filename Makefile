@@ -9,7 +9,7 @@ PYTHON      ?= python3
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CDAC_GDS     := build/layout/cdac.gds
 
-.PHONY: test typical corners mismatch crossed dr2 signoff logic-lib logic-smoke logic-check logic-lint test-measure layout extract
+.PHONY: test typical corners mismatch crossed overlap signoff logic-lib logic-smoke logic-check logic-lint test-measure layout extract
 
 SIGNOFF_CONFIG := signoff/wessar.toml
 
@@ -63,9 +63,10 @@ crossed: layout
 	        --corner $$corner --at temp=$$temp --out build/signoff/crossed_$$corner || exit 1; \
 	done
 
-# Convert DC levels at the D4 and D3 thresholds at ss_cold
-dr2: logic-lib layout
-	signoff sim tests/cases/dr2.toml dr2 --corner ss_cold
+# Convert DC levels either side of the overlapped thresholds at both extremes
+overlap: logic-lib layout
+	signoff sim $(SIGNOFF_CONFIG) overlap_thresholds --corner ss_cold --out build/signoff/overlap_ss_cold
+	signoff sim $(SIGNOFF_CONFIG) overlap_thresholds --corner ff_hot --out build/signoff/overlap_ff_hot
 
 # Build the d_cosim library
 # vlnggen names the library after its first .v argument and leaves its objects
@@ -92,7 +93,7 @@ logic-smoke: $(LOGIC_LIB)
 	@echo "running tests/cases/cosim_smoke.sp"
 	ngspice -b tests/cases/cosim_smoke.sp > $(LOGIC_DIR)/cosim_smoke.log 2>&1 \
 	    || { cat $(LOGIC_DIR)/cosim_smoke.log; exit 1; }
-	@grep -E "^(cut sample|frame |dvalid rises|arm3 rises|sel0 falls|[0-9]+ of 12)" $(LOGIC_DIR)/cosim_smoke.log || true
+	@grep -E "^(cut sample|frame |dvalid rises|arm3 rises|sel0 falls|cen held|[0-9]+ of 13)" $(LOGIC_DIR)/cosim_smoke.log || true
 	@grep -q "^cosim smoke passed" $(LOGIC_DIR)/cosim_smoke.log || { echo "cosim smoke failed"; exit 1; }
 	@echo "cosim smoke passed"
 
@@ -111,4 +112,5 @@ logic-lint: $(COSIM_TOP) $(RTL_SOURCES)
 
 # Test the measurement code
 test-measure:
-	$(PYTHON) -m pytest -q tests/test_measure.py tests/test_staircase.py tests/test_cdac_dnl.py tests/test_overlap_post.py
+	$(PYTHON) -m pytest -q tests/test_measure.py tests/test_staircase.py tests/test_cdac_dnl.py tests/test_overlap_post.py \
+	    tests/test_overlap_thresholds.py tests/test_overlap_fallback.py
