@@ -140,7 +140,11 @@ Offset from the latch
    PMOS, the kit's length mismatch gave 3.49 mV at ff_hot, and 0.3 um brought it to
    2.75 mV, still over the limit. Doubling the latch NMOS width left precharge incomplete,
    and with larger precharge devices ss_cold reached 1.43 ns, so that change was
-   reverted.
+   reverted. The pair then went from 2 x 10/0.7 um to 2 x 15/0.5 um a side and the tail
+   from 4 um to 2.5 um, so the pair works at a higher gm/ID and builds more differential
+   voltage before the latch fires: 1.86 / 1.52 / 2.25 mV at tt / ss_cold / ff_hot over
+   30 samples, with the worst resolve time 1.13 ns at ss_cold, 85 C. A weaker tail alone
+   (2 um) had taken ss_cold to 1.24 ns, and the shorter pair bought the speed back.
 
 Memory in the pair drains
    Left without precharge, the pair drains kept part of the last decision, over 1 mV of
@@ -160,3 +164,22 @@ Unresolved decision voided the delay bench
    When the comparator did not resolve, the delay measure failed and the run was void, so
    a slow design could not be caught. The bench forces Q across at 2.4 ns and reports
    2.4 ns for a decision not made within its pulse.
+
+Overlap path too slow at ss_cold
+   The multiplexer and the reference driver took 0.33 ns and 1.04 ns from OP to the
+   bottom plate of C3 at ss_cold, because the driver turned CMG off through the whole
+   break-before-make chain before the references could move, and C3 kept 0.39 LSB of
+   error at the next evaluation. E now starts the CMG discharge straight away through a
+   cascode pull-down, the references are released through three stages, and the decode
+   gates scale with the bit's weight. The path takes 0.88 ns and ``overlap_settle`` reads
+   0.020 LSB at ss_cold, still above the plan's 0.4 ns for multiplexer and driver.
+
+Sampling window lost to the new driver
+   With the faster driver, settle read 0.93 LSB at ss_cold, -40 C, because the clear waited
+   for the NMOS switch gates and started two stages later. The CMG request now reads the
+   enable of the NOR pair, and the clear-path devices are wider (0.27 LSB).
+
+Driver power up by 22%
+   The faster decode sized for C7 sat on every bit, and the eight drivers drew 56.6 uW at
+   tt. Scaling the decode with the bit's weight brought them to 51.6 uW, 14% above the
+   old driver.
