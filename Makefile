@@ -46,7 +46,7 @@ extract: logic-lib layout
 
 # Run the transistor rows at every corner, without mismatch
 corners: logic-lib layout
-	signoff sim $(SIGNOFF_CONFIG) convert staircase startup settle comp_delay comp_hysteresis \
+	signoff sim $(SIGNOFF_CONFIG) convert staircase startup settle comp_delay comp_hysteresis overlap_settle overlap_fallback \
 	    --corner tt,ss_cold,ff_hot --samples 0 --out build/signoff/corners
 
 # Run the offset rows with their mismatch samples
@@ -59,7 +59,7 @@ crossed: layout
 	@for pair in $(CROSSED); do \
 	    corner=$${pair%%:*}; temp=$${pair##*:}; \
 	    echo "crossed corner $$corner at $$temp C"; \
-	    signoff sim tests/cases/crossed.toml settle comp_delay comp_hysteresis \
+	    signoff sim tests/cases/crossed.toml settle comp_delay comp_hysteresis overlap_settle \
 	        --corner $$corner --at temp=$$temp --out build/signoff/crossed_$$corner || exit 1; \
 	done
 
