@@ -49,9 +49,9 @@ XM9 dp CLKC VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68
 XM10 dn CLKC VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ clears the last decision from dn
 
 * RZ outputs
-XM11 OP xp VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ balanced trip point, so a sagging common mode fires neither side
+XM11 OP xp VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ balanced trip point
 XM12 OP xp VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ balanced trip point, drives four ovmux and wire
-XM13 ON xn VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ balanced trip point, so a sagging common mode fires neither side
+XM13 ON xn VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ balanced trip point
 XM14 ON xn VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ balanced trip point, drives four ovmux and wire
 
 * buffer the latch inputs
