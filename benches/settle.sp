@@ -73,22 +73,22 @@ Vd7 d7_src 0 pwl(0 0 {tup} {on} {tw+4.5n} {on} {tw+4.5n+tr} 0
 + {tc+tsamp+0.5n} 0 {tc+tsamp+0.5n+tr} {on} {td+tclr+0.5n} {on} {td+tclr+0.5n+tr} 0)
 
 * register outputs through kit buffers, as at the channel's pins
-Xbe7 e7 e7_src vddd 0 sg13g2_buf_1
-Xbe6 e6 e_src vddd 0 sg13g2_buf_1
-Xbe5 e5 e_src vddd 0 sg13g2_buf_1
-Xbe4 e4 e_src vddd 0 sg13g2_buf_1
-Xbe3 e3 e_src vddd 0 sg13g2_buf_1
-Xbe2 e2 e_src vddd 0 sg13g2_buf_1
-Xbe1 e1 e_src vddd 0 sg13g2_buf_1
-Xbe0 e0 e_src vddd 0 sg13g2_buf_1
-Xbd7 d7 d7_src vddd 0 sg13g2_buf_1
-Xbd6 d6 dh_src vddd 0 sg13g2_buf_1
-Xbd5 d5 dh_src vddd 0 sg13g2_buf_1
-Xbd4 d4 dh_src vddd 0 sg13g2_buf_1
-Xbd3 d3 dl_src vddd 0 sg13g2_buf_1
-Xbd2 d2 dl_src vddd 0 sg13g2_buf_1
-Xbd1 d1 dh_src vddd 0 sg13g2_buf_1
-Xbd0 d0 dh_src vddd 0 sg13g2_buf_1
+Xbe7 e7 e7_src vddd 0 sg13g2_buf_4
+Xbe6 e6 e_src vddd 0 sg13g2_buf_4
+Xbe5 e5 e_src vddd 0 sg13g2_buf_4
+Xbe4 e4 e_src vddd 0 sg13g2_buf_4
+Xbe3 e3 e_src vddd 0 sg13g2_buf_4
+Xbe2 e2 e_src vddd 0 sg13g2_buf_4
+Xbe1 e1 e_src vddd 0 sg13g2_buf_4
+Xbe0 e0 e_src vddd 0 sg13g2_buf_4
+Xbd7 d7 d7_src vddd 0 sg13g2_buf_2
+Xbd6 d6 dh_src vddd 0 sg13g2_buf_2
+Xbd5 d5 dh_src vddd 0 sg13g2_buf_2
+Xbd4 d4 dh_src vddd 0 sg13g2_buf_2
+Xbd3 d3 dl_src vddd 0 sg13g2_buf_2
+Xbd2 d2 dl_src vddd 0 sg13g2_buf_2
+Xbd1 d1 dh_src vddd 0 sg13g2_buf_2
+Xbd0 d0 dh_src vddd 0 sg13g2_buf_2
 
 * sampler, array, drivers, common mode
 Xbootp vinp topp sample vdda 0 bootstrap
@@ -122,7 +122,7 @@ Xpck2 pclk pclk_buf vddd 0 sg13g2_buf_8
 Xpin pclk_in pclk vddd 0 sg13g2_buf_1
 Apin [pclk_in] [pclk_dig] logic_in
 Apout [pclk_dig] [pq_ramp] logic_out
-Xpout pq pq_ramp vddd 0 sg13g2_buf_1
+Xpout pq pq_ramp vddd 0 sg13g2_buf_4
 Xwpq pq 0 cparasitic c=10f
 Xpcen pcen vddd vddd 0 sg13g2_buf_2
 Xpcmp half half pclk pcen pq1 pqb1 pop pon pclkc vdda 0 comparator

@@ -51,6 +51,42 @@ VCM started 12 to 18 mV low after a supply step
    a time constant to remove it. The upper decoupling capacitor is now larger by 7.4%,
    which leaves VCM within 3.2 mV at 10 ns at every corner (``startup``).
 
+Register took an overlap latch before it was final
+   At ss_cold a level 0.2 mV above the negative D3 threshold read 241 for 248. Traced in
+   the waveforms from the evaluation edge: CLKC rose at 0.56 ns and fell at 1.70 ns with
+   OP and ON low, a runt on ON as CLKC fell half-flipped the SR latch, the fallback
+   started at 1.82 ns, and LE2/LD2 rose at 2.84 ns, 0.34 ns after the register had taken
+   them at 2.50 ns. C2 had moved as for a one while the register stored a zero, and when
+   SEL2 fell the register's zero returned C2 to VCM during D1's evaluation. The register
+   now takes each latch one clock later (5.0 ns after its evaluation edge), SEL is held
+   through that clock, and DOUT takes D1 from LD0.
+
+Threshold levels placed with the typical gain
+   The first threshold case placed its levels with the DAC gain fitted at tt (0.943),
+   while the ss_cold front end attenuates to 0.951, so its levels sat about 0.25 mV off
+   and at ff_hot both levels of every pair read one code. ``overlap_thresholds`` now finds
+   each threshold with a search on the corner's own front end.
+
+Threshold search without the comparator's kickback (open)
+   Each evaluation kicks the floating top plates against its own decision, by 0.27 mV
+   after a one on a residue of 0.02 mV and up to 2.4 mV on large residues, which a static
+   search of the array ignores (7 pairs reading one code at ss_cold). The search now runs
+   as a forced conversion with the comparator clocked (5 pairs at ss_cold, 6 at ff_hot).
+   The channel's D2 and D1 thresholds still sit over 0.2 mV nearer mid-scale than the
+   search places them, so ``overlap_thresholds`` stays open.
+
+Both RZ outputs rise on small inputs at tt and ff_hot (open)
+   For inputs below about 1.2 mV at tt both latch nodes sag to about 0.47 V, and OP and ON
+   both cross mid-rail about 0.47 ns after CLKC rises. At ff_hot both reach the rail.
+   The capture latch's lockout then takes whichever rises first, and ``overlap_fallback``
+   reads 0 mismatches at every corner, but at these corners no input reaches the
+   fallback.
+
+Vectors lost in the ngspice control language
+   In a ``let`` of a control block, ``>`` redirects output, so a comparison must be
+   written ``gt``. A vector first created after a ``tran`` belongs to that plot and is
+   lost with ``destroy``, so it must be created before the first ``tran``.
+
 Sourced ngspice script ignored
    A file read by ``source`` inside ``.control`` lost its first line and ran nothing,
    because ngspice reads that line as a title. The code reader now has a title line and

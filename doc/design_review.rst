@@ -35,12 +35,8 @@ First review
      - The capture latch in each overlap multiplexer takes the first RZ output while
        armed, takes Q/QB if still clear when CLKC falls, and the register stores
        D4..D1 from these latches.
-     - ``make dr2`` converts DC levels within 0.2 mV of the D4 and D3 thresholds at
-       ss_cold (``tests/cases/dr2_thresholds.py``, schematic). It read 7 of 8 codes
-       within 1 LSB. The level 0.2 mV above the negative D3 threshold read 241 for 248,
-       which looks like the split that this finding describes (not traced yet), so the
-       case is a listed miss and stays open. The model's count of unresolved decisions
-       comes with the model.
+     - ``overlap_thresholds`` and ``overlap_fallback`` (see R3-2 and R3-7). The model's
+       count of unresolved decisions comes with the model.
    * - DR-3
      - With 5 x 5 um units the top-plate parasitic reaches 8 to 16% of 16 units at
        ff_hot, so the DAC no longer spans the +90% staircase level.
@@ -189,8 +185,16 @@ as waveforms, and the revised plan was worked through again by hand.
        threshold. CLKC falls 1.69 ns after the clock edge, the fallback starts only
        then, and the register took the latch at the next edge.
      - high
-     - OVERLAP_FIX
-     - OVERLAP_COVER
+     - The register takes each capture latch at the end of the clock after its
+       evaluation clock, SEL[j] stays high in clocks 13-j to 15-j, and the output
+       register takes D1 from LD0. A waveform trace of the failing level showed the
+       latch final 2.84 ns after the evaluation edge, 0.34 ns after the register had
+       taken it, while C2 had moved as for a one.
+     - ``make logic-check`` (the testbench drives LE/LD unknown until 0.2 ns into the
+       next clock), the planted fault ``early_latch_strobe``, and the own row
+       ``overlap_thresholds`` at ss_cold (``make overlap`` adds ff_hot). Every code of
+       that case now reads within 1 LSB, but five of its eight pairs read one code, so
+       the row stays open (listed in ``signoff/pending``).
    * - R3-3
      - The output bridges put 0.25 ns x (1.2/vddd)^8 of clock-to-output on the logic,
        a law with no process or temperature term, while 1.02 ns was measured at the
@@ -206,8 +210,12 @@ as waveforms, and the revised plan was worked through again by hand.
        the driver (0.8 ns) moves C3 0.44 ns before the next evaluation, which leaves
        about twice the 1/8 LSB budget.
      - high
-     - PATH_FIX
-     - PATH_COVER
+     - E starts the CMG discharge at once through a cascode pull-down, the references
+       are released through three stages, and the decode scales with the bit's
+       weight. Multiplexer and driver take 0.88 ns at ss_cold, still over the plan's
+       0.4 ns, which stays listed.
+     - Own row ``overlap_settle``: C3 moved by OP through the real multiplexer and
+       driver, error at the next evaluation for a decision at the design target.
    * - R3-5
      - The boosted VCM switch gates and the sampler's gate were measured only while
        designing, and ``vox_max_v`` had no row.
@@ -227,8 +235,15 @@ as waveforms, and the revised plan was worked through again by hand.
      - Levels 0.2 mV from a threshold are resolved before CLKC falls, so they never
        reach the fallback, and D1 was not tested.
      - medium
-     - FALLBACK_FIX
-     - FALLBACK_COVER
+     - A short bench of the comparator, four multiplexers, the drivers of C3..C0 and
+       the co-simulated logic finds the input that balances the comparator and the
+       one that resolves just as CLKC falls, places each at D4..D1, and compares what
+       moved each capacitor with what the register and DOUT stored. At tt and ff_hot
+       both RZ outputs rise on such small inputs, so the capture latch's lockout picks
+       one and no input reaches the fallback there.
+     - Own rows ``overlap_fallback`` (0 mismatches at every corner) and
+       ``overlap_fallback_seen`` (all four fallbacks taken at ss_cold);
+       ``overlap_thresholds`` includes D1.
    * - R3-8
      - At the clear, a VCM switch whose plate sits at VREFN turns on with its gate at
        the boosted level, up to 1.98 V gate to drain at ff_hot.

@@ -86,6 +86,9 @@ Alogic [RST_N_dig PHASE2_dig PHASE1_dig PHASE0_dig CLK_dig Q_dig LE3_dig LE2_dig
 .model wessar_logic_cosim d_cosim(simulation="$ROOT/build/logic/wessar_cosim.so" delay=1p)
 
 * logic outputs, each through a kit buffer
+* E and D drive the reference drivers, whose E input carries the CMG discharge
+* device, so they get stronger buffers. E's falling edge starts the clear of
+* the array, which the sampling window waits for.
 Aoutputs [SAMPLE_dig CEN_dig ARM3_dig ARM2_dig ARM1_dig ARM0_dig SEL3_dig SEL2_dig SEL1_dig SEL0_dig E7_dig E6_dig E5_dig E4_dig RE3_dig RE2_dig RE1_dig RE0_dig D7_dig D6_dig D5_dig D4_dig RD3_dig RD2_dig RD1_dig RD0_dig DOUT8_dig DOUT7_dig DOUT6_dig DOUT5_dig DOUT4_dig DOUT3_dig DOUT2_dig DOUT1_dig DOUT0_dig DVALID_dig] [SAMPLE_ramp CEN_ramp ARM3_ramp ARM2_ramp ARM1_ramp ARM0_ramp SEL3_ramp SEL2_ramp SEL1_ramp SEL0_ramp E7_ramp E6_ramp E5_ramp E4_ramp RE3_ramp RE2_ramp RE1_ramp RE0_ramp D7_ramp D6_ramp D5_ramp D4_ramp RD3_ramp RD2_ramp RD1_ramp RD0_ramp DOUT8_ramp DOUT7_ramp DOUT6_ramp DOUT5_ramp DOUT4_ramp DOUT3_ramp DOUT2_ramp DOUT1_ramp DOUT0_ramp DVALID_ramp] logic_out
 Xoutsample SAMPLE SAMPLE_ramp VDDD VSSD sg13g2_buf_4
 Xoutcen CEN CEN_ramp VDDD VSSD sg13g2_buf_2
@@ -97,22 +100,22 @@ Xoutsel3 SEL3 SEL3_ramp VDDD VSSD sg13g2_buf_1
 Xoutsel2 SEL2 SEL2_ramp VDDD VSSD sg13g2_buf_1
 Xoutsel1 SEL1 SEL1_ramp VDDD VSSD sg13g2_buf_1
 Xoutsel0 SEL0 SEL0_ramp VDDD VSSD sg13g2_buf_1
-Xoute7 E7 E7_ramp VDDD VSSD sg13g2_buf_1
-Xoute6 E6 E6_ramp VDDD VSSD sg13g2_buf_1
-Xoute5 E5 E5_ramp VDDD VSSD sg13g2_buf_1
-Xoute4 E4 E4_ramp VDDD VSSD sg13g2_buf_1
-Xoutre3 RE3 RE3_ramp VDDD VSSD sg13g2_buf_1
-Xoutre2 RE2 RE2_ramp VDDD VSSD sg13g2_buf_1
-Xoutre1 RE1 RE1_ramp VDDD VSSD sg13g2_buf_1
-Xoutre0 RE0 RE0_ramp VDDD VSSD sg13g2_buf_1
-Xoutd7 D7 D7_ramp VDDD VSSD sg13g2_buf_1
-Xoutd6 D6 D6_ramp VDDD VSSD sg13g2_buf_1
-Xoutd5 D5 D5_ramp VDDD VSSD sg13g2_buf_1
-Xoutd4 D4 D4_ramp VDDD VSSD sg13g2_buf_1
-Xoutrd3 RD3 RD3_ramp VDDD VSSD sg13g2_buf_1
-Xoutrd2 RD2 RD2_ramp VDDD VSSD sg13g2_buf_1
-Xoutrd1 RD1 RD1_ramp VDDD VSSD sg13g2_buf_1
-Xoutrd0 RD0 RD0_ramp VDDD VSSD sg13g2_buf_1
+Xoute7 E7 E7_ramp VDDD VSSD sg13g2_buf_4
+Xoute6 E6 E6_ramp VDDD VSSD sg13g2_buf_4
+Xoute5 E5 E5_ramp VDDD VSSD sg13g2_buf_4
+Xoute4 E4 E4_ramp VDDD VSSD sg13g2_buf_4
+Xoutre3 RE3 RE3_ramp VDDD VSSD sg13g2_buf_4
+Xoutre2 RE2 RE2_ramp VDDD VSSD sg13g2_buf_4
+Xoutre1 RE1 RE1_ramp VDDD VSSD sg13g2_buf_4
+Xoutre0 RE0 RE0_ramp VDDD VSSD sg13g2_buf_4
+Xoutd7 D7 D7_ramp VDDD VSSD sg13g2_buf_2
+Xoutd6 D6 D6_ramp VDDD VSSD sg13g2_buf_2
+Xoutd5 D5 D5_ramp VDDD VSSD sg13g2_buf_2
+Xoutd4 D4 D4_ramp VDDD VSSD sg13g2_buf_2
+Xoutrd3 RD3 RD3_ramp VDDD VSSD sg13g2_buf_2
+Xoutrd2 RD2 RD2_ramp VDDD VSSD sg13g2_buf_2
+Xoutrd1 RD1 RD1_ramp VDDD VSSD sg13g2_buf_2
+Xoutrd0 RD0 RD0_ramp VDDD VSSD sg13g2_buf_2
 Xoutdout8 DOUT8 DOUT8_ramp VDDD VSSD sg13g2_buf_1
 Xoutdout7 DOUT7 DOUT7_ramp VDDD VSSD sg13g2_buf_1
 Xoutdout6 DOUT6 DOUT6_ramp VDDD VSSD sg13g2_buf_1
