@@ -61,13 +61,20 @@ measures this time at every corner and cuts a conversion with a reset.
 
 ## Use
 
-You need ngspice 45 with OSDI and XSPICE, Verilator, Icarus Verilog, Yosys, Python 3 with
-numpy, pytest and matplotlib, the IHP SG13G2 PDK under `$PDK_ROOT`, and the sign-off
-command `signoff`. `.ci/run` installs the Python and system packages.
+You need ngspice 45 with OSDI and XSPICE, Verilator, Icarus Verilog, Yosys, KLayout with its
+Python module, Python 3 with numpy, pytest and matplotlib, the IHP SG13G2 PDK under
+`$PDK_ROOT`, and the sign-off command `signoff`. `.ci/run` installs the Python and system
+packages.
 
 | command | what it does |
 |---|---|
 | `make typical` | converts the near-Nyquist sine through the whole channel at 27 C (tt), prints the codes and writes `doc/typical.png` |
+| `make layout` | draws the cdac with its switches (`build/layout/cdac.gds`) and writes `doc/cdac_layout.png` |
+| `make extract` | converts the DC staircase at tt with the extracted cdac |
+| `make corners` | runs the transistor rows at tt, ss_cold and ff_hot, without mismatch |
+| `make mismatch` | runs the comparator offset rows with their 30 mismatch samples at every corner |
+| `make overlap` | converts DC levels either side of the overlapped thresholds at ss_cold and ff_hot |
+| `make crossed` | runs each block's shortest bench once at the crossed corners (`tests/cases/crossed.toml`) |
 | `make test` | builds the logic from source, runs the logic and measurement tests, then `signoff run` on each configuration in `signoff/` and prints the open items |
 
 `signoff` is the project's sign-off tool. Its last line gives the verdict, and only
@@ -79,8 +86,9 @@ pending list (`signoff/pending`).
 | folder | holds |
 |---|---|
 | spice/ | one block a file, `spice/wessar.sp` the channel |
+| layout/ | the klayout.db script that draws the cdac |
 | rtl/ | the logic, one module a file, its co-simulation wrapper and its testbench |
 | benches/ | one ngspice deck per row, the command benches and the measurement code |
-| signoff/ | `wessar.toml`, the locked limits and the pending list |
+| signoff/ | `wessar.toml` (the channel), `cdac.toml` (the drawn cdac), the locked limits and the pending list |
 | doc/ | the datasheet, the design review, the design failures and plots |
 | tests/ | own test inputs (cases), planted faults and unit tests |
