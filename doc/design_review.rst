@@ -44,7 +44,10 @@ First review
      - Units of 60 to 75 fF and a top-plate parasitic of at most 7% of 16 units,
        comparator input included.
      - ``comp_delay`` prints the comparator's input capacitance in precharge
-       (``cin_ff``); the staircase row at ff_hot.
+       (``cin_ff``, 43.8 fF), ``cdac_dnl`` prints the drawn array's share
+       (``cpar_top_ff``, 40 fF), and the staircase row at ff_hot. Together with the
+       sampling switch they come to about 8 to 9% of 16 units, over the 7% budget,
+       which stays listed; the +-90% staircase still fits.
    * - DR-4
      - At ss_cold the logic's clock-to-output leaves no room for the comparator
        clock delay, so D8 would be decided before the sampling switch opens.
@@ -63,9 +66,10 @@ First review
    * - DR-6
      - A bridge capacitor 3% off gives 0.57 LSB of DNL at the sub-array boundary.
      - high
-     - The bridge is sized within 1% of (16 Cu + C_par,LSB) / 15.
-     - The dnl row on extracted weights and the planted bridge fault come with the
-       layout and the model.
+     - The bridge is sized within 1% of (16 Cu + C_par,LSB) / 15 with C_par,LSB
+       extracted from the drawn array (50.6 fF, bridge 6.85 um square).
+     - ``cdac_dnl`` on the extracted weights (``signoff/cdac.toml``). The dnl row
+       under mismatch and the planted bridge fault come with the model.
    * - DR-7
      - Settling to 0.5 LSB at each decision moves thresholds by up to 0.5 LSB.
      - medium
