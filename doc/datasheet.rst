@@ -168,6 +168,66 @@ Timing measured in the convert bench (signoff run, schematic): the logic's clock
    Codes of the -1 dBFS tone at 10.94 MHz against the fitted input, tt, 27 C
    (``make typical``, schematic).
 
+Crossed corners
+---------------
+
+The rows hold at the three corners of the specification. Each block's shortest bench was
+also run once at the crossings that the supply and temperature ranges allow, with slow
+devices against fast passives and the reverse, each at its own temperature (``make
+crossed``, schematic blocks with the extracted cdac).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - settle (LSB)
+     - dac_settle (LSB)
+     - oxide (V)
+     - comparator_delay (ns)
+     - comparator_hysteresis (mV)
+     - overlap_settle (LSB)
+   * - ss, 1.32 V, -40 C, passives wcs
+     - 0.004
+     - 0.00002
+     - 1.615
+     - 0.639
+     - 0.003
+     - 0.017
+   * - ff, 1.08 V, 85 C, passives bcs
+     - 0.003
+     - 0.0003
+     - 1.259
+     - 0.786
+     - 0.003
+     - 0.025
+   * - ss, 1.08 V, -40 C, passives bcs
+     - 0.174
+     - 0.120
+     - 1.342
+     - 1.096
+     - 0.1
+     - 0.025
+   * - ff, 1.32 V, 85 C, passives wcs
+     - 0.002
+     - 0.0003
+     - 1.593
+     - 0.604
+     - 0.003
+     - 0.024
+   * - limit
+     - 0.5
+     - 0.125
+     - 1.65
+     - 1.2
+     - 0.2
+     - 0.125
+
+Every row holds at every crossing. Two come close: the gate oxide at the slow corner with
+the high supply (1.615 V of 1.65 V), and the C7 step with slow devices and fast passives
+(0.120 LSB of 0.125 LSB), where the smaller boost capacitor leaves the VCM switches
+weaker. With the reference driver used before the overlap path was shortened, the same
+crossing read 0.001 LSB, so that margin was spent on the overlap path's speed.
+
 Design notes
 ------------
 
