@@ -224,9 +224,9 @@ crossed``, schematic blocks with the extracted cdac).
 
 Every row holds at every crossing. Two come close: the gate oxide at the slow corner with
 the high supply (1.615 V of 1.65 V), and the C7 step with slow devices and fast passives
-(0.120 LSB of 0.125 LSB), where the smaller boost capacitor leaves the VCM switches
-weaker. With the reference driver used before the overlap path was shortened, the same
-crossing read 0.001 LSB, so that margin was spent on the overlap path's speed.
+(0.120 LSB of 0.125 LSB). With the reference driver used before the overlap path was
+shortened, the same crossing read 0.001 LSB, so the faster driver spent that margin. Its
+cause within the driver has not been traced.
 
 Design notes
 ------------
