@@ -3,7 +3,6 @@
 
 import math
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,6 +12,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 import measure  # noqa: E402
+import staircase  # noqa: E402
 
 PERIOD = 2.5e-9
 CLOCK_DELAY = 1e-9
@@ -406,17 +406,6 @@ def check(waves, vdd, conversions=CONVERSIONS):
     return mismatches, fallbacks, both, report
 
 
-def _simulate(folder, name, text):
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    print(f"running {path}", flush=True)
-    run = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0:
-        raise ValueError(f"ngspice exited with {run.returncode} on {name}")
-    return run.stdout
-
-
 def read_waves(path):
     """Columns of a wrdata file with vector names, keyed by lower-case name."""
     try:
@@ -449,14 +438,14 @@ def main():
             raise ValueError(f"no logic library at {library}, run make logic-lib")
 
         # Find the balanced input and the one that resolves as CLKC falls
-        band, edge = read_boundary(_simulate(folder, "fallback_boundary",
+        band, edge = read_boundary(staircase.simulate(folder, "fallback_boundary",
                                              boundary_deck(vdd, vddd, header, netlist, kit)))
         print(f"after a negative decision the comparator is balanced at {band * 1e3:+.5f} mV "
               f"and resolves {edge * 1e3:+.5f} mV as CLKC falls")
 
         # Convert with residues in the band and at its edge
         table = folder / "fallback.txt"
-        _simulate(folder, "fallback", fallback_deck(vdd, vddd, header, netlist, kit, library,
+        staircase.simulate(folder, "fallback", fallback_deck(vdd, vddd, header, netlist, kit, library,
                                                     band, edge, table))
         mismatches, fallbacks, both, report = check(read_waves(table), vdd)
     except (KeyError, ValueError) as problem:

@@ -2,7 +2,6 @@
 """DC levels either side of the overlapped decision thresholds."""
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -309,17 +308,6 @@ def score(codes, ideal):
     return far, same
 
 
-def _simulate(folder, name, text):
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    print(f"running {path}", flush=True)
-    run = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0:
-        raise ValueError(f"ngspice exited with {run.returncode} on {name}")
-    return run.stdout
-
-
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -332,10 +320,10 @@ def main():
 
         # Find each threshold on the front end at this corner
         plan = segments(vdd)
-        residues = read_values(_simulate(folder, "overlap_search",
+        residues = read_values(staircase.simulate(folder, "overlap_search",
                                          search_deck(vdd, vddd, header, netlist, kit, plan)),
                                "residue", len(plan))
-        offset = read_offset(_simulate(folder, "overlap_offset",
+        offset = read_offset(staircase.simulate(folder, "overlap_offset",
                                        offset_deck(vdd, vddd, header, netlist, kit)))
         thresholds, gain = place(plan, residues, offset)
         print(f"input-to-residue gain {gain:.4f}, comparator offset {offset * 1e3:.4f} mV")

@@ -101,15 +101,20 @@ def run_levels(levels, title):
     if not kit.is_file():
         raise ValueError(f"no kit cells at {kit}")
 
-    path = folder / f"{title}.sp"
-    path.write_text(deck(vdd, header, netlist, kit, levels, title))
+    text = simulate(folder, title, deck(vdd, header, netlist, kit, levels, title))
+    return measure.codes_from_log(text, len(levels))
+
+
+def simulate(folder, name, text):
+    """Write a deck into the run folder, run ngspice on it, and return its output."""
+    path = Path(folder) / f"{name}.sp"
+    path.write_text(text)
     print(f"running {path}", flush=True)
-    run = subprocess.run(["ngspice", "-b", str(path)], cwd=folder,
-                         capture_output=True, text=True)
-    (folder / f"{title}.log").write_text(run.stdout + run.stderr)
+    run = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
+    (Path(folder) / f"{name}.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
-        raise ValueError(f"ngspice exited with {run.returncode}")
-    return measure.codes_from_log(run.stdout, len(levels))
+        raise ValueError(f"ngspice exited with {run.returncode} on {name}")
+    return run.stdout
 
 
 def main():
