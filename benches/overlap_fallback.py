@@ -2,7 +2,6 @@
 """Overlapped decisions left to the capture latch's fallback."""
 
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -427,26 +426,21 @@ def read_waves(path):
 
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        vddd = float(os.environ.get("SIGNOFF_VDDD", vdd))
-        kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+        folder, header, netlist, vdd, vddd, kit = staircase.environment()
         library = ROOT / "build/logic/wessar_cosim.so"
         if not library.is_file():
             raise ValueError(f"no logic library at {library}, run make logic-lib")
 
         # Find the balanced input and the one that resolves as CLKC falls
-        band, edge = read_boundary(staircase.simulate(folder, "fallback_boundary",
-                                             boundary_deck(vdd, vddd, header, netlist, kit)))
+        band, edge = read_boundary(staircase.simulate(
+            folder, "fallback_boundary", boundary_deck(vdd, vddd, header, netlist, kit)))
         print(f"after a negative decision the comparator is balanced at {band * 1e3:+.5f} mV "
               f"and resolves {edge * 1e3:+.5f} mV as CLKC falls")
 
         # Convert with residues in the band and at its edge
         table = folder / "fallback.txt"
-        staircase.simulate(folder, "fallback", fallback_deck(vdd, vddd, header, netlist, kit, library,
-                                                    band, edge, table))
+        staircase.simulate(folder, "fallback", fallback_deck(
+            vdd, vddd, header, netlist, kit, library, band, edge, table))
         mismatches, fallbacks, both, report = check(read_waves(table), vdd)
     except (KeyError, ValueError) as problem:
         print(f"overlap_fallback: {problem}", file=sys.stderr)

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """DC levels either side of the overlapped decision thresholds."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -310,21 +309,16 @@ def score(codes, ideal):
 
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        vddd = float(os.environ.get("SIGNOFF_VDDD", vdd))
-        kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+        folder, header, netlist, vdd, vddd, kit = staircase.environment()
         lsb = 2 * vdd / 512
 
         # Find each threshold on the front end at this corner
         plan = segments(vdd)
-        residues = read_values(staircase.simulate(folder, "overlap_search",
-                                         search_deck(vdd, vddd, header, netlist, kit, plan)),
-                               "residue", len(plan))
-        offset = read_offset(staircase.simulate(folder, "overlap_offset",
-                                       offset_deck(vdd, vddd, header, netlist, kit)))
+        residues = read_values(staircase.simulate(
+            folder, "overlap_search", search_deck(vdd, vddd, header, netlist, kit, plan)),
+            "residue", len(plan))
+        offset = read_offset(staircase.simulate(
+            folder, "overlap_offset", offset_deck(vdd, vddd, header, netlist, kit)))
         thresholds, gain = place(plan, residues, offset)
         print(f"input-to-residue gain {gain:.4f}, comparator offset {offset * 1e3:.4f} mV")
         for (name, step), threshold in zip(THRESHOLDS, thresholds):

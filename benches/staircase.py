@@ -90,19 +90,25 @@ def deck(vdd, header, netlist, kit_cells, levels, title):
 
 def run_levels(levels, title):
     """Convert each differential level (V) once on transistors; returns the codes."""
+    folder, header, netlist, vdd, _, kit = environment()
+    text = simulate(folder, title, deck(vdd, header, netlist, kit, levels, title))
+    return measure.codes_from_log(text, len(levels))
+
+
+def environment():
+    """Run folder, header, netlist, supplies and kit cells of a command bench."""
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
         vdd = float(os.environ["SIGNOFF_VDD"])
+        vddd = float(os.environ.get("SIGNOFF_VDDD", vdd))
         kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     except (KeyError, ValueError) as error:
         raise ValueError(f"environment incomplete: {error}") from None
     if not kit.is_file():
         raise ValueError(f"no kit cells at {kit}")
-
-    text = simulate(folder, title, deck(vdd, header, netlist, kit, levels, title))
-    return measure.codes_from_log(text, len(levels))
+    return folder, header, netlist, vdd, vddd, kit
 
 
 def simulate(folder, name, text):

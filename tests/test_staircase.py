@@ -74,3 +74,40 @@ def test_release_time_rejects_garbled_fixture(tmp_path, text):
 def test_release_time_rejects_missing_fixture(tmp_path):
     with pytest.raises(OSError):
         staircase.release_time(tmp_path / "absent.sp")
+
+
+# Environment of a command bench
+
+def _bench_environment(monkeypatch, tmp_path):
+    kit = tmp_path / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice"
+    kit.mkdir(parents=True)
+    (kit / "sg13g2_stdcell.spice").write_text("* cells\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.sp")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "netlist.sp")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.08")
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.32")
+
+
+def test_environment_reads_the_bench_variables(monkeypatch, tmp_path):
+    _bench_environment(monkeypatch, tmp_path)
+    folder, header, netlist, vdd, vddd, kit = staircase.environment()
+    assert (folder, header, netlist) == (tmp_path, "header.sp", "netlist.sp")
+    assert (vdd, vddd) == (1.08, 1.32)
+    assert kit.is_file()
+
+
+@pytest.mark.parametrize("name", ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "PDK_ROOT"])
+def test_environment_rejects_a_missing_variable(monkeypatch, tmp_path, name):
+    _bench_environment(monkeypatch, tmp_path)
+    monkeypatch.delenv(name)
+    with pytest.raises(ValueError):
+        staircase.environment()
+
+
+def test_environment_rejects_a_garbled_supply(monkeypatch, tmp_path):
+    _bench_environment(monkeypatch, tmp_path)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.08 V")
+    with pytest.raises(ValueError):
+        staircase.environment()
