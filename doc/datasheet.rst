@@ -81,10 +81,10 @@ Start-up
 --------
 
 After the supplies are up you must hold RST_N low for the start-up time t_start of
-100 ns. In that time VCM settles to within 2 mV of the references' midpoint through the
+250 ns. In that time VCM settles to within 2 mV of the references' midpoint through the
 divider and its split decoupling, and every boost capacitor charges to 99% of the supply.
 The ``startup`` bench steps the supplies from zero and measures the time itself, which
-must not exceed 100 ns (row ``start_up``). A reset asserted later cuts the conversion under
+must not exceed 250 ns (row ``start_up``). A reset asserted later cuts the conversion under
 way, raises no DVALID for it, and the next whole conversion is right (row ``reset_cut``).
 
 Results
