@@ -231,26 +231,42 @@ cause within the driver has not been traced.
 Design notes
 ------------
 
-The DAC steps reach the top plates attenuated by the top-plate parasitic and by the one
-unit that the LSB sub-array presents through the bridge. The convert bench at tt fitted
-241.9 LSB to the 228.2 LSB tone, a DAC gain of 0.943, so the array spans about 94% of
-full scale and covers both the -1 dBFS tone and the +-90% staircase.
+The cdac is drawn (``make layout``) and every bench that holds it simulates the extracted
+array. Per side, the 31 units sit in a common-centroid grid of 7 by 5 inside a ring of
+dummy units tied to VCM, with the terminating unit and the bridge beside the LSB units and
+the switches in a row below. The bottom plates run on Metal4 under a Metal5 plane tied to
+VCM, the top plate runs on TopMetal2, and the two sides are mirrored. The array measures
+244 by 126 um.
 
-The comparator's input pair is 14 um^2 per side, a trade between offset and the
-top-plate parasitic (34 fF of input capacitance per side in precharge). Its offset sigma
-misses the specification at ff_hot (2.75 mV over 30 samples, limit 2.5 mV), and the
-1.5 mV stretch is missed at every corner. A larger latch device lowered the offset but
-slowed ss_cold beyond the delay limit.
+.. figure:: cdac_layout.png
+
+   The drawn cdac with its switches (``make layout``).
+
+The DAC steps reach the top plates attenuated by the top-plate parasitic and by the one
+unit that the LSB sub-array presents through the bridge. The drawn array puts 40 fF on
+each top plate (3.9% of 16 units at tt) and 50.6 fF on each LSB node, and the bridge is
+6.85 um square, within 1% of (16 Cu + C_par,LSB) / 15 (``signoff run signoff/cdac.toml``,
+``cdac_dnl``). With the comparator's 43.8 fF of input capacitance and the sampling switch,
+the top-plate parasitic is about 8 to 9% of 16 units, so the array spans about 92% of full
+scale. That still covers the -1 dBFS tone and the +-90% staircase, but misses the plan's
+93%.
+
+The comparator's input pair is 2 x 15/0.5 um per side with a 2.5 um tail, so the pair
+works at a high gm/ID and builds more differential voltage before the latch fires. Its
+offset sigma is 1.86 / 1.52 / 2.25 mV at tt / ss_cold / ff_hot over 30 samples
+(``make mismatch``, schematic), within the specification, and the 1.5 mV stretch is missed.
+The price is 43.8 fF of input capacitance and a resolve time of up to 1.13 ns at
+ss_cold, 85 C, over the plan's design target of 1.0 ns and inside the 1.2 ns row.
 
 Open budgets of the plan, measured on the block benches: the comparator with its clock
-driver draws 119 uW at tt (budget 100 uW), the eight reference drivers 46 uW (budget
-25 uW with the multiplexers), the sampling switch's resistance varies by about 20% over
-the input range (budget 15%), and the multiplexer takes 0.26 ns from OP to E at ss_cold
-(budget 0.25 ns with the driver, which alone takes 0.8 ns). The whole channel still
-draws 0.21 mW at tt (``signoff run``, convert).
+driver draws about 120 uW at tt (budget 100 uW), the eight reference drivers 51.6 uW
+(budget 25 uW with the multiplexers), the sampling switch's resistance varies by about
+20% over the input range (budget 15%), and the multiplexer and driver take 0.33 and
+0.55 ns from OP to the bottom plate at ss_cold (budget 0.4 ns together). The overlapped
+capacitor still settles to 0.020 LSB at the next evaluation (``overlap_settle``).
 
 The logic's clock-to-output is modelled in the output bridges as 0.25 ns at 1.2 V,
 scaled with the eighth power of 1.2 V over the logic supply, ahead of a kit buffer. At
-ss_cold this gives 1.02 ns at the pin, more than the 0.7 ns that the stock flow is to
-meet, so the ss_cold conversion (1.79 LSB) has less DAC settling time than the
-budget gives.
+ss_cold this gives about 1.0 ns at the pin, more than the 0.7 ns that the stock flow is
+to meet. The settle bench measures this t_q and the comparator's clock delay t_d, and
+times the C7 step over T + t_d - t_q from E7 at its driver.
