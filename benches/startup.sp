@@ -50,11 +50,12 @@ let vcm_error_mv = (vcm_release - vrefp_release/2)*1e3
 let conversions = 3
 source $ROOT/benches/read_codes.ngs
 
-* count DVALID pulses, and find the last one
+* count DVALID pulses and find the last one
+* The count is rounded, because the mean that it comes from carries rounding error.
 let above = v(dvalid) gt hd
 let n = length(above)
 let rising = above[1,n-1] * (1 - above[0,n-2])
-let pulses = mean(rising) * (n - 1)
+let pulses = floor(mean(rising) * (n - 1) + 0.5)
 meas tran tlast when v(dvalid)=$&hd rise=3
 
 * count errors
