@@ -81,10 +81,10 @@ Start-up
 --------
 
 After the supplies are up you must hold RST_N low for the start-up time t_start of
-250 ns. In that time VCM settles to within 2 mV of the references' midpoint through the
+300 ns. In that time VCM settles to within 2 mV of the references' midpoint through the
 divider and its split decoupling, and every boost capacitor charges to 99% of the supply.
 The ``startup`` bench steps the supplies from zero and measures the time itself, which
-must not exceed 250 ns (row ``start_up``). A reset asserted later cuts the conversion under
+must not exceed 300 ns (row ``start_up``). A reset asserted later cuts the conversion under
 way, raises no DVALID for it, and the next whole conversion is right (row ``reset_cut``).
 
 Results
@@ -227,6 +227,52 @@ the high supply (1.615 V of 1.65 V), and the C7 step with slow devices and fast 
 (0.120 LSB of 0.125 LSB). With the reference driver used before the overlap path was
 shortened, the same crossing read 0.001 LSB, so the faster driver spent that margin. Its
 cause within the driver has not been traced.
+
+Verification cost
+-----------------
+
+Each bench runs one ngspice thread a run. The CPU times below were measured with
+``signoff sim`` on one core each, on the design as signed off here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs in ``make test``
+     - CPU time a run
+   * - convert (whole channel, 16 conversions)
+     - 3
+     - 30 to 35 min
+   * - staircase (whole channel, 16 levels)
+     - 3
+     - 30 to 37 min
+   * - overlap_thresholds (front-end search, then 16 levels)
+     - 1
+     - 4 min when the search stops, about 37 min through the channel
+   * - startup (whole channel, reset and 3 conversions)
+     - 3
+     - 13 to 14 min
+   * - overlap_fallback (comparator, multiplexers, drivers, logic)
+     - 3
+     - 5.6 to 6.9 min
+   * - settle
+     - 9
+     - about 3.8 min
+   * - overlap_settle
+     - 3
+     - about 1.3 min
+   * - comp_delay
+     - 9, and 9 for the planted fault
+     - about 30 s
+   * - comp_hysteresis
+     - 3
+     - 40 to 55 s
+   * - comp_offset
+     - 90 samples
+     - about 7 s a sample
+   * - cdac_dnl (``signoff/cdac.toml``)
+     - 3
+     - about 22 s
 
 Design notes
 ------------

@@ -42,7 +42,7 @@ First conversion after reset off at ss_cold
    ``uic`` while the references ramped from zero, so the split decoupling lifted VCM
    towards VDD: 0.773 V at 10 ns and 0.602 V at 40 ns against 0.54 V, and it drifted by
    about 10 mV/ns through the first conversion. The benches now start with every node at
-   zero, as the supply ramp leaves it, and hold RST_N for the start-up time of 250 ns.
+   zero, as the supply ramp leaves it, and hold RST_N for the start-up time of 300 ns.
 
 VCM started 12 to 56 mV low after a supply step
    With every node starting at zero, the split decoupling put VCM 12 mV (ss_cold) to
@@ -51,10 +51,9 @@ VCM started 12 to 56 mV low after a supply step
    takes 60 to 90 ns a time constant to remove it. A 7.4% larger upper capacitor brought
    that within 3.2 mV, but the drawn array added about 0.65 pF on VCM (its shield planes),
    and VCM then started 23 to 56 mV low, so a start-up time of 100 ns was missed
-   (``startup``, 102 ns at tt and ss_cold). The upper capacitor is now 1.228 pF, which
-   leaves VCM within 7 mV at tt and ss_cold and 30 mV low at ff_hot, and the start-up
-   time is 250 ns. The wiring load does not follow the MIM corners, so no single size
-   balances every corner.
+   (``startup``, 102 ns at tt and ss_cold). An upper capacitor of 1.228 pF left VCM within
+   7 mV at tt and ss_cold, but settle then read 0.562 LSB at ss_cold, -40 C, against 0.469
+   LSB (not traced), so the capacitor stays at 1.074 pF and the start-up time is 300 ns.
 
 Register took an overlap latch before it was final
    At ss_cold a level 0.2 mV above the negative D3 threshold read 241 for 248. Traced in

@@ -55,7 +55,7 @@ The comparator's input capacitance in precharge is 34 fF per side (comp_delay).
 
 ## Start-up
 
-Hold RST_N low for at least 250 ns after the supplies are up. VCM then sits within 2 mV
+Hold RST_N low for at least 300 ns after the supplies are up. VCM then sits within 2 mV
 of the references' midpoint and every boost capacitor is charged. The `startup` bench
 measures this time at every corner and cuts a conversion with a reset.
 
