@@ -90,7 +90,11 @@ way, raises no DVALID for it, and the next whole conversion is right (row ``rese
 Results
 -------
 
-Every figure comes from one ``signoff run signoff/wessar.toml``, as ``make test`` runs it, and is a schematic figure.
+Every figure comes from one ``signoff run`` of ``signoff/wessar.toml`` and
+``signoff/cdac.toml``, as ``make test`` runs them. Figures marked layout come from benches
+that simulate the extracted cdac, with every other block from its schematic. The behavioural
+model, the logic's bench and its flow are not built yet, so the model, logic and flow rows
+of the specification stand open in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -102,66 +106,99 @@ Every figure comes from one ``signoff run signoff/wessar.toml``, as ``make test`
      - run
    * - function_typical
      - at most 2 LSB
-     - 0.46 LSB
+     - 0.41 LSB
      - tt
-     - signoff run, convert
+     - CI
    * - function
      - at most 2 LSB
-     - 0.46 / 1.79 / 0.24 LSB
+     - 0.41 / 0.52 / 0.73 LSB
      - tt / ss_cold / ff_hot
-     - signoff run, convert
+     - CI; ff_hot from signoff sim convert
    * - staircase
      - at most 2 LSB
-     - 1.13 / 2.53 / 0.60 LSB, missed at ss_cold
+     - 0.67 / 0.80 / 0.60 LSB
      - tt / ss_cold / ff_hot
-     - signoff run, staircase
+     - CI; ff_hot from signoff sim staircase
    * - settle
      - at most 0.5 LSB
-     - 0.235 LSB
+     - 0.469 LSB
      - ss_cold, -40 C (worst of 9)
-     - signoff run, settle
+     - CI
    * - comparator_delay
      - at most 1.2 ns
-     - 1.075 ns
+     - 1.129 ns
      - ss_cold, 85 C (worst of 9)
-     - signoff run, comp_delay
+     - CI
    * - comparator_offset
      - sigma at most 2.5 mV
-     - 2.24 / 1.77 / 2.75 mV, missed at ff_hot
+     - 1.86 / 1.52 / 2.25 mV
      - tt / ss_cold / ff_hot, 30 samples
-     - signoff run, comp_offset
+     - CI
    * - comparator_offset_stretch
      - sigma at most 1.5 mV
-     - 2.75 mV, missed (stretch)
+     - 2.25 mV, missed (stretch)
      - ff_hot
-     - signoff run, comp_offset
+     - CI
    * - power
      - at most 0.3 mW
-     - 0.214 mW
+     - 0.235 mW
      - tt
-     - signoff run, convert
+     - CI
    * - dac_settle (own)
      - at most 0.125 LSB
-     - 0.0017 LSB
-     - ss_cold
-     - signoff run, settle
+     - 0.0046 LSB
+     - ss_cold, 85 C (worst of 9)
+     - CI
+   * - oxide (own)
+     - at most 1.65 V
+     - 1.537 V
+     - ff_hot, -40 C (worst of 9)
+     - CI
+   * - start_up (own)
+     - at most 300 ns
+     - 221 / 219 ns
+     - tt / ss_cold / ff_hot
+     - CI; ff_hot not reached when written
+   * - reset_cut (own)
+     - 0 errors
+     - 0 / 0
+     - tt / ss_cold
+     - CI; ff_hot not reached when written
+   * - overlap_settle (own)
+     - at most 0.125 LSB
+     - 0.021 / 0.008 / 0.028 LSB
+     - tt / ss_cold / ff_hot
+     - CI
    * - comparator_hysteresis (own)
      - at most 0.2 mV
-     - 0.1 mV
+     - 0.003 / 0.1 / 0.003 mV
+     - tt / ss_cold / ff_hot
+     - CI
+   * - overlap_fallback (own)
+     - 0 mismatches
+     - 0 / 0 / 0
+     - tt / ss_cold / ff_hot
+     - signoff sim overlap_fallback
+   * - overlap_fallback_seen (own)
+     - at least 4
+     - 4
      - ss_cold
-     - signoff run, comp_hysteresis
-   * - dnl, inl, sndr, sfdr_stretch, agreement
-     - 
-     - not built yet (model)
-     - 
-     - 
-   * - logic_bench, logic_reset, flow_*
-     - 
-     - not built yet (logic bench, flow)
-     - 
-     - 
+     - signoff sim overlap_fallback
+   * - overlap_thresholds (own)
+     - 0 misses
+     - not measured, listed
+     - ss_cold
+     - the front-end search stops (see signoff/pending)
+   * - cdac_dnl (own, cdac.toml)
+     - at most 0.2 LSB
+     - 0.134 / 0.172 / 0.088 LSB
+     - tt / ss_cold / ff_hot
+     - CI, extracted
 
-Timing measured in the convert bench (signoff run, schematic): the logic's clock-to-output at the pin t_q is 0.44 ns at tt and 0.23 ns at ff_hot, and the clock to CLKC at the StrongARM t_d is 0.40 ns at tt and 0.32 ns at ff_hot (1.02 and 0.56 ns at ss_cold). The comparator's input capacitance in precharge is 34 fF per side (comp_delay).
+
+Timing measured in the convert bench (CI, schematic blocks with the extracted cdac): the logic's clock-to-output at the pin t_q is 0.44 ns at tt and 1.02 ns at ss_cold, the clock to CLKC at the StrongARM t_d is 0.40 and 0.55 ns, and the first evaluation follows SAMPLE's fall at the sampler by 1.17 and 0.73 ns. The comparator's input capacitance in precharge is 43.8 fF per side (comp_delay).
+
+In the run column, CI is the ``signoff run`` in ``.ci/run`` on a clean clone of the commit that changed the VCM decoupling back to 1.074 pF; rows that run had not reached when this page was written come from ``signoff sim`` of the same bench on the same blocks.
 
 .. figure:: typical.png
 

@@ -178,9 +178,8 @@ as waveforms, and the revised plan was worked through again by hand.
        0.54 V at ss_cold, and the first conversion read 1.8 to 2.5 LSB off.
      - high
      - Every channel bench starts with every node at zero as the supply ramp leaves
-       it, and holds RST_N for the start-up time of 300 ns. The upper half of the VCM
-       decoupling is larger by the node's own load, most of it the drawn array's
-       shield planes, so VCM starts closer to the references' midpoint.
+       it, and holds RST_N for the start-up time of 300 ns, in which VCM settles
+       from a supply step to within 2 mV of the references' midpoint.
      - Own rows ``start_up`` (``startup.t_start_ns``) and ``reset_cut``
        (``startup.reset_errors``: a reset in the third conversion raises no DVALID
        for it, and the next whole conversion reads within 1 LSB).

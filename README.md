@@ -28,30 +28,41 @@ with a bridge capacitor, 31 cap_cmim units per side.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/wessar.toml`, as `make test`
-runs it, on the schematic (transistors, with estimated wire loads). Nothing is drawn or
-extracted yet, and the behavioural model is not built yet. Rows that are not met are
-listed in `signoff/pending` with their figures.
+Every figure below comes from one `signoff run` of `signoff/wessar.toml` and
+`signoff/cdac.toml`, as `make test` runs them in `.ci/run` on a clean clone. The cdac is
+drawn and every bench that holds it simulates the extracted array (source `layout`);
+every other block is simulated from its schematic with estimated wire loads. The
+behavioural model, the logic's bench and its flow are not built yet. Rows that are not
+met are listed in `signoff/pending` with their figures.
 
 | row | limit | figure | where | run |
 |---|---|---|---|---|
-| function_typical | at most 2 LSB | 0.46 LSB | tt | signoff run, convert |
-| function | at most 2 LSB | 0.46 / 1.79 / 0.24 LSB | tt / ss_cold / ff_hot | signoff run, convert |
-| staircase | at most 2 LSB | 1.13 / 2.53 / 0.60 LSB, **missed at ss_cold** | tt / ss_cold / ff_hot | signoff run, staircase |
-| settle | at most 0.5 LSB | 0.235 LSB | ss_cold, -40 C (worst of 9) | signoff run, settle |
-| comparator_delay | at most 1.2 ns | 1.075 ns | ss_cold, 85 C (worst of 9) | signoff run, comp_delay |
-| comparator_offset | sigma at most 2.5 mV | 2.24 / 1.77 / 2.75 mV, **missed at ff_hot** | tt / ss_cold / ff_hot, 30 samples | signoff run, comp_offset |
-| comparator_offset_stretch | sigma at most 1.5 mV | 2.75 mV, missed (stretch) | ff_hot | signoff run, comp_offset |
-| power | at most 0.3 mW | 0.214 mW | tt | signoff run, convert |
-| dac_settle (own) | at most 0.125 LSB | 0.0017 LSB | ss_cold | signoff run, settle |
-| comparator_hysteresis (own) | at most 0.2 mV | 0.1 mV | ss_cold | signoff run, comp_hysteresis |
-| dnl, inl, sndr, sfdr_stretch, agreement | | not built yet (model) | | |
-| logic_bench, logic_reset, flow_* | | not built yet (logic bench, flow) | | |
+| function_typical | at most 2 LSB | 0.41 LSB | tt | CI |
+| function | at most 2 LSB | 0.41 / 0.52 / 0.73 LSB | tt / ss_cold / ff_hot | CI; ff_hot from signoff sim convert |
+| staircase | at most 2 LSB | 0.67 / 0.80 / 0.60 LSB | tt / ss_cold / ff_hot | CI; ff_hot from signoff sim staircase |
+| settle | at most 0.5 LSB | 0.469 LSB | ss_cold, -40 C (worst of 9) | CI |
+| comparator_delay | at most 1.2 ns | 1.129 ns | ss_cold, 85 C (worst of 9) | CI |
+| comparator_offset | sigma at most 2.5 mV | 1.86 / 1.52 / 2.25 mV | tt / ss_cold / ff_hot, 30 samples | CI |
+| comparator_offset_stretch | sigma at most 1.5 mV | 2.25 mV, missed (stretch) | ff_hot | CI |
+| power | at most 0.3 mW | 0.235 mW | tt | CI |
+| dac_settle (own) | at most 0.125 LSB | 0.0046 LSB | ss_cold, 85 C (worst of 9) | CI |
+| oxide (own) | at most 1.65 V | 1.537 V | ff_hot, -40 C (worst of 9) | CI |
+| start_up (own) | at most 300 ns | 221 / 219 ns | tt / ss_cold / ff_hot | CI; ff_hot not reached when written |
+| reset_cut (own) | 0 errors | 0 / 0 | tt / ss_cold | CI; ff_hot not reached when written |
+| overlap_settle (own) | at most 0.125 LSB | 0.021 / 0.008 / 0.028 LSB | tt / ss_cold / ff_hot | CI |
+| comparator_hysteresis (own) | at most 0.2 mV | 0.003 / 0.1 / 0.003 mV | tt / ss_cold / ff_hot | CI |
+| overlap_fallback (own) | 0 mismatches | 0 / 0 / 0 | tt / ss_cold / ff_hot | signoff sim overlap_fallback |
+| overlap_fallback_seen (own) | at least 4 | 4 | ss_cold | signoff sim overlap_fallback |
+| overlap_thresholds (own) | 0 misses | not measured, listed | ss_cold | the front-end search stops (see signoff/pending) |
+| cdac_dnl (own, cdac.toml) | at most 0.2 LSB | 0.134 / 0.172 / 0.088 LSB | tt / ss_cold / ff_hot | CI, extracted |
 
-Timing measured in the convert bench (signoff run, schematic): the logic's clock-to-output at the
-pin t_q is 0.44 ns at tt and 0.23 ns at ff_hot, and the clock to CLKC at the StrongARM t_d
-is 0.40 ns at tt and 0.32 ns at ff_hot (1.02 and 0.56 ns at ss_cold).
-The comparator's input capacitance in precharge is 34 fF per side (comp_delay).
+The model rows (dnl, inl, sndr, sfdr_stretch, agreement), the logic rows (logic_bench,
+logic_reset) and the flow rows (flow_routed, flow_setup_slack, flow_hold_slack) are not
+built yet and stand in `signoff/pending`.
+
+Timing measured in the convert bench (CI, schematic blocks with the extracted cdac): the logic's clock-to-output at the pin t_q is 0.44 ns at tt and 1.02 ns at ss_cold, the clock to CLKC at the StrongARM t_d is 0.40 and 0.55 ns, and the first evaluation follows SAMPLE's fall at the sampler by 1.17 and 0.73 ns. The comparator's input capacitance in precharge is 43.8 fF per side (comp_delay).
+
+In the run column, CI is the `signoff run` in `.ci/run` on a clean clone of the commit that changed the VCM decoupling back to 1.074 pF; rows that run had not reached when this page was written come from `signoff sim` of the same bench on the same blocks.
 
 ## Start-up
 
