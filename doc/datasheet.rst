@@ -157,7 +157,7 @@ of the specification stand open in ``signoff/pending``.
    * - start_up (own)
      - at most 300 ns
      - 221 / 219 ns
-     - tt / ss_cold / ff_hot
+     - tt / ss_cold
      - CI; ff_hot not reached when written
    * - reset_cut (own)
      - 0 errors
