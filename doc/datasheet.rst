@@ -202,8 +202,9 @@ In the run column, CI is the ``signoff run`` in ``.ci/run`` on a clean clone of 
 
 .. figure:: typical.png
 
-   Codes of the -1 dBFS tone at 10.94 MHz against the fitted input, tt, 27 C
-   (``make typical``, schematic).
+   Codes of the -1 dBFS tone at 10.94 MHz against the fitted input, tt, 27 C (the convert
+   bench of the CI run, schematic blocks with the extracted cdac; ``make typical`` runs the
+   same bench).
 
 Crossed corners
 ---------------
