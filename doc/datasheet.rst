@@ -111,14 +111,14 @@ of the specification stand open in ``signoff/pending``.
      - CI
    * - function
      - at most 2 LSB
-     - 0.41 / 0.52 / 0.73 LSB
+     - 0.41 / 0.52 / 0.47 LSB
      - tt / ss_cold / ff_hot
-     - CI; ff_hot from signoff sim convert
+     - CI
    * - staircase
      - at most 2 LSB
      - 0.67 / 0.80 / 0.60 LSB
      - tt / ss_cold / ff_hot
-     - CI; ff_hot from signoff sim staircase
+     - CI
    * - settle
      - at most 0.5 LSB
      - 0.469 LSB

@@ -38,8 +38,8 @@ met are listed in `signoff/pending` with their figures.
 | row | limit | figure | where | run |
 |---|---|---|---|---|
 | function_typical | at most 2 LSB | 0.41 LSB | tt | CI |
-| function | at most 2 LSB | 0.41 / 0.52 / 0.73 LSB | tt / ss_cold / ff_hot | CI; ff_hot from signoff sim convert |
-| staircase | at most 2 LSB | 0.67 / 0.80 / 0.60 LSB | tt / ss_cold / ff_hot | CI; ff_hot from signoff sim staircase |
+| function | at most 2 LSB | 0.41 / 0.52 / 0.47 LSB | tt / ss_cold / ff_hot | CI |
+| staircase | at most 2 LSB | 0.67 / 0.80 / 0.60 LSB | tt / ss_cold / ff_hot | CI |
 | settle | at most 0.5 LSB | 0.469 LSB | ss_cold, -40 C (worst of 9) | CI |
 | comparator_delay | at most 1.2 ns | 1.129 ns | ss_cold, 85 C (worst of 9) | CI |
 | comparator_offset | sigma at most 2.5 mV | 1.86 / 1.52 / 2.25 mV | tt / ss_cold / ff_hot, 30 samples | CI |
