@@ -156,14 +156,14 @@ of the specification stand open in ``signoff/pending``.
      - CI
    * - start_up (own)
      - at most 300 ns
-     - 221 / 219 ns
-     - tt / ss_cold
-     - CI; ff_hot not reached when written
+     - 221 / 219 / 261 ns
+     - tt / ss_cold / ff_hot
+     - CI
    * - reset_cut (own)
      - 0 errors
-     - 0 / 0
-     - tt / ss_cold
-     - CI; ff_hot not reached when written
+     - 0 / 0 / 0
+     - tt / ss_cold / ff_hot
+     - CI
    * - overlap_settle (own)
      - at most 0.125 LSB
      - 0.021 / 0.008 / 0.028 LSB

@@ -47,8 +47,8 @@ met are listed in `signoff/pending` with their figures.
 | power | at most 0.3 mW | 0.235 mW | tt | CI |
 | dac_settle (own) | at most 0.125 LSB | 0.0046 LSB | ss_cold, 85 C (worst of 9) | CI |
 | oxide (own) | at most 1.65 V | 1.537 V | ff_hot, -40 C (worst of 9) | CI |
-| start_up (own) | at most 300 ns | 221 / 219 ns | tt / ss_cold | CI; ff_hot not reached when written |
-| reset_cut (own) | 0 errors | 0 / 0 | tt / ss_cold | CI; ff_hot not reached when written |
+| start_up (own) | at most 300 ns | 221 / 219 / 261 ns | tt / ss_cold / ff_hot | CI |
+| reset_cut (own) | 0 errors | 0 / 0 / 0 | tt / ss_cold / ff_hot | CI |
 | overlap_settle (own) | at most 0.125 LSB | 0.021 / 0.008 / 0.028 LSB | tt / ss_cold / ff_hot | CI |
 | comparator_hysteresis (own) | at most 0.2 mV | 0.003 / 0.1 / 0.003 mV | tt / ss_cold / ff_hot | CI |
 | overlap_fallback (own) | 0 mismatches | 0 / 0 / 0 | tt / ss_cold / ff_hot | signoff sim overlap_fallback |
