@@ -62,7 +62,7 @@ built yet and stand in `signoff/pending`.
 
 Timing measured in the convert bench (CI, schematic blocks with the extracted cdac): the logic's clock-to-output at the pin t_q is 0.44 ns at tt and 1.02 ns at ss_cold, the clock to CLKC at the StrongARM t_d is 0.40 and 0.55 ns, and the first evaluation follows SAMPLE's fall at the sampler by 1.17 and 0.73 ns. The comparator's input capacitance in precharge is 43.8 fF per side (comp_delay).
 
-In the run column, CI is the `signoff run` in `.ci/run` on a clean clone of the commit that changed the VCM decoupling back to 1.074 pF; rows that run had not reached when this page was written come from `signoff sim` of the same bench on the same blocks.
+In the run column, CI is the `signoff run` in `.ci/run` on a clean clone of the commit that changed the VCM decoupling back to 1.074 pF.
 
 ## Start-up
 
