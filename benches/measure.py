@@ -72,6 +72,15 @@ def worst(values, sense="max"):
     raise ValueError(f"unknown sense {sense!r}, use max, min or abs")
 
 
+
+def largest_difference(codes, other):
+    """Largest magnitude of the code difference, level by level."""
+    codes = _vector(codes, "codes")
+    other = _vector(other, "other codes")
+    if codes.size != other.size:
+        raise ValueError(f"{codes.size} codes against {other.size}")
+    return float(np.max(np.abs(codes - other)))
+
 def sine_fit(codes, freq_hz, fs_hz):
     """Three-parameter least-squares sine fit at a known frequency."""
     codes = _vector(codes, "codes", minimum=4)

@@ -114,19 +114,8 @@ Xcmp topp topn 0 0 q qb op on clkc vdda 0 comparator
 * comes T + t_d - t_q later. Both delays are measured here on a clock edge
 * through the channel's clock buffers, the logic's output bridge and a kit
 * buffer, and a second comparator whose inputs sit at mid-scale.
-.include $ROOT/spice/logic_timing.sp
 .param tprobe=3n
-Vpclk pclk_src 0 pwl(0 0 {tprobe} 0 {tprobe+tr} {on} {tprobe+1.25n} {on} {tprobe+1.25n+tr} 0)
-Xpck1 pclk_buf pclk_src vddd 0 sg13g2_buf_2
-Xpck2 pclk pclk_buf vddd 0 sg13g2_buf_8
-Xpin pclk_in pclk vddd 0 sg13g2_buf_1
-Apin [pclk_in] [pclk_dig] logic_in
-Apout [pclk_dig] [pq_ramp] logic_out
-Xpout pq pq_ramp vddd 0 sg13g2_buf_4
-Xwpq pq 0 cparasitic c=10f
-Xpcen pcen vddd vddd 0 sg13g2_buf_2
-Xpcmp half half pclk pcen pq1 pqb1 pop pon pclkc vdda 0 comparator
-Xwpclkc pclkc 0 cparasitic c=26f
+.include $ROOT/benches/timing_probe.sp
 
 .control
 save v(topp) v(topn) v(sample) v(e7) v(half) v(vinp) v(vinn) v(vdda) v(vddd) v(vcm)

@@ -123,6 +123,16 @@ def simulate(folder, name, text):
     return run.stdout
 
 
+def model_codes(levels, vdd):
+    """The same levels through the model, with this corner's block parameters."""
+    import model_bench
+    from model import run
+
+    folder = environment()[0]
+    params = model_bench.corner_params(folder)
+    return run.run_levels(params, levels, vdd / 2, folder, name="staircase_model")
+
+
 def main():
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
@@ -130,11 +140,15 @@ def main():
         levels = levels_v(vdd)
         codes = run_levels(levels, "staircase")
         error = measure.endpoint_fit([level / lsb for level in levels], codes)
-    except (KeyError, ValueError) as problem:
+        print("codes: " + " ".join(str(int(c)) for c in codes), flush=True)
+        print(f"max_err_lsb = {error:.4f}", flush=True)
+        model = model_codes(levels, vdd)
+        difference = measure.largest_difference(codes, model)
+    except (KeyError, ValueError, OSError) as problem:
         print(f"staircase: {problem}", file=sys.stderr)
         return 1
-    print("codes: " + " ".join(str(int(c)) for c in codes))
-    print(f"max_err_lsb = {error:.4f}")
+    print("model codes: " + " ".join(str(int(c)) for c in model))
+    print(f"model_diff_lsb = {difference:.0f}")
     return 0
 
 

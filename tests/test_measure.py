@@ -320,3 +320,23 @@ def test_codes_from_log_in_order():
 def test_codes_from_log_rejects_bad_log(text):
     with pytest.raises(ValueError):
         measure.codes_from_log(text, 2)
+
+
+# model against transistors
+def test_largest_difference_known_answer():
+    assert measure.largest_difference([10, 20, 30], [10, 22, 29]) == 2.0
+    assert measure.largest_difference([10, 22, 29], [10, 20, 30]) == 2.0
+
+
+def test_largest_difference_takes_the_magnitude():
+    assert measure.largest_difference([5, 300], [8, 299]) == 3.0
+    assert measure.largest_difference([8, 299], [5, 300]) == 3.0
+
+
+def test_largest_difference_bad_input_fails():
+    with pytest.raises(ValueError):
+        measure.largest_difference([1, 2, 3], [1, 2])
+    with pytest.raises(ValueError):
+        measure.largest_difference([1, float("nan")], [1, 2])
+    with pytest.raises(ValueError):
+        measure.largest_difference(None, [1])
