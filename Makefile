@@ -9,7 +9,7 @@ PYTHON      ?= python3
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CDAC_GDS     := build/layout/cdac.gds
 
-.PHONY: test typical corners mismatch crossed overlap signoff logic-lib logic-smoke logic-check logic-lint test-measure layout extract
+.PHONY: test typical corners mismatch crossed overlap signoff logic-lib logic-smoke logic-check logic-lint test-measure layout extract flow
 
 SIGNOFF_CONFIG := signoff/wessar.toml
 
@@ -110,7 +110,11 @@ logic-lint: $(COSIM_TOP) $(RTL_SOURCES)
 	yosys -q -l $(LOGIC_DIR)/synth.log -p "read_slang $(RTL_SOURCES); synth -top wessar_logic; check -assert; stat"
 	@echo "logic lint and synthesis passed"
 
+# Run the logic through the stock flow and time it
+flow:
+	$(PYTHON) flow/run.py
+
 # Test the measurement code
 test-measure:
 	$(PYTHON) -m pytest -q tests/test_measure.py tests/test_staircase.py tests/test_cdac_dnl.py tests/test_overlap_post.py \
-	    tests/test_overlap_thresholds.py tests/test_overlap_fallback.py
+	    tests/test_overlap_thresholds.py tests/test_overlap_fallback.py tests/test_flow.py
