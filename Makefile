@@ -6,10 +6,15 @@ LOGIC_DIR   := build/logic
 LOGIC_LIB   := $(LOGIC_DIR)/wessar_cosim.so
 PYTHON      ?= python3
 
+MODEL_SOURCES := model/model_pkg.sv $(RTL_SOURCES) model/sampler.sv model/cdac.sv model/comparator.sv \
+                 model/ovmux.sv model/wessar_model.sv model/tb_model.sv
+MODEL_DIR     := build/model
+MODEL_BIN     := $(MODEL_DIR)/Vtb_model
+
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CDAC_GDS     := build/layout/cdac.gds
 
-.PHONY: test typical corners mismatch crossed overlap signoff logic-lib logic-smoke logic-check logic-lint test-measure layout extract
+.PHONY: test typical corners mismatch crossed overlap signoff logic-lib logic-smoke logic-check logic-lint model-lib test-measure layout extract
 
 SIGNOFF_CONFIG := signoff/wessar.toml
 
@@ -110,7 +115,23 @@ logic-lint: $(COSIM_TOP) $(RTL_SOURCES)
 	yosys -q -l $(LOGIC_DIR)/synth.log -p "read_slang $(RTL_SOURCES); synth -top wessar_logic; check -assert; stat"
 	@echo "logic lint and synthesis passed"
 
+# Build the channel model
+# Verilator 5.046 moves the noise generators' state into the process that
+# draws from it and so restarts the stream at every draw, which -fno-localize
+# prevents. The binary is copied out only after a clean build.
+model-lib: $(MODEL_BIN)
+
+$(MODEL_BIN): $(MODEL_SOURCES) Makefile
+	@echo "building $@"
+	rm -rf $(MODEL_DIR)
+	mkdir -p $(MODEL_DIR)
+	verilator --binary --timing --no-sched-zero-delay -fno-localize --timescale 1ns/1ps -j 2 --top-module tb_model \
+	    -Mdir $(MODEL_DIR)/obj $(MODEL_SOURCES) > $(MODEL_DIR)/build.log 2>&1 \
+	    || { cat $(MODEL_DIR)/build.log; exit 1; }
+	cp $(MODEL_DIR)/obj/Vtb_model $@
+	@echo "built $@"
+
 # Test the measurement code
-test-measure:
+test-measure: model-lib
 	$(PYTHON) -m pytest -q tests/test_measure.py tests/test_staircase.py tests/test_cdac_dnl.py tests/test_overlap_post.py \
-	    tests/test_overlap_thresholds.py tests/test_overlap_fallback.py
+	    tests/test_overlap_thresholds.py tests/test_overlap_fallback.py tests/test_model.py
