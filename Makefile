@@ -7,14 +7,16 @@ LOGIC_LIB   := $(LOGIC_DIR)/wessar_cosim.so
 PYTHON      ?= python3
 
 MODEL_SOURCES := model/model_pkg.sv $(RTL_SOURCES) model/sampler.sv model/cdac.sv model/comparator.sv \
-                 model/ovmux.sv model/wessar_model.sv model/tb_model.sv
+                 model/ovmux.sv model/wessar_model.sv
 MODEL_DIR     := build/model
 MODEL_BIN     := $(MODEL_DIR)/Vtb_model
+MODEL_LOGIC   := $(MODEL_DIR)/Vtb_logic_model
+VERILATE      := verilator --binary --timing --no-sched-zero-delay -fno-localize --timescale 1ns/1ps -j 2
 
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CDAC_GDS     := build/layout/cdac.gds
 
-.PHONY: test typical corners mismatch crossed overlap signoff logic-lib logic-smoke logic-check logic-lint model-lib test-measure layout extract
+.PHONY: test typical corners mismatch crossed overlap signoff logic-lib logic-smoke logic-check logic-lint model-lib model-logic-lib model-logic test-measure layout extract
 
 SIGNOFF_CONFIG := signoff/wessar.toml
 
@@ -121,15 +123,22 @@ logic-lint: $(COSIM_TOP) $(RTL_SOURCES)
 # prevents. The binary is copied out only after a clean build.
 model-lib: $(MODEL_BIN)
 
-$(MODEL_BIN): $(MODEL_SOURCES) Makefile
+model-logic-lib: $(MODEL_LOGIC)
+
+$(MODEL_DIR)/V%: model/%.sv $(MODEL_SOURCES) Makefile
 	@echo "building $@"
-	rm -rf $(MODEL_DIR)
+	rm -rf $(MODEL_DIR)/$*.obj $@
 	mkdir -p $(MODEL_DIR)
-	verilator --binary --timing --no-sched-zero-delay -fno-localize --timescale 1ns/1ps -j 2 --top-module tb_model \
-	    -Mdir $(MODEL_DIR)/obj $(MODEL_SOURCES) > $(MODEL_DIR)/build.log 2>&1 \
-	    || { cat $(MODEL_DIR)/build.log; exit 1; }
-	cp $(MODEL_DIR)/obj/Vtb_model $@
+	$(VERILATE) --top-module $* -Mdir $(MODEL_DIR)/$*.obj $(MODEL_SOURCES) $< > $(MODEL_DIR)/$*.log 2>&1 \
+	    || { cat $(MODEL_DIR)/$*.log; exit 1; }
+	cp $(MODEL_DIR)/$*.obj/V$* $@
 	@echo "built $@"
+
+# Run the logic testbench around the model
+model-logic: $(MODEL_LOGIC)
+	$(PYTHON) model/logic_bench.py > $(MODEL_DIR)/logic_bench.log 2>&1 || { cat $(MODEL_DIR)/logic_bench.log; exit 1; }
+	@grep -E "^(phase|reset|over|D[0-9]|checks|unresolved|failures)" $(MODEL_DIR)/logic_bench.log
+	@grep -q "^failures = 0$$" $(MODEL_DIR)/logic_bench.log || { echo "logic testbench around the model failed"; exit 1; }
 
 # Test the measurement code
 test-measure: model-lib

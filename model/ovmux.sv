@@ -1,6 +1,8 @@
 // Overlap multiplexer with its capture latch
 
-module ovmux (
+module ovmux #(
+    parameter real T_FALLBACK = 1.15
+) (
     input  logic op,
     input  logic on,
     input  logic q,
@@ -34,10 +36,16 @@ module ovmux (
         end
 
     // Fall back to Q/QB when CLKC falls unresolved
+    // The fallback is final T_FALLBACK after CLKC falls, which at ss_cold ends
+    // past the edge after the evaluation clock. The register must not take the
+    // latch at that edge.
     always @(negedge clkc)
         if (arm && !clr && !taken) begin
-            taken = 1'b1;
-            value = q & ~qb;
+            #(T_FALLBACK);
+            if (!clr && !taken) begin
+                taken = 1'b1;
+                value = q & ~qb;
+            end
         end
 
     // Clear while sampling

@@ -42,67 +42,7 @@ module tb_model;
 
     always #(PERIOD / 2) CLK = ~CLK;
 
-    // Read "key value" lines, each key of the list exactly once
-    int found [string];
-
-    function automatic void take(input string key, input real value);
-        int j;
-        if (found.exists(key)) $fatal(1, "key %s given twice", key);
-        found[key] = 1;
-        if (key.len() == 9 && key.substr(0, 7) == "weight_p") begin
-            j = key.substr(8, 8).atoi();
-            params.weights_p[j] = value;
-        end else if (key.len() == 9 && key.substr(0, 7) == "weight_n") begin
-            j = key.substr(8, 8).atoi();
-            params.weights_n[j] = value;
-        end else if (key.len() == 9 && key.substr(0, 7) == "residual") begin
-            j = key.substr(8, 8).atoi();
-            params.residual[j] = value;
-        end else case (key)
-            "seed":       params.seed = int'(value);
-            "vrefp":      params.vrefp = value;
-            "vrefn":      params.vrefn = value;
-            "vcm":        params.vcm = value;
-            "ctotal_p":   params.ctotal_p = value;
-            "ctotal_n":   params.ctotal_n = value;
-            "tau":        params.tau = value;
-            "ktc":        params.ktc = value;
-            "offset":     params.offset = value;
-            "noise":      params.noise = value;
-            "hysteresis": params.hysteresis = value;
-            default: $fatal(1, "unknown key %s", key);
-        endcase
-    endfunction
-
-    task automatic read_params(input string path);
-        int    fd;
-        int    count;
-        string key;
-        real   value;
-        string names [$];
-        fd = $fopen(path, "r");
-        if (fd == 0) $fatal(1, "cannot open %s", path);
-        while (!$feof(fd)) begin
-            count = $fscanf(fd, "%s %f\n", key, value);
-            if (count == -1) break;
-            if (count != 2) $fatal(1, "garbled line in %s after %0d keys", path, found.size());
-            take(key, value);
-        end
-        $fclose(fd);
-
-        // Check that every key was given
-        names = '{"seed", "vrefp", "vrefn", "vcm", "ctotal_p", "ctotal_n", "tau", "ktc",
-                  "offset", "noise", "hysteresis"};
-        for (int j = 0; j < 8; j++) begin
-            names.push_back($sformatf("weight_p%0d", j));
-            names.push_back($sformatf("weight_n%0d", j));
-            names.push_back($sformatf("residual%0d", j));
-        end
-        foreach (names[k])
-            if (!found.exists(names[k])) $fatal(1, "key %s missing in %s", names[k], path);
-        if (params.ctotal_p <= 0.0 || params.ctotal_n <= 0.0) $fatal(1, "ctotal must be positive");
-    endtask
-
+    // Read the stimulus: a code count and either DC levels or one tone
     task automatic read_stimulus(input string path);
         int    fd;
         int    count;
@@ -162,7 +102,7 @@ module tb_model;
         string path;
         int    phase_value;
         if (!$value$plusargs("params=%s", path)) $fatal(1, "no +params=FILE");
-        read_params(path);
+        params = read_params(path);
         if (!$value$plusargs("stimulus=%s", path)) $fatal(1, "no +stimulus=FILE");
         read_stimulus(path);
         if ($value$plusargs("phase=%d", phase_value)) PHASE = phase_value[2:0];

@@ -499,3 +499,29 @@ def test_ideal_tone_near_nyquist(model, ideal, tmp_path):
     assert result.sndr_db == pytest.approx(IDEAL_SNDR - 1 + 20 * math.log10(gain), abs=0.5)
     assert result.sfdr_db > 62
     assert (codes.max() - codes.min()) / 2 == pytest.approx(256 * 10 ** (-1 / 20) * gain, abs=1.5)
+
+
+# Logic testbench around the model
+
+def _logic_bench():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "model" / "logic_bench.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_logic_bench_runs_clean(tmp_path, monkeypatch, capsys):
+    print("logic testbench around the model")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert _logic_bench().main(["logic_bench"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert "failures = 0" in lines
+    unresolved = [int(line.split("=")[1]) for line in lines if line.startswith("unresolved = ")]
+    assert unresolved and unresolved[0] > 0
+
+
+def test_logic_bench_fails_without_its_parameters(tmp_path, monkeypatch):
+    print("logic testbench with a missing parameter file")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert _logic_bench().main(["logic_bench", str(tmp_path / "none.json")]) == 1
