@@ -165,7 +165,7 @@ def _run(params, stimulus, count, workdir, name, phase=0):
     stimulus_path.write_text("".join(f"{key} {value!r}\n" for key, value in stimulus))
 
     # Give the run a CPU budget far above its expected second or so
-    command = [str(BINARY), f"+params={params_path}", f"+stimulus={stimulus_path}",
+    command = [str(BINARY), "+verilator+quiet", f"+params={params_path}", f"+stimulus={stimulus_path}",
                f"+codes={codes_path}", f"+phase={phase}"]
     try:
         result = subprocess.run(command, capture_output=True, text=True, timeout=60 + count * 0.01)
