@@ -29,8 +29,8 @@ def main(argv):
         text_path = folder / "logic.params"
         run.write_params(params, text_path)
         print(f"running the logic testbench with {params_path.name}", flush=True)
-        result = subprocess.run([str(BINARY), "+verilator+quiet", f"+params={text_path}"], capture_output=True, text=True,
-                                timeout=120)
+        result = subprocess.run([str(BINARY), "+verilator+quiet", f"+params={text_path}"],
+                                capture_output=True, text=True, timeout=120)
     except (OSError, ValueError, RuntimeError, subprocess.TimeoutExpired) as problem:
         print(f"logic_bench: {problem}", file=sys.stderr)
         return 1
