@@ -6,10 +6,17 @@ LOGIC_DIR   := build/logic
 LOGIC_LIB   := $(LOGIC_DIR)/wessar_cosim.so
 PYTHON      ?= python3
 
+MODEL_SOURCES := model/model_pkg.sv $(RTL_SOURCES) model/sampler.sv model/cdac.sv model/comparator.sv \
+                 model/ovmux.sv model/wessar_model.sv
+MODEL_DIR     := build/model
+MODEL_BIN     := $(MODEL_DIR)/Vtb_model
+MODEL_LOGIC   := $(MODEL_DIR)/Vtb_logic_model
+VERILATE      := verilator --binary --timing --no-sched-zero-delay -fno-localize --timescale 1ns/1ps -j 2
+
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CDAC_GDS     := build/layout/cdac.gds
 
-.PHONY: test typical corners mismatch crossed overlap signoff logic-lib logic-smoke logic-check logic-lint test-measure layout extract flow
+.PHONY: test typical corners mismatch crossed overlap signoff logic-lib logic-smoke logic-check logic-lint model-lib model-logic-lib model-logic test-measure layout extract flow model logic datasheet
 
 SIGNOFF_CONFIG := signoff/wessar.toml
 
@@ -114,7 +121,31 @@ logic-lint: $(COSIM_TOP) $(RTL_SOURCES)
 flow:
 	$(PYTHON) flow/run.py
 
+# Build the channel model
+# Verilator 5.046 moves the noise generators' state into the process that
+# draws from it and so restarts the stream at every draw, which -fno-localize
+# prevents. The binary is copied out only after a clean build.
+model-lib: $(MODEL_BIN)
+
+model-logic-lib: $(MODEL_LOGIC)
+
+$(MODEL_DIR)/V%: model/%.sv $(MODEL_SOURCES) Makefile
+	@echo "building $@"
+	rm -rf $(MODEL_DIR)/$*.obj $@
+	mkdir -p $(MODEL_DIR)
+	$(VERILATE) --top-module $* -Mdir $(MODEL_DIR)/$*.obj $(MODEL_SOURCES) $< > $(MODEL_DIR)/$*.log 2>&1 \
+	    || { cat $(MODEL_DIR)/$*.log; exit 1; }
+	cp $(MODEL_DIR)/$*.obj/V$* $@
+	@echo "built $@"
+
+# Run the logic testbench around the model
+model-logic: $(MODEL_LOGIC)
+	$(PYTHON) model/logic_bench.py > $(MODEL_DIR)/logic_bench.log 2>&1 || { cat $(MODEL_DIR)/logic_bench.log; exit 1; }
+	@grep -E "^(phase|reset|over|D[0-9]|checks|unresolved|failures)" $(MODEL_DIR)/logic_bench.log
+	@grep -q "^failures = 0$$" $(MODEL_DIR)/logic_bench.log || { echo "logic testbench around the model failed"; exit 1; }
+
 # Test the measurement code
-test-measure:
+test-measure: model-lib
 	$(PYTHON) -m pytest -q tests/test_measure.py tests/test_staircase.py tests/test_cdac_dnl.py tests/test_overlap_post.py \
-	    tests/test_overlap_thresholds.py tests/test_overlap_fallback.py tests/test_flow.py
+	    tests/test_overlap_thresholds.py tests/test_overlap_fallback.py tests/test_flow.py tests/test_model.py \
+	    tests/test_block_params.py
