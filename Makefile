@@ -24,7 +24,7 @@ SIGNOFF_CONFIG := signoff/wessar.toml
 test: logic-lib logic-smoke logic-check logic-lint test-measure signoff
 
 # Sign off every configuration, then list what is still open
-signoff: logic-lib layout
+signoff: logic-lib layout model-lib model-logic-lib
 	@for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    echo "signoff run $$config"; \
@@ -74,6 +74,18 @@ crossed: layout
 overlap: logic-lib layout
 	signoff sim $(SIGNOFF_CONFIG) overlap_thresholds --corner ss_cold --out build/signoff/overlap_ss_cold
 	signoff sim $(SIGNOFF_CONFIG) overlap_thresholds --corner ff_hot --out build/signoff/overlap_ff_hot
+
+# Run the model at every corner with its mismatch samples
+model: logic-lib layout model-lib
+	signoff sim $(SIGNOFF_CONFIG) model --corner tt,ss_cold,ff_hot --out build/signoff/model
+
+# Run the logic testbench around the model and the reset test
+logic: model-logic-lib
+	signoff sim $(SIGNOFF_CONFIG) logic --corner tt --out build/signoff/logic
+
+# Write the datasheet's tables and plots from the last sign-off run
+datasheet:
+	$(PYTHON) doc/datasheet.py build/signoff
 
 # Build the d_cosim library
 # vlnggen names the library after its first .v argument and leaves its objects
@@ -148,4 +160,4 @@ model-logic: $(MODEL_LOGIC)
 test-measure: model-lib
 	$(PYTHON) -m pytest -q tests/test_measure.py tests/test_staircase.py tests/test_cdac_dnl.py tests/test_overlap_post.py \
 	    tests/test_overlap_thresholds.py tests/test_overlap_fallback.py tests/test_flow.py tests/test_model.py \
-	    tests/test_block_params.py
+	    tests/test_block_params.py tests/test_logic.py tests/test_datasheet.py

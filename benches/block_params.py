@@ -195,14 +195,15 @@ def comparator_window_deck(vdd, vddd, header, netlist, kit):
 HYSTERESIS_LEVELS_MV = [0.3, 0.1, 0.03, 0.01, 0.003]
 
 
-def hysteresis_deck(vdd, vddd, header, netlist, kit, levels_mv=HYSTERESIS_LEVELS_MV):
-    """Smallest input that the comparator resolves from either held state."""
-    # Each level takes four evaluations, 2.5 ns apart: +10 mV, -level, -10 mV, +level.
+def hysteresis_deck(vdd, vddd, header, netlist, kit, levels_mv=HYSTERESIS_LEVELS_MV, center_mv=0.0):
+    """Smallest input about the offset that the comparator resolves from either held state."""
+    # Each level takes four evaluations, 2.5 ns apart: +10 mV, -level, -10 mV,
+    # +level, all about the offset found by the bisection (center_mv).
     points = []
     for k, level in enumerate(levels_mv):
         for step, value in enumerate((10.0, -level, -10.0, level)):
             start = 2.07e-9 + (4 * k + step) * 2.5e-9
-            points.append((start, value / 2e3))
+            points.append((start, (center_mv + value) / 2e3))
     pwl = [f"0 {points[0][1]:.6e}"]
     for (start, value), (_, previous) in zip(points[1:], points[:-1]):
         pwl += [f"{start - 0.02e-9:.5e} {previous:.6e}", f"{start:.5e} {value:.6e}"]
@@ -300,7 +301,8 @@ def extract(folder, header, netlist, kit, vdd, vddd, seed, corner):
 
     # comparator offset, hysteresis and noise
     offset = run("model_offset", wrapped("offset", "comp_offset.sp", header, netlist, kit), ["vos_mv"])
-    band = run("model_hysteresis", hysteresis_deck(vdd, vddd, header, netlist, kit), ["unresolved_mv"])
+    band = run("model_hysteresis", hysteresis_deck(vdd, vddd, header, netlist, kit, center_mv=offset["vos_mv"]),
+               ["unresolved_mv"])
     density = run("model_comparator_noise", comparator_noise_deck(vdd, header, netlist, kit),
                   ["density_v"])["density_v"]
     window = run("model_comparator_window", comparator_window_deck(vdd, vddd, header, netlist, kit),
@@ -316,11 +318,13 @@ def extract(folder, header, netlist, kit, vdd, vddd, seed, corner):
 
     # settling: sampler, MSB capacitor, overlapped capacitor
     track = run("model_sampler", wrapped("sampler", "model_sampler.sp", header, netlist, kit),
-                ["track_err_lsb", "step_lsb"])
+                ["track_err_lsb", "step_lsb", "gain"])
     steps = run("model_steps", wrapped("steps", "model_steps.sp", header, netlist, kit),
                 ["window7_ns", "step7_lsb", "step3_lsb", "residual7", "residual3"])
     tau = sampler_tau(track["track_err_lsb"], SAMPLE_WINDOW_S, track["step_lsb"])
-    print(f"settling: sampler tau {tau * 1e12:.0f} ps ({track['track_err_lsb']:.4f} LSB of "
+    if not 0.9 < track["gain"] < 1.02:
+        raise ValueError(f"sampler gain {track['gain']} is implausible")
+    print(f"settling: sampler gain {track['gain']:.5f}, tau {tau * 1e12:.0f} ps ({track['track_err_lsb']:.4f} LSB of "
           f"{track['step_lsb']:.0f}), C7 {steps['residual7']:.2e} of {steps['step7_lsb']:.1f} LSB "
           f"after {steps['window7_ns']:.3f} ns, C3 {steps['residual3']:.2e} of {steps['step3_lsb']:.2f} LSB",
           flush=True)
@@ -333,7 +337,7 @@ def extract(folder, header, netlist, kit, vdd, vddd, seed, corner):
         "vrefn": 0.0,
         "vcm": vdd / 2,
         "cdac": {side: {"weights_f": caps[side], "ctotal_f": ctotal} for side in ("p", "n")},
-        "sampler": {"tau_s": tau, "ktc_v": ktc},
+        "sampler": {"tau_s": tau, "gain": track["gain"], "ktc_v": ktc},
         "comparator": {"offset_v": offset["vos_mv"] * 1e-3, "noise_v": comp_noise,
                        "hysteresis_v": band["unresolved_mv"] * 1e-3},
         "settle": {"residual": [steps["residual3"]] * 4 + [steps["residual7"]] * 4},

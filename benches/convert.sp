@@ -45,6 +45,9 @@ let tsearch = tclkc - 1.25n
 meas tran tclk2 when v(clk)=$&hd rise=1 td=$&tsearch
 let td = (tclkc - tclk2)*1e9
 echo "t_d_ns = $&td"
+meas tran tclkcfall when v(xdut.clkc)=$&h fall=1 td=$&tclkc
+let clkc_high = (tclkcfall - tclkc)*1e9
+echo "clkc_high_ns = $&clkc_high"
 
 * SAMPLE falling at the sampler to the first evaluation
 meas tran tsfall when v(xdut.sample)=$&hd fall=1

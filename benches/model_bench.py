@@ -14,6 +14,8 @@ import block_params  # noqa: E402
 import staircase  # noqa: E402
 from model import analysis, run  # noqa: E402
 
+DENSITY_SAMPLES = 65536
+DENSITY_CYCLES = 8191
 TONE_SAMPLES = 4096
 TONE_CYCLES = 1791
 TONE_DBFS = -1.0
@@ -39,10 +41,6 @@ def corner_params(folder):
     return params
 
 
-def write_codes(path, codes):
-    Path(path).write_text("".join(f"{int(code)}\n" for code in codes))
-
-
 def main():
     try:
         folder, *_ = staircase.environment()
@@ -50,14 +48,12 @@ def main():
 
         # code density just over full scale
         print("running the code-density record", flush=True)
-        density = run.run_code_density(params, folder)
-        write_codes(Path(folder) / "density_codes.txt", density)
+        density = run.run_code_density(params, folder, n_samples=DENSITY_SAMPLES, cycles=DENSITY_CYCLES)
         linearity = analysis.code_density(density)
 
         # near-Nyquist tone
         print(f"running the tone, {TONE_CYCLES} cycles in {TONE_SAMPLES} samples at {TONE_DBFS} dBFS", flush=True)
-        tone = run.run_sine(params, TONE_SAMPLES, TONE_CYCLES, TONE_DBFS, folder)
-        write_codes(Path(folder) / "tone_codes.txt", tone)
+        tone = run.run_sine(params, TONE_SAMPLES, TONE_CYCLES, TONE_DBFS, folder, name="tone")
         spectrum = analysis.tone(tone, TONE_CYCLES)
     except (KeyError, ValueError, OSError) as problem:
         print(f"model: {problem}", file=sys.stderr)

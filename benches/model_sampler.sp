@@ -48,6 +48,8 @@ meas tran va find vdt at=$&tha
 meas tran vb find vdt at=$&thb
 let track_err_lsb = abs(va - vb) / lsb
 let step_lsb = abs(vb) / lsb * 2
+let gain = vb / (1.8 * h)
+echo "gain = $&gain"
 echo "track_err_lsb = $&track_err_lsb"
 echo "step_lsb = $&step_lsb"
 .endc

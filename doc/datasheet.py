@@ -144,7 +144,7 @@ def codes_line(path, label):
 
 
 def plot_spectrum(folder, picture):
-    codes = np.loadtxt(folder / "tone_codes.txt")
+    codes = np.loadtxt(folder / "tone.codes")
     result = analysis.tone(codes.astype(int), TONE_CYCLES)
     spectrum = np.abs(np.fft.rfft((codes - codes.mean()) * np.hanning(codes.size))) ** 2
     spectrum_db = 10 * np.log10(spectrum / spectrum.max() + 1e-20)
@@ -161,7 +161,7 @@ def plot_spectrum(folder, picture):
 
 
 def plot_linearity(folder, picture):
-    codes = np.loadtxt(folder / "density_codes.txt").astype(int)
+    codes = np.loadtxt(folder / "density.codes").astype(int)
     result = analysis.code_density(codes)
     fig, axes = plt.subplots(2, 1, figsize=(6, 4), sharex=True)
     axes[0].plot(np.arange(1, result.dnl.size + 1), result.dnl, lw=0.6)
@@ -208,6 +208,41 @@ def plot_offsets(spec, picture):
     plt.close(fig)
 
 
+CORNERS = [("tt", 27), ("ss_cold", -40), ("ff_hot", 85)]
+
+
+def timing_table(spec):
+    """Clock-to-output, comparator clock and decision timing at each corner's own temperature."""
+    lines = [".. list-table::", "   :header-rows: 1", "",
+             "   * - corner", "     - t_q (ns)", "     - t_d (ns)", "     - CLKC high (ns)",
+             "     - SAMPLE fall to first CLKC (ns)", "     - resolve, 2 mV (ns)", "     - decision after CLK (ns)"]
+    for corner, temp in CORNERS:
+        log = spec / "convert" / corner / "run.log"
+        t_q, t_d = printed(log, "t_q_ns"), printed(log, "t_d_ns")
+        high, first = printed(log, "clkc_high_ns"), printed(log, "t_first_eval_ns")
+        resolve = printed(spec / "comp_delay" / f"{corner}_temp_{temp}" / "run.log", "t_resolve_ns")
+        lines += [f"   * - {corner}, {temp} C", f"     - {t_q:.2f}", f"     - {t_d:.2f}", f"     - {high:.2f}",
+                  f"     - {first:.2f}", f"     - {resolve:.2f}", f"     - {t_d + resolve:.2f}"]
+    return lines
+
+
+def noise_table(spec):
+    """Noise estimates from .noise in each corner's first model sample, in LSB rms."""
+    lines = [".. list-table::", "   :header-rows: 1", "",
+             "   * - corner", "     - quantization", "     - sampled, differential", "     - comparator",
+             "     - total", "     - SNR (dB, full-scale sine)"]
+    for corner, _ in CORNERS:
+        params = json.loads((spec / "model" / f"{corner}_sample_1" / "params.json").read_text())
+        lsb = 2 * params["vdd"] / 512
+        quantization = 1 / np.sqrt(12)
+        sampled = np.sqrt(2) * params["sampler"]["ktc_v"] / lsb
+        comparator = params["comparator"]["noise_v"] / lsb
+        total = np.sqrt(quantization ** 2 + sampled ** 2 + comparator ** 2)
+        snr = 20 * np.log10(256 / np.sqrt(2) / total)
+        lines += [f"   * - {corner}", f"     - {quantization:.3f}", f"     - {sampled:.3f}", f"     - {comparator:.3f}",
+                  f"     - {total:.3f}", f"     - {snr:.1f}"]
+    return lines
+
 def main(build):
     build = Path(build)
     stamp = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime((build / "wessar/spec/values.csv").stat().st_mtime))
@@ -223,6 +258,10 @@ def main(build):
         rows = rows_of(files)
         out += [f"Configuration ``{config}`` (verdict {verdict})", "", *table(rows, values, status), ""]
         readme += [f"Configuration `{config}`, verdict {verdict}:", "", *markdown_table(rows, values, status), ""]
+    spec = build / "wessar/spec"
+    out += ["Timing at each corner (whole channel in the convert bench, comparator in comp_delay)", "",
+            *timing_table(spec), "",
+            "Noise estimates from .noise (model bench, first sample of each corner)", "", *noise_table(spec), ""]
     readme.append(README_END)
     (ROOT / "doc/results.rst").write_text("\n".join(out) + "\n")
 
@@ -235,7 +274,6 @@ def main(build):
     (ROOT / "README.md").write_text(head + "\n".join(readme) + tail)
 
     # Draw the curves
-    spec = build / "wessar/spec"
     runs = sorted(path for path in spec.glob("model/*") if path.is_dir())
     _, tone_run = worst_run(runs, "sndr_db", "min")
     _, density_run = worst_run(runs, "dnl_lsb", "max")

@@ -12,6 +12,7 @@ package model_pkg;
         real ctotal_p;
         real ctotal_n;
         real tau;
+        real gain;
         real ktc;
         real offset;
         real noise;
@@ -55,6 +56,7 @@ package model_pkg;
                 "ctotal_p":   params.ctotal_p = value;
                 "ctotal_n":   params.ctotal_n = value;
                 "tau":        params.tau = value;
+                "gain":       params.gain = value;
                 "ktc":        params.ktc = value;
                 "offset":     params.offset = value;
                 "noise":      params.noise = value;
@@ -65,7 +67,7 @@ package model_pkg;
         $fclose(fd);
 
         // Check that every key was given
-        names = '{"seed", "vrefp", "vrefn", "vcm", "ctotal_p", "ctotal_n", "tau", "ktc",
+        names = '{"seed", "vrefp", "vrefn", "vcm", "ctotal_p", "ctotal_n", "tau", "gain", "ktc",
                   "offset", "noise", "hysteresis"};
         for (int k = 0; k < 8; k++) begin
             names.push_back($sformatf("weight_p%0d", k));

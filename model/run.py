@@ -16,7 +16,7 @@ BITS = 8
 
 KEYS = {"corner", "seed", "vdd", "vrefp", "vrefn", "vcm", "cdac", "sampler", "comparator", "settle"}
 SIDE_KEYS = {"weights_f", "ctotal_f"}
-SAMPLER_KEYS = {"tau_s", "ktc_v"}
+SAMPLER_KEYS = {"tau_s", "gain", "ktc_v"}
 COMPARATOR_KEYS = {"offset_v", "noise_v", "hysteresis_v"}
 SETTLE_KEYS = {"residual"}
 
@@ -77,6 +77,8 @@ def check_params(params):
     sampler = _section(params, "sampler", SAMPLER_KEYS)
     _number(sampler["tau_s"], "sampler.tau_s", 0.0)
     _number(sampler["ktc_v"], "sampler.ktc_v", 0.0)
+    if not 0.5 < _number(sampler["gain"], "sampler.gain") < 1.5:
+        raise ValueError(f"sampler.gain = {sampler['gain']} is implausible")
     comparator = _section(params, "comparator", COMPARATOR_KEYS)
     _number(comparator["offset_v"], "comparator.offset_v")
     _number(comparator["noise_v"], "comparator.noise_v", 0.0)
@@ -124,6 +126,7 @@ def write_params(params, path):
         lines += [f"weight_{side}{j} {w!r}" for j, w in enumerate(section["weights_f"])]
         lines.append(f"ctotal_{side} {section['ctotal_f']!r}")
     lines.append(f"tau {params['sampler']['tau_s']!r}")
+    lines.append(f"gain {params['sampler']['gain']!r}")
     lines.append(f"ktc {params['sampler']['ktc_v']!r}")
     lines.append(f"offset {params['comparator']['offset_v']!r}")
     lines.append(f"noise {params['comparator']['noise_v']!r}")

@@ -112,3 +112,11 @@ def test_hysteresis_stimulus_order():
     levels = [values[0]] + values[2::2]
     assert levels == pytest.approx([10, -0.1, -10, 0.1, 10, -0.01, -10, 0.01])
     assert "let unresolved = max(unresolved, 0.01)" in deck
+
+
+def test_hysteresis_stimulus_about_the_offset():
+    deck = block_params.hysteresis_deck(1.2, 1.2, "h", "n", "k", [0.1], center_mv=-1.5)
+    pwl = re.search(r"Vinp inp cm pwl\(([^)]*)\)", deck).group(1).split()
+    values = [float(value) * 2e3 for value in pwl[1::2]]
+    levels = [values[0]] + values[2::2]
+    assert levels == pytest.approx([8.5, -1.6, -11.5, -1.4])

@@ -324,6 +324,14 @@ def test_offset_moves_the_mid_code(model, ideal, tmp_path, offset_lsb):
     assert list(codes) == [256 - int(offset_lsb)] * 2 + [356 - int(offset_lsb)]
 
 
+
+@pytest.mark.parametrize("gain", [0.98, 1.02])
+def test_sampler_gain_scales_the_input(model, ideal, tmp_path, gain):
+    print(f"sampler gain of {gain}")
+    ideal["sampler"]["gain"] = gain
+    codes = _levels(ideal, [200.3, -150.3, 0.3], tmp_path)
+    assert list(codes) == _ideal_codes([200.3 * gain, -150.3 * gain, 0.3 * gain])
+
 def test_residual_of_the_msb_moves_its_threshold(model, ideal, tmp_path):
     print("C7 settling residual of 0.25")
     ideal["settle"]["residual"][7] = 0.25
