@@ -4,9 +4,11 @@ wessar datasheet
 wessar is a 9-bit, 25 MS/s SAR ADC channel for IHP SG13G2. It samples a differential input
 on the top plates of a VCM-based split capacitor array through two bootstrapped switches,
 resolves the four MSBs in two clocks each and overlaps the last five decisions, one clock
-each. Every figure on this page comes from schematic simulation with estimated wire loads
-and names the run that made it. Nothing is drawn or extracted yet, and the behavioural
-model is not built yet.
+each. The cdac is drawn and every bench that holds it simulates the extracted array. The
+other analog blocks are simulated from their schematics with estimated wire loads, and the
+logic is co-simulated from its RTL. Linearity and noise come from a behavioural model whose
+parameters are simulated at each corner and mismatch sample. Every figure names the run
+that made it and whether it comes from the model, the schematic or the extracted layout.
 
 Pins
 ----
@@ -73,6 +75,38 @@ Clock k starts at the rising edge k of CLK (T = 2.5 ns).
      - DOUT loads D8..D2 from the register, D1 from its capture latch and D0 from the
        comparator, DVALID rises
 
+The sixteen clocks are spent as follows: two for sampling, two for each of the four MSBs
+(the comparator decides in the first, the register moves the capacitor at its end and the
+array settles through the second), and six for the five overlapped bits, one each plus the
+clock in which the register takes the last capture latch. The budget of each step is set by
+these delays, measured at each corner in the sign-off run (see Results for the figures):
+
+.. list-table::
+   :header-rows: 1
+
+   * - delay
+     - from, to
+     - what it limits
+   * - t_q
+     - CLK at the logic's pin to E, D, SEL, ARM, SAMPLE and CEN at the analog blocks
+     - the MSB capacitor settles over T + t_d - t_q (row ``dac_settle``)
+   * - t_d
+     - CLK to CLKC at the StrongARM
+     - the first evaluation after SAMPLE falls, and every decision time
+   * - CLKC high
+     - the comparator's evaluation window
+     - an input still unresolved when CLKC falls keeps the previous decision
+       (row ``comparator_hysteresis``)
+   * - resolve
+     - CLKC to the SR latch output for 2 mV (row ``comparator_delay``)
+     - the overlapped capacitor moves after t_d plus resolve, multiplexer and driver
+       (row ``overlap_settle``)
+
+The logic's t_q comes from its routed layout (``make flow``). The stock OpenROAD flow of
+the kit times the clock tree, the flop and the inverter behind E's flop at its slow,
+typical and fast Liberty corners as 0.59, 0.37 and 0.25 ns, and the channel's output
+bridges carry those figures ahead of the kit output buffers at ss_cold, tt and ff_hot.
+
 In reset SAMPLE, CEN, ARM and SEL are low and every E is high, so the boost capacitors of
 the sampling switches and of the VCM switch gates are charged before the first
 conversion. DVALID first rises for a conversion that began with a whole SAMPLE.
@@ -90,121 +124,47 @@ way, raises no DVALID for it, and the next whole conversion is right (row ``rese
 Results
 -------
 
-Every figure comes from one ``signoff run`` of ``signoff/wessar.toml`` and
-``signoff/cdac.toml``, as ``make test`` runs them. Figures marked layout come from benches
-that simulate the extracted cdac, with every other block from its schematic. The behavioural
-model, the logic's bench and its flow are not built yet, so the model, logic and flow rows
-of the specification stand open in ``signoff/pending``.
+The tables below are written by ``make datasheet`` from the last ``signoff run`` of
+``signoff/wessar.toml`` and ``signoff/cdac.toml``, as ``make test`` runs them in
+``.ci/run`` on a clean clone. The source column says where each figure comes from.
+Transistor rows hold the extracted cdac with every other block from its schematic. Model
+rows take each side's bit weights and top-plate capacitance from the extracted cdac under
+that sample's mismatch. A row that is not met stands in ``signoff/pending`` with its
+figure and reason.
 
-.. list-table::
-   :header-rows: 1
+.. include:: results.rst
 
-   * - row
-     - limit
-     - figure
-     - where
-     - run
-   * - function_typical
-     - at most 2 LSB
-     - 0.41 LSB
-     - tt
-     - CI
-   * - function
-     - at most 2 LSB
-     - 0.41 / 0.52 / 0.47 LSB
-     - tt / ss_cold / ff_hot
-     - CI
-   * - staircase
-     - at most 2 LSB
-     - 0.67 / 0.80 / 0.60 LSB
-     - tt / ss_cold / ff_hot
-     - CI
-   * - settle
-     - at most 0.5 LSB
-     - 0.469 LSB
-     - ss_cold, -40 C (worst of 9)
-     - CI
-   * - comparator_delay
-     - at most 1.2 ns
-     - 1.129 ns
-     - ss_cold, 85 C (worst of 9)
-     - CI
-   * - comparator_offset
-     - sigma at most 2.5 mV
-     - 1.86 / 1.52 / 2.25 mV
-     - tt / ss_cold / ff_hot, 30 samples
-     - CI
-   * - comparator_offset_stretch
-     - sigma at most 1.5 mV
-     - 2.25 mV, missed (stretch)
-     - ff_hot
-     - CI
-   * - power
-     - at most 0.3 mW
-     - 0.235 mW
-     - tt
-     - CI
-   * - dac_settle (own)
-     - at most 0.125 LSB
-     - 0.0046 LSB
-     - ss_cold, 85 C (worst of 9)
-     - CI
-   * - oxide (own)
-     - at most 1.65 V
-     - 1.537 V
-     - ff_hot, -40 C (worst of 9)
-     - CI
-   * - start_up (own)
-     - at most 300 ns
-     - 221 / 219 / 261 ns
-     - tt / ss_cold / ff_hot
-     - CI
-   * - reset_cut (own)
-     - 0 errors
-     - 0 / 0 / 0
-     - tt / ss_cold / ff_hot
-     - CI
-   * - overlap_settle (own)
-     - at most 0.125 LSB
-     - 0.021 / 0.008 / 0.028 LSB
-     - tt / ss_cold / ff_hot
-     - CI
-   * - comparator_hysteresis (own)
-     - at most 0.2 mV
-     - 0.003 / 0.1 / 0.003 mV
-     - tt / ss_cold / ff_hot
-     - CI
-   * - overlap_fallback (own)
-     - 0 mismatches
-     - 0 / 0 / 0
-     - tt / ss_cold / ff_hot
-     - signoff sim overlap_fallback
-   * - overlap_fallback_seen (own)
-     - at least 4
-     - 4
-     - ss_cold
-     - signoff sim overlap_fallback
-   * - overlap_thresholds (own)
-     - 0 misses
-     - not measured, listed
-     - ss_cold
-     - the front-end search stops (see signoff/pending)
-   * - cdac_dnl (own, cdac.toml)
-     - at most 0.2 LSB
-     - 0.134 / 0.172 / 0.088 LSB
-     - tt / ss_cold / ff_hot
-     - CI, extracted
+The noise figures are estimates. ngspice has no periodic noise analysis and its devices
+are silent in a transient, so the model draws a sampled noise whose rms value is the
+integrated output noise of a top plate in ``.noise`` (the sampling path and the bottom-plate
+switches, 1 kHz to 10 THz, about twice kT/C of the top plate), and a comparator noise that
+is the input pair's noise density in ``.noise`` at its integrating operating point over
+the bandwidth 1/(2 t_int) of its integration time.
 
+.. figure:: model_spectrum.png
 
-Timing measured in the convert bench (CI, schematic blocks with the extracted cdac): the logic's clock-to-output at the pin t_q is 0.44 ns at tt and 1.02 ns at ss_cold, the clock to CLKC at the StrongARM t_d is 0.40 and 0.55 ns, and the first evaluation follows SAMPLE's fall at the sampler by 1.17 and 0.73 ns. The comparator's input capacitance in precharge is 43.8 fF per side (comp_delay).
+   Spectrum of the -1 dBFS tone at 10.93 MHz, 4096 samples, from the model at the corner
+   and seed with the lowest SNDR in the sign-off run.
 
-In the run column, CI is the ``signoff run`` in ``.ci/run`` on a clean clone of the commit that changed the VCM decoupling back to 1.074 pF.
+.. figure:: model_linearity.png
+
+   Code-density DNL and INL from the model (65536 samples of a sine 0.5 dB over full
+   scale) at the corner and seed with the largest DNL in the sign-off run.
+
+.. figure:: staircase_model.png
+
+   The 16-level staircase on transistors less the same levels through the model at each
+   corner (row ``agreement``, at most 1 code).
+
+.. figure:: offset_histogram.png
+
+   Comparator offset over the 30 fixed-seed mismatch samples of each corner
+   (``comp_offset``, schematic).
 
 .. figure:: typical.png
 
    Codes of the -1 dBFS tone at 10.94 MHz against the fitted input, tt, 27 C (the convert
-   bench of the CI run, schematic blocks with the extracted cdac; ``make typical`` runs the
-   same bench).
+   bench, schematic blocks with the extracted cdac; ``make typical`` runs the same bench).
 
 Crossed corners
 ---------------
@@ -281,9 +241,9 @@ Each bench runs one ngspice thread a run. The CPU times below were measured with
    * - convert (whole channel, 16 conversions)
      - 3
      - 30 to 35 min
-   * - staircase (whole channel, 16 levels)
+   * - staircase (whole channel, 16 levels, then the model)
      - 3
-     - 30 to 37 min
+     - 30 to 37 min, and about 1 min for the model
    * - overlap_thresholds (front-end search, then 16 levels)
      - 1
      - 4 min when the search stops, about 37 min through the channel
@@ -311,6 +271,15 @@ Each bench runs one ngspice thread a run. The CPU times below were measured with
    * - cdac_dnl (``signoff/cdac.toml``)
      - 3
      - about 22 s
+   * - model (block simulations, then the model)
+     - 30 samples, and 30 for the planted bridge fault
+     - about 1 min at tt
+   * - logic (Verilator around the model, Icarus)
+     - 1, and 1 for the planted logic fault
+     - about 10 s
+   * - flow (stock OpenROAD flow of the logic)
+     - 1
+     - about 3.3 min
 
 Design notes
 ------------
@@ -349,8 +318,48 @@ driver draws about 120 uW at tt (budget 100 uW), the eight reference drivers 51.
 0.55 ns from OP to the bottom plate at ss_cold (budget 0.4 ns together). The overlapped
 capacitor still settles to 0.020 LSB at the next evaluation (``overlap_settle``).
 
-The logic's clock-to-output is modelled in the output bridges as 0.25 ns at 1.2 V,
-scaled with the eighth power of 1.2 V over the logic supply, ahead of a kit buffer. At
-ss_cold this gives about 1.0 ns at the pin, more than the 0.7 ns that the stock flow is
-to meet. The settle bench measures this t_q and the comparator's clock delay t_d, and
-times the C7 step over T + t_d - t_q from E7 at its driver.
+The logic is routed by the kit's stock OpenROAD flow (``make flow``, about 4700 um2) with
+no routing or antenna violation and positive hold slack at the slow and fast corners with a
+5% derate. Its setup slack at the slow Liberty corner (1.08 V, 125 C) is -0.020 ns and is
+listed as open: the comparator's Q reaches the D8..D5 registers through three gates against
+its 2.0 ns input budget, and E leaves 0.71 ns after CLK against a 0.7 ns budget because an
+inverter follows its set flop.
+
+Behavioural model
+-----------------
+
+The model in ``model/`` is real-number SystemVerilog under Verilator around the unchanged
+RTL. Each sampler tracks its input with a one-pole time constant and a gain while SAMPLE is
+high and holds it with a noise draw when SAMPLE falls. Each side's top plate moves by
+C_j / C_total times each bottom-plate step, where C_j is the bit's capacitance as seen at
+the top plate (bridge included) and C_total holds the top-plate parasitic, the comparator's
+input and the sampler's load. The first decision after a capacitor moves sees the bit's
+settling residual still missing. The comparator decides on the differential top-plate
+voltage against its offset with a noise draw, and an input inside its unresolved band keeps
+the previous decision. Each capture latch takes the first comparator output while armed and
+falls back to Q/QB after CLKC falls, so the register stores what moved the capacitors.
+
+The ``model`` bench simulates the blocks at its corner and mismatch sample before every run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - simulation
+   * - C_j and C_total per side
+     - AC transfer from each bit's reference to both top plates, extracted cdac with the
+       comparator, under the sample's mismatch, and the sampler's load from a small step
+   * - sampler gain and time constant
+     - a full-scale step sampled for 5 ns and for 25 ns
+   * - comparator offset
+     - bisection on the input, as ``comp_offset``
+   * - unresolved band
+     - four evaluations at each of five levels about the offset
+   * - settling residuals
+     - C7 moved by its driver, read T + t_d - t_q later, and C3 moved by OP through its
+       multiplexer and driver, read 1.5 ns after OP
+   * - noise
+     - ``.noise`` as described under Results
+
+The staircase bench then converts its 16 levels through the model with its own corner's
+parameters and prints the largest code difference (row ``agreement``).

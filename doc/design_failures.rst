@@ -223,3 +223,50 @@ Driver power up by 22%
    The faster decode sized for C7 sat on every bit, and the eight drivers drew 56.6 uW at
    tt. Scaling the decode with the bit's weight brought them to 51.6 uW, 14% above the
    old driver.
+
+Model off by two codes at the staircase ends
+   With weights, offset and settling from the block simulations, the model read codes 2
+   and 508 where the transistors read 4 and 507 at the ends of the tt staircase. The
+   sampler passes the input at a gain of 0.994 (the bootstrapped switch's charge at
+   turn-off), which the model did not hold. The model now takes the sampler's gain from
+   a full-scale step at each corner, and every code of the tt staircase agrees within one.
+
+Model parameters took six minutes a run
+   The first extraction ran the settle and overlap_settle decks and the full hysteresis
+   deck for each mismatch sample, 5.8 CPU-minutes at tt. The model bench now runs short
+   decks of its own for the sampler, the C7 and C3 steps and five hysteresis levels,
+   about one minute at tt.
+
+Hysteresis read 0.3 mV under mismatch
+   The hysteresis levels were placed about zero, so with an offset of -1.2 mV both signs
+   of a small level fell on one side of the threshold and read as unresolved. The levels
+   are now placed about the offset that the bisection found.
+
+Noise of the sensing resistors read as comparator noise
+   The comparator's noise deck held the pair drains through 1 ohm resistors, whose own
+   current noise made 2 mV of input noise. The resistors are noiseless now (110 uV at tt).
+
+Noise draws repeated in the model
+   Verilator 5.046 moved each noise generator's state into the process that draws from
+   it, so the stream restarted at every draw and kT/C had no effect. The model is built
+   with -fno-localize, and a test catches a build without it.
+
+Model sampler time rounded
+   Verilator 5.046 rounds $realtime to whole nanoseconds inside a product, which moved
+   the tracked value. The time is copied to a variable first.
+
+Early strobe passed the model
+   With the capture latch final as soon as CLKC fell, the logic bench around the model
+   missed the planted early strobe. The model's fallback now becomes final 1.15 ns after
+   CLKC falls, as in the ss_cold trace of the transistor channel.
+
+Logic clock-to-output of 0.96 ns after the flow
+   A two-level clock tree (0.43 ns) plus the flop, an inverter and the output buffer put
+   E 0.96 ns after CLK at the slow corner. The tree's root buffer is removed after clock
+   tree synthesis, so CLK drives at most eight buf_8 leaves, and E leaves after 0.71 ns.
+
+Input setup missed once the tree was shorter
+   The capture clock arrived earlier and the comparator inputs missed setup by 0.25 ns.
+   LE and LD are taken two clocks after their evaluation, as the register does, and Q is
+   budgeted at 2.0 ns because it can only change while CLKC is high. The slow corner still
+   misses by 0.020 ns.

@@ -203,11 +203,13 @@ as waveforms, and the revised plan was worked through again by hand.
        a law with no process or temperature term, while 1.02 ns was measured at the
        pin at ss_cold.
      - medium
-     - The law is kept in one place (``spice/logic_timing.sp``), which every bench
-       that models the logic's pins includes, until the stock flow's timing report
-       gives the clock-to-output at each corner.
-     - Open until the logic's flow runs. ``convert`` and ``settle`` print the
-       measured ``t_q_ns``.
+     - The bridges take the routed logic's clock-to-output from the stock flow's
+       timing at its slow, typical and fast Liberty corners (0.59, 0.37 and 0.25 ns up
+       to the output buffer), in one place (``spice/logic_timing.sp``) that every
+       bench modelling the logic's pins includes.
+     - ``make flow`` (the ``flow`` bench) prints the clock-to-output of every output
+       group at each corner. ``convert`` and ``settle`` print the measured
+       ``t_q_ns`` at the analog pins.
    * - R3-4
      - At ss_cold a decision at the design target plus the multiplexer (0.26 ns) and
        the driver (0.8 ns) moves C3 0.44 ns before the next evaluation, which leaves

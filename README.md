@@ -28,41 +28,14 @@ with a bridge capacitor, 31 cap_cmim units per side.
 
 ## Results
 
-Every figure below comes from one `signoff run` of `signoff/wessar.toml` and
-`signoff/cdac.toml`, as `make test` runs them in `.ci/run` on a clean clone. The cdac is
-drawn and every bench that holds it simulates the extracted array (source `layout`);
-every other block is simulated from its schematic with estimated wire loads. The
-behavioural model, the logic's bench and its flow are not built yet. Rows that are not
-met are listed in `signoff/pending` with their figures.
+The table below is written by `make datasheet` from the last sign-off run, so it is never
+copied by hand. Transistor rows simulate the extracted cdac with every other block from its
+schematic, model rows take their weights from the extracted cdac under mismatch, and the
+datasheet (`doc/datasheet.rst`) gives the timing, the noise estimates and the curves. Rows
+that are not met stand in `signoff/pending` with their figures.
 
-| row | limit | figure | where | run |
-|---|---|---|---|---|
-| function_typical | at most 2 LSB | 0.41 LSB | tt | CI |
-| function | at most 2 LSB | 0.41 / 0.52 / 0.47 LSB | tt / ss_cold / ff_hot | CI |
-| staircase | at most 2 LSB | 0.67 / 0.80 / 0.60 LSB | tt / ss_cold / ff_hot | CI |
-| settle | at most 0.5 LSB | 0.469 LSB | ss_cold, -40 C (worst of 9) | CI |
-| comparator_delay | at most 1.2 ns | 1.129 ns | ss_cold, 85 C (worst of 9) | CI |
-| comparator_offset | sigma at most 2.5 mV | 1.86 / 1.52 / 2.25 mV | tt / ss_cold / ff_hot, 30 samples | CI |
-| comparator_offset_stretch | sigma at most 1.5 mV | 2.25 mV, missed (stretch) | ff_hot | CI |
-| power | at most 0.3 mW | 0.235 mW | tt | CI |
-| dac_settle (own) | at most 0.125 LSB | 0.0046 LSB | ss_cold, 85 C (worst of 9) | CI |
-| oxide (own) | at most 1.65 V | 1.537 V | ff_hot, -40 C (worst of 9) | CI |
-| start_up (own) | at most 300 ns | 221 / 219 / 261 ns | tt / ss_cold / ff_hot | CI |
-| reset_cut (own) | 0 errors | 0 / 0 / 0 | tt / ss_cold / ff_hot | CI |
-| overlap_settle (own) | at most 0.125 LSB | 0.021 / 0.008 / 0.028 LSB | tt / ss_cold / ff_hot | CI |
-| comparator_hysteresis (own) | at most 0.2 mV | 0.003 / 0.1 / 0.003 mV | tt / ss_cold / ff_hot | CI |
-| overlap_fallback (own) | 0 mismatches | 0 / 0 / 0 | tt / ss_cold / ff_hot | signoff sim overlap_fallback |
-| overlap_fallback_seen (own) | at least 4 | 4 | ss_cold | signoff sim overlap_fallback |
-| overlap_thresholds (own) | 0 misses | not measured, listed | ss_cold | the front-end search stops (see signoff/pending) |
-| cdac_dnl (own, cdac.toml) | at most 0.2 LSB | 0.134 / 0.172 / 0.088 LSB | tt / ss_cold / ff_hot | CI, extracted |
-
-The model rows (dnl, inl, sndr, sfdr_stretch, agreement), the logic rows (logic_bench,
-logic_reset) and the flow rows (flow_routed, flow_setup_slack, flow_hold_slack) are not
-built yet and stand in `signoff/pending`.
-
-Timing measured in the convert bench (CI, schematic blocks with the extracted cdac): the logic's clock-to-output at the pin t_q is 0.44 ns at tt and 1.02 ns at ss_cold, the clock to CLKC at the StrongARM t_d is 0.40 and 0.55 ns, and the first evaluation follows SAMPLE's fall at the sampler by 1.17 and 0.73 ns. The comparator's input capacitance in precharge is 43.8 fF per side (comp_delay).
-
-In the run column, CI is the `signoff run` in `.ci/run` on a clean clone of the commit that changed the VCM decoupling back to 1.074 pF.
+<!-- results: written by make datasheet -->
+<!-- end of results -->
 
 ## Start-up
 
@@ -72,8 +45,8 @@ measures this time at every corner and cuts a conversion with a reset.
 
 ## Use
 
-You need ngspice 45 with OSDI and XSPICE, Verilator, Icarus Verilog, Yosys, KLayout with its
-Python module, Python 3 with numpy, pytest and matplotlib, the IHP SG13G2 PDK under
+You need ngspice 45 with OSDI and XSPICE, Verilator, Icarus Verilog, Yosys, OpenROAD-flow-scripts
+(`$FLOW_HOME`), KLayout with its Python module, Python 3 with numpy, pytest and matplotlib, the IHP SG13G2 PDK under
 `$PDK_ROOT`, and the sign-off command `signoff`. `.ci/run` installs the Python and system
 packages.
 
@@ -86,6 +59,10 @@ packages.
 | `make mismatch` | runs the comparator offset rows with their 30 mismatch samples at every corner |
 | `make overlap` | converts DC levels either side of the overlapped thresholds at ss_cold and ff_hot |
 | `make crossed` | runs each block's shortest bench once at the crossed corners (`tests/cases/crossed.toml`) |
+| `make model` | runs the behavioural model with its block simulations at every corner and mismatch sample, printing DNL, INL, SNDR and SFDR |
+| `make logic` | runs the logic testbench around the model (Verilator) and the reset test (Icarus) |
+| `make flow` | runs the logic through the kit's stock OpenROAD flow and prints violations, slack and the clock-to-output of each output |
+| `make datasheet` | writes the datasheet's tables and plots and the results above from the last sign-off run in `build/signoff` |
 | `make test` | builds the logic from source, runs the logic and measurement tests, then `signoff run` on each configuration in `signoff/` and prints the open items |
 
 `signoff` is the project's sign-off tool. Its last line gives the verdict, and only
@@ -99,6 +76,8 @@ pending list (`signoff/pending`).
 | spice/ | one block a file, `spice/wessar.sp` the channel |
 | layout/ | the klayout.db script that draws the cdac |
 | rtl/ | the logic, one module a file, its co-simulation wrapper and its testbench |
+| model/ | the real-number SystemVerilog model of the channel, its runs, the numpy analysis and the logic testbench around it |
+| flow/ | the stock flow's configuration, constraints and the script that runs it |
 | benches/ | one ngspice deck per row, the command benches and the measurement code |
 | signoff/ | `wessar.toml` (the channel), `cdac.toml` (the drawn cdac), the locked limits and the pending list |
 | doc/ | the datasheet, the design review, the design failures and plots |
