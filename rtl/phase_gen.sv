@@ -18,7 +18,9 @@ module phase_gen (
     logic [1:0]  sync;
     logic        hold;
     logic [3:0]  count;
+    logic [3:0]  count_next;
     logic [15:0] slot;
+    logic [15:0] slot_next;
 
     // Synchronise reset release
     // hold is a separate copy of the inverted run flag, because the counter uses
@@ -37,15 +39,18 @@ module phase_gen (
     // Count clocks from 2*PHASE
     // The count is reloaded on every edge while held, so an asynchronous release
     // of RST_N near an edge is harmless here.
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n)    count <= 4'd0;
-        else if (hold) count <= {phase, 1'b0};
-        else           count <= count + 4'd1;
+    assign count_next = hold ? {phase, 1'b0} : count + 4'd1;
 
-    // Decode the clock number
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) count <= 4'd0;
+        else        count <= count_next;
+
+    // Decode this clock and the next
     always_comb begin
         slot = 16'd0;
         slot[count] = 1'b1;
+        slot_next = 16'd0;
+        slot_next[count_next] = 1'b1;
     end
 
     // Sample and comparator enable on the falling edge
@@ -73,13 +78,22 @@ module phase_gen (
     // Strobe the register at the end of each clock
     // An overlap latch is taken at the end of the clock after its evaluation
     // clock, because its fallback path only starts when CLKC falls and can end
-    // after the evaluation clock does.
-    assign strobe_clear = slot[15];
-    assign strobe_out   = slot[14];
-    always_comb
-        for (int j = 0; j < 4; j++) begin
-            strobe_msb[j] = slot[8 - 2 * j];
-            strobe_lsb[j] = slot[14 - j];
+    // after the evaluation clock does. The strobes are decoded one clock early
+    // and registered beside the count, which keeps the decoder off the
+    // comparator's path into the register.
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            strobe_clear <= 1'b0;
+            strobe_out   <= 1'b0;
+            strobe_msb   <= 4'd0;
+            strobe_lsb   <= 4'd0;
+        end else begin
+            strobe_clear <= slot_next[15];
+            strobe_out   <= slot_next[14];
+            for (int j = 0; j < 4; j++) begin
+                strobe_msb[j] <= slot_next[8 - 2 * j];
+                strobe_lsb[j] <= slot_next[14 - j];
+            end
         end
 
 endmodule

@@ -19,20 +19,25 @@ module sar_reg (
         if (!run) begin
             e <= 8'hff;
             d <= 8'd0;
-        end else if (strobe_clear) begin
-            e <= 8'd0;
-            d <= 8'd0;
         end else begin
             // Take D8..D5 from the comparator
+            // A bit's strobe and the clear never coincide. The strobe is tested
+            // first, which keeps the clear off the comparator's path.
             for (int j = 0; j < 4; j++)
                 if (strobe_msb[j]) begin
                     e[4 + j] <= 1'b1;
                     d[4 + j] <= q;
+                end else if (strobe_clear) begin
+                    e[4 + j] <= 1'b0;
+                    d[4 + j] <= 1'b0;
                 end
 
             // Take D4..D1 from the overlap latches
             for (int j = 0; j < 4; j++)
-                if (strobe_lsb[j]) begin
+                if (strobe_clear) begin
+                    e[j] <= 1'b0;
+                    d[j] <= 1'b0;
+                end else if (strobe_lsb[j]) begin
                     e[j] <= le[j];
                     d[j] <= ld[j];
                 end
