@@ -11,10 +11,11 @@ export VERILOG_FILES = $(addprefix $(WESSAR_ROOT)/rtl/,phase_gen.sv sar_reg.sv o
 export SDC_FILE      = $(WESSAR_ROOT)/flow/constraint.sdc
 
 # Time both Liberty corners
-# The setup margin covers the 11% RC spread that the flow's single extraction
-# leaves out.
+# The margins cover the 11% RC spread that the flow's single extraction leaves
+# out. The hold margin also covers PHASE, which reaches the strobe registers
+# through the decoder alone.
 export CORNERS = slow fast
-export HOLD_SLACK_MARGIN  = 0.05
+export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
 # Keep the floorplan small
@@ -36,3 +37,11 @@ export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 # Repair once the root buffer is gone
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(WESSAR_ROOT)/flow/post_cts.tcl
+
+# Map the flops by hand
+export DFF_MAP_FILE = $(WESSAR_ROOT)/flow/cells_dff.v
+
+# Buffer the inputs alone
+# An output buffer adds 0.12 to 0.18 ns to t_q at the slow corner and left no
+# slack in the 0.7 ns budget, so the registers drive the analog pins themselves.
+export BUFFER_PORTS_ARGS = -inputs

@@ -126,3 +126,33 @@ def test_worst_path_both_orders(timing):
 def test_worst_of_nothing_fails():
     with pytest.raises(flow.FlowError):
         flow.worst_path({}, "max")
+
+
+# A register driving its pin through Q_N
+
+@pytest.fixture
+def direct():
+    return (CASES / "flow_timing_direct.rpt").read_text()
+
+
+def test_register_driving_pin(direct):
+    path = flow.parse_path("E[5]", flow.split_paths(direct)[("E[5]", "max")])
+    assert path["tq"] == pytest.approx(0.6225, abs=1e-6)
+    assert path["tree"] == pytest.approx(0.2062, abs=1e-6)
+    assert path["clkq"] == pytest.approx(0.4148, abs=1e-6)
+    assert path["out"] == pytest.approx(0.0015, abs=1e-6)
+    assert path["driver"] == "sg13g2_dfrbp_1"
+
+
+def test_register_driving_pin_early(direct):
+    path = flow.parse_path("E[5]", flow.split_paths(direct)[("E[5]", "min")])
+    assert path["tq"] == pytest.approx(0.5370, abs=1e-6)
+    assert path["tree"] == pytest.approx(0.1865, abs=1e-6)
+    assert path["clkq"] == pytest.approx(0.3492, abs=1e-6)
+
+
+def test_register_without_output_pin_fails(direct):
+    body = flow.split_paths(direct)[("E[5]", "max")]
+    lines = [line for line in body.splitlines() if "/Q_N (" not in line]
+    with pytest.raises(flow.FlowError):
+        flow.parse_path("E[5]", "\n".join(lines))
