@@ -219,7 +219,7 @@ def hysteresis_deck(vdd, vddd, header, netlist, kit, levels_mv=HYSTERESIS_LEVELS
         "Xbcen cen vddd vddd 0 sg13g2_buf_1",
         "Xdut inp inn clk cen q qb op on clkc vdd 0 comparator",
         "* the latch and four multiplexers as lumped loads",
-        "Xlq q_l q vddd 0 sg13g2_buf_1",
+        "Xlq q_l q vddd 0 sg13g2_buf_4",
         "Xwop op 0 cparasitic c=12f",
         "Xwon on 0 cparasitic c=12f",
         "Xwq q 0 cparasitic c=12f",

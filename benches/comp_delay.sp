@@ -46,7 +46,7 @@ Xle2 e2_l e2 vdd 0 sg13g2_inv_1
 Xld2 d2_l d2 vdd 0 sg13g2_inv_1
 Xle3 e3_l e3 vdd 0 sg13g2_inv_1
 Xld3 d3_l d3 vdd 0 sg13g2_inv_1
-Xlq q_l q vddd 0 sg13g2_buf_1
+Xlq q_l q vddd 0 sg13g2_buf_4
 Xlle0 le0_l le0 vddd 0 sg13g2_buf_1
 Xlld0 ld0_l ld0 vddd 0 sg13g2_buf_1
 Xlle1 le1_l le1 vddd 0 sg13g2_buf_1

@@ -41,7 +41,7 @@ Xmux2 op on q qb clkc zero clr zero zero zero e2 d2 le2 ld2 vdd 0 ovmux
 Xmux3 op on q qb clkc zero clr zero zero zero e3 d3 le3 ld3 vdd 0 ovmux
 
 * loads: logic input and wires between blocks
-Xlq q_l q vddd 0 sg13g2_buf_1
+Xlq q_l q vddd 0 sg13g2_buf_4
 Xwop op 0 cparasitic c=5f
 Xwon on 0 cparasitic c=5f
 Xwq q 0 cparasitic c=5f

@@ -20,7 +20,7 @@ Xbcen cen vddd vddd 0 sg13g2_buf_1
 Xdut inp inn clk cen q qb op on clkc vdd 0 comparator
 
 * loads: logic input, four ovmux inputs and wires as lumped estimates
-Xlq q_l q vddd 0 sg13g2_buf_1
+Xlq q_l q vddd 0 sg13g2_buf_4
 Xwop op 0 cparasitic c=12f
 Xwon on 0 cparasitic c=12f
 Xwq q 0 cparasitic c=12f

@@ -121,7 +121,7 @@ def boundary_deck(vdd, vddd, header, netlist, kit_cells):
         "Xcmp inp inn clk cen q qb op on clkc vdd 0 comparator",
         *[f"Xmux{j} op on q qb clkc zero zero zero zero zero e{j} d{j} le{j} ld{j} vdd 0 ovmux"
           for j in range(4)],
-        "Xlq q_l q vddd 0 sg13g2_buf_1",
+        "Xlq q_l q vddd 0 sg13g2_buf_4",
         "Xwop op 0 cparasitic c=5f",
         "Xwon on 0 cparasitic c=5f",
         "Xwq q 0 cparasitic c=4f",

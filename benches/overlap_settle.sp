@@ -78,7 +78,7 @@ Xdrv1 e1 d1 up1 upb1 dn1 dnb1 cmg1 vcm vdda 0 refdrv units=2
 Xdrv0 e0 d0 up0 upb0 dn0 dnb0 cmg0 vcm vdda 0 refdrv units=1
 
 * logic inputs and wires between blocks, as in the channel
-Xlq q_l q vddd 0 sg13g2_buf_1
+Xlq q_l q vddd 0 sg13g2_buf_4
 Xlle3 le3_l le3 vddd 0 sg13g2_buf_1
 Xlld3 ld3_l ld3 vddd 0 sg13g2_buf_1
 Xlle2 le2_l le2 vddd 0 sg13g2_buf_1

@@ -102,10 +102,12 @@ these delays, measured at each corner in the sign-off run (see Results for the f
      - the overlapped capacitor moves after t_d plus resolve, multiplexer and driver
        (row ``overlap_settle``)
 
-The logic's t_q comes from its routed layout (``make flow``). The stock OpenROAD flow of
-the kit times the clock tree, the flop and the inverter behind E's flop at its slow,
-typical and fast Liberty corners as 0.59, 0.37 and 0.25 ns, and the channel's output
-bridges carry those figures ahead of the kit output buffers at ss_cold, tt and ff_hot.
+The logic's t_q comes from its routed layout (``make flow``). The registers drive the
+analog pins directly, and the stock OpenROAD flow of the kit times the latest of them (E,
+clock tree and flop) at its slow, typical and fast Liberty corners as 0.62, 0.39 and
+0.26 ns. The channel's output bridges carry those figures at ss_cold, tt and ff_hot ahead
+of a kit buffer that stands for the flop's output stage, so the t_q measured at the analog
+pins in the benches is longer than the flow's and the channel is timed with margin.
 
 In reset SAMPLE, CEN, ARM and SEL are low and every E is high, so the boost capacitors of
 the sampling switches and of the VCM switch gates are charged before the first
@@ -318,12 +320,13 @@ driver draws about 120 uW at tt (budget 100 uW), the eight reference drivers 51.
 0.55 ns from OP to the bottom plate at ss_cold (budget 0.4 ns together). The overlapped
 capacitor still settles to 0.020 LSB at the next evaluation (``overlap_settle``).
 
-The logic is routed by the kit's stock OpenROAD flow (``make flow``, about 4700 um2) with
-no routing or antenna violation and positive hold slack at the slow and fast corners with a
-5% derate. Its setup slack at the slow Liberty corner (1.08 V, 125 C) is -0.020 ns and is
-listed as open: the comparator's Q reaches the D8..D5 registers through three gates against
-its 2.0 ns input budget, and E leaves 0.71 ns after CLK against a 0.7 ns budget because an
-inverter follows its set flop.
+The logic is routed by the kit's stock OpenROAD flow (``make flow``) with a 5% derate at
+its slow and fast Liberty corners. The SAR register's strobes are registered one clock
+early, so the comparator's Q reaches each of D8..D5 through one AND-OR gate and an
+inverter, and the registers that hold E at one in reset store its complement and drive the
+pin from their inverting output. Only the inputs are buffered. Q is budgeted to arrive
+2.0 ns after CLK (it can only change while CLKC is high), LE and LD 2.2 ns after CLK two
+clocks before the register takes them, and every output to reach its pin within 0.7 ns.
 
 Behavioural model
 -----------------

@@ -269,4 +269,12 @@ Input setup missed once the tree was shorter
    The capture clock arrived earlier and the comparator inputs missed setup by 0.25 ns.
    LE and LD are taken two clocks after their evaluation, as the register does, and Q is
    budgeted at 2.0 ns because it can only change while CLKC is high. The slow corner still
-   misses by 0.020 ns.
+   missed by 0.020 ns after six attempts on constraints and floorplan.
+
+Setup closed by the register's structure
+   Q reached the D8..D5 registers through the strobe decoder, and E left its set flop
+   through an inverter and an output buffer. The strobes are now registered one clock
+   early, the set flops store E's complement and drive the pin from Q_N, and the outputs
+   have no port buffer (a Q_N output behind a port buffer gained nothing). Setup slack is
+   +0.078 ns at the slow corner, and hold slack +0.087 ns at the fast one with a hold
+   margin of 0.1 ns, because the registered strobes gave PHASE a short path.

@@ -204,8 +204,8 @@ as waveforms, and the revised plan was worked through again by hand.
        pin at ss_cold.
      - medium
      - The bridges take the routed logic's clock-to-output from the stock flow's
-       timing at its slow, typical and fast Liberty corners (0.59, 0.37 and 0.25 ns up
-       to the output buffer), in one place (``spice/logic_timing.sp``) that every
+       timing at its slow, typical and fast Liberty corners (0.62, 0.39 and 0.26 ns on
+       E, flop straight to the pin), in one place (``spice/logic_timing.sp``) that every
        bench modelling the logic's pins includes.
      - ``make flow`` (the ``flow`` bench) prints the clock-to-output of every output
        group at each corner. ``convert`` and ``settle`` print the measured

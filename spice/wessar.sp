@@ -62,13 +62,13 @@ Xwd7 D7 VSSA cparasitic c=2f
 
 .include $ROOT/spice/logic_timing.sp
 
-* logic inputs, each loaded by one kit buffer
+* logic inputs, each loaded by the port buffer of the routed logic (buf_4 on Q)
 Xinrst_n RST_N_buf RST_N VDDD VSSD sg13g2_buf_1
 Xinphase2 PHASE2_buf PHASE2 VDDD VSSD sg13g2_buf_1
 Xinphase1 PHASE1_buf PHASE1 VDDD VSSD sg13g2_buf_1
 Xinphase0 PHASE0_buf PHASE0 VDDD VSSD sg13g2_buf_1
 Xinclk CLK_buf CLK VDDD VSSD sg13g2_buf_1
-Xinq Q_buf Q VDDD VSSD sg13g2_buf_1
+Xinq Q_buf Q VDDD VSSD sg13g2_buf_4
 Xinle3 LE3_buf LE3 VDDD VSSD sg13g2_buf_1
 Xinle2 LE2_buf LE2 VDDD VSSD sg13g2_buf_1
 Xinle1 LE1_buf LE1 VDDD VSSD sg13g2_buf_1
