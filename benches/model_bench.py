@@ -22,8 +22,10 @@ TONE_DBFS = -1.0
 
 
 def seed():
-    """The run's mismatch seed, which also seeds the model's noise draws."""
-    text = os.environ.get("SIGNOFF_SEED", "1")
+    """The run's mismatch seed, which also seeds the model's noise draws.
+
+    A run without mismatch has an empty seed and takes 0."""
+    text = os.environ.get("SIGNOFF_SEED", "").strip() or "0"
     try:
         return int(text)
     except ValueError:

@@ -120,3 +120,17 @@ def test_hysteresis_stimulus_about_the_offset():
     values = [float(value) * 2e3 for value in pwl[1::2]]
     levels = [values[0]] + values[2::2]
     assert levels == pytest.approx([8.5, -1.6, -11.5, -1.4])
+
+
+# run seed
+def test_seed_of_a_run(monkeypatch):
+    import model_bench
+    monkeypatch.setenv("SIGNOFF_SEED", "7")
+    assert model_bench.seed() == 7
+    monkeypatch.setenv("SIGNOFF_SEED", "")
+    assert model_bench.seed() == 0
+    monkeypatch.delenv("SIGNOFF_SEED")
+    assert model_bench.seed() == 0
+    monkeypatch.setenv("SIGNOFF_SEED", "seven")
+    with pytest.raises(ValueError):
+        model_bench.seed()
