@@ -37,18 +37,13 @@ def code_above(step):
 
 
 def moved_bits(step):
-    """(E, D) of C7..C0 when the decision at step is taken: the capacitors
-    that D8 down to the decision before it have moved, by the code above."""
+    """(moved, D) of C7..C0 when the decision at step is taken. The capacitors
+    that D8 down to the decision before it set have moved. D is that of the
+    code above for every capacitor, as the rest move later in the conversion."""
     name = next(n for n, s in THRESHOLDS if s == step)
     decision = DECISION[name]
     code = code_above(step)
-    state = {}
-    for j in range(7, -1, -1):
-        if j >= decision:
-            state[j] = (1, (code >> (j + 1)) & 1)
-        else:
-            state[j] = (0, 0)
-    return state
+    return {j: (int(j >= decision), (code >> (j + 1)) & 1) for j in range(7, -1, -1)}
 
 
 def segments(vdd):
@@ -135,10 +130,15 @@ def search_deck(vdd, vddd, header, netlist, kit_cells, plan):
         for clock in range(CLOCKS):
             high = int(clock in EVALUATION.values())
             cen.append((zero + (clock - 0.5) * PERIOD + LOGIC_DELAY, high))
+        # Every capacitor moves in every conversion, so that all eight VCM
+        # gates are boosted together at the clear, as in the channel. A gate
+        # boosted beside one that stays boosted loses a third of its lift to
+        # the coupling between their tracks in the drawn array, and its plate
+        # then reaches VCM only after SAMPLE has fallen. C0 is cleared as
+        # SAMPLE rises, because its multiplexer still passes the latch then.
         for j in range(8):
-            enable[j].append((zero + LOGIC_DELAY, 0))
-            if not state[j][0]:
-                continue
+            clear = zero - PERIOD / 2 + LOGIC_DELAY if j == 0 else zero + LOGIC_DELAY
+            enable[j].append((clear, 0))
             evaluated = zero + EVALUATION[j + 1] * PERIOD
             move = evaluated + (PERIOD + LOGIC_DELAY if j >= 4 else OVERLAP_MOVE)
             direction[j].append((move - 0.1e-9, state[j][1]))

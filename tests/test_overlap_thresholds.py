@@ -31,13 +31,13 @@ def _value(points, t):
 def test_capacitors_moved_before_d3_of_code_248():
     state = overlap.moved_bits(-8)
     assert [state[j] for j in range(7, -1, -1)] == [
-        (1, 0), (1, 1), (1, 1), (1, 1), (1, 1), (0, 0), (0, 0), (0, 0)]
+        (1, 0), (1, 1), (1, 1), (1, 1), (1, 1), (0, 1), (0, 0), (0, 0)]
 
 
 def test_capacitors_moved_before_d4_of_code_272():
     state = overlap.moved_bits(16)
     assert [state[j] for j in range(7, -1, -1)] == [
-        (1, 1), (1, 0), (1, 0), (1, 0), (0, 0), (0, 0), (0, 0), (0, 0)]
+        (1, 1), (1, 0), (1, 0), (1, 0), (0, 1), (0, 0), (0, 0), (0, 0)]
 
 
 def test_pairs_straddle_each_threshold_with_adjacent_codes():
@@ -139,3 +139,18 @@ def test_search_deck_times_increase():
     for name in names:
         times = [t for t, _ in _pwl(deck, name)]
         assert all(b > a for a, b in zip(times, times[1:])), name
+
+
+def test_every_capacitor_moves_before_the_next_clear():
+    vdd = 1.08
+    plan = overlap.segments(vdd)
+    deck = overlap.search_deck(vdd, vdd, "h", "n", "k", plan)
+    period = overlap.PERIOD
+    for k in range(len(plan) - 1):
+        zero = overlap.clock_zero(k + 1)
+        # Check that C0 clears as SAMPLE rises and the rest at the clock edge
+        for j in range(8):
+            enable = _pwl(deck, f"Ve{j}")
+            clear = zero + overlap.LOGIC_DELAY - (period / 2 if j == 0 else 0)
+            assert _value(enable, clear - 0.1e-9) == pytest.approx(vdd), (k, j)
+            assert _value(enable, clear + 0.1e-9) == pytest.approx(0), (k, j)
