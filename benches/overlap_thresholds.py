@@ -1,10 +1,14 @@
 #!/usr/bin/env python3
 """DC levels either side of the overlapped decision thresholds."""
 
+import os
+import re
+import subprocess
 import sys
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 import staircase  # noqa: E402
 
@@ -14,21 +18,26 @@ THRESHOLDS = [("D4", 16), ("D4", -16), ("D3", 8), ("D3", -8),
 DECISION = {"D4": 4, "D3": 3, "D2": 2, "D1": 1}
 OFFSET_V = 0.2e-3
 
-# Front-end timing of the threshold search, one conversion a threshold
+# Front-end timing of the threshold search, one conversion a segment
 PERIOD = 2.5e-9
 CLOCKS = 16
 SEGMENT = CLOCKS * PERIOD
 START = 10e-9
 CLOCK_DELAY = 1e-9
-EVALUATION = {8: 2, 7: 4, 6: 6, 5: 8, 4: 10, 3: 11, 2: 12, 1: 13, 0: 14}
-# Register outputs follow their clock edge by about the logic's t_q. An
-# overlapped capacitor is moved OVERLAP_MOVE after its evaluation edge, a
-# little later than the capture latch moved C3 in the ss_cold channel run
-# (1.49 ns), so the search does not flatter the overlap path's settling.
-LOGIC_DELAY = 0.6e-9
-OVERLAP_MOVE = 1.8e-9
-GAIN_STEP_V = 4e-3
 EDGE = 50e-12
+EVALUATION = {8: 2, 7: 4, 6: 6, 5: 8, 4: 10, 3: 11, 2: 12, 1: 13, 0: 14}
+GAIN_STEP_V = 4e-3
+
+# Clock source to the logic's input buffer through the kit clock buffers,
+# measured in a deck of those cells at ss_cold, tt and ff_hot
+CLOCK_PATH = [(1.08, 0.254e-9), (1.2, 0.163e-9), (1.32, 0.120e-9)]
+
+# Decision search around the residue estimate
+FIRST_PROBES_V = (-0.45e-3, -0.15e-3, 0.15e-3, 0.45e-3)
+EXTEND_V = (0.4e-3, 1.2e-3)
+RESOLUTION_V = 0.1e-3
+ROUNDS = 5
+WORKERS = int(os.environ.get("OVERLAP_WORKERS", "3"))
 
 
 def code_above(step):
@@ -47,26 +56,53 @@ def moved_bits(step):
 
 
 def segments(vdd):
-    """Input and capacitor state of each search segment: one to warm up,
-    one a threshold, and one more at the first threshold plus GAIN_STEP_V."""
+    """(level, step) of the residue run: one conversion a threshold at its
+    ideal level, and one more at the first plus GAIN_STEP_V."""
     lsb = 2 * vdd / 512
-    plan = [(THRESHOLDS[0][1] * lsb, moved_bits(THRESHOLDS[0][1]))]
-    plan += [(step * lsb, moved_bits(step)) for _, step in THRESHOLDS]
-    plan.append((THRESHOLDS[0][1] * lsb + GAIN_STEP_V, moved_bits(THRESHOLDS[0][1])))
+    first = THRESHOLDS[0][1]
+    plan = [(step * lsb, step) for _, step in THRESHOLDS]
+    plan.append((first * lsb + GAIN_STEP_V, first))
     return plan
+
+
+def logic_timing(path, vddd):
+    """(start, ramp) of a logic output after its clock edge at the clock
+    source: the channel's bridges ramp over twice the logic's clock-to-output,
+    starting once the clock has reached the logic."""
+    text = Path(path).read_text()
+    match = re.search(r"^\.param\s+tq_logic\s*=\s*\{\s*([0-9.]+)n\s*\*\s*pow\(\s*([0-9.]+)\s*/\s*vddd\s*,"
+                      r"\s*([0-9.]+)\s*\)\s*\}", text, re.MULTILINE)
+    if not match:
+        raise ValueError(f"no tq_logic law in {path}")
+    scale, reference, power = (float(x) for x in match.groups())
+    clock_to_output = scale * 1e-9 * (reference / vddd) ** power
+    return EDGE / 2 + _clock_path(vddd), 2 * clock_to_output
+
+
+def _clock_path(vddd):
+    points = CLOCK_PATH
+    if vddd <= points[0][0]:
+        return points[0][1]
+    for (v0, t0), (v1, t1) in zip(points, points[1:]):
+        if vddd <= v1:
+            return t0 + (t1 - t0) * (vddd - v0) / (v1 - v0)
+    return points[-1][1]
 
 
 def _pwl(points):
     return " ".join(f"{t:.5e} {v:.9g}" for t, v in points)
 
 
-def _logic_wave(vddd, changes, initial):
-    """PWL of a logic level that takes each (time, level) with EDGE ramps."""
+def _logic_wave(vddd, changes, initial, ramp):
+    """PWL of a logic level that starts each (time, level) change at time
+    and takes ramp to finish it."""
     points = [(0.0, initial * vddd)]
     level = initial
-    for time, new in changes:
+    for time, new in sorted(changes):
         if new != level:
-            points += [(time, level * vddd), (time + EDGE, new * vddd)]
+            if time <= points[-1][0]:
+                raise ValueError(f"logic changes overlap at {time:.4e} s")
+            points += [(time, level * vddd), (time + ramp, new * vddd)]
             level = new
     return _pwl(points)
 
@@ -76,14 +112,56 @@ def clock_zero(k):
     return START + CLOCK_DELAY + k * SEGMENT
 
 
-def search_deck(vdd, vddd, header, netlist, kit_cells, plan):
-    """Front end at the corner: samplers, array, drivers and the comparator,
-    with SAMPLE, CEN and E/D from kit buffers on the channel's schedule.
-    Each segment is a conversion forced to the code above its threshold,
-    with the comparator evaluating every bit, because each evaluation kicks
-    charge onto the floating top plates. Prints the top-plate residue as
-    CLKC rises for the decision at the threshold."""
-    lines = ["wessar overlap thresholds: top-plate residue at each overlapped decision",
+def decision_clock(step):
+    """Evaluation clock of the decision at a threshold."""
+    name = next(n for n, s in THRESHOLDS if s == step)
+    return EVALUATION[DECISION[name]]
+
+
+def schedule(plan, start, ramp):
+    """Logic outputs of every segment as (time, level) changes, with the
+    register forced to the code above each segment's threshold."""
+    waves = {name: [] for name in ["sample", "cen"] + [f"{x}{j}" for x in ("arm", "sel") for j in range(4)]}
+    waves.update({f"{x}{j}": [] for x in ("e", "d") for j in range(4, 8)})
+    waves.update({f"{x}{j}": [] for x in ("re", "rd") for j in range(4)})
+    for k, (_, step) in enumerate(plan):
+        zero = clock_zero(k)
+        state = moved_bits(step)
+
+        def rise(clock):
+            return zero + clock * PERIOD + start
+
+        def fall(clock):
+            return zero + (clock + 0.5) * PERIOD + start
+
+        # Sample from the falling edge of clock 15 to that of clock 1
+        waves["sample"] += [(fall(-1), 1), (fall(1), 0)]
+        for clock in range(CLOCKS):
+            waves["cen"].append((fall(clock - 1), int(clock in EVALUATION.values())))
+
+        # Clear the register, then take D8..D5 a clock after each evaluation
+        for j in range(4, 8):
+            waves[f"e{j}"] += [(rise(0), 0), (rise(EVALUATION[j + 1] + 1), 1)]
+            waves[f"d{j}"] += [(rise(0), 0), (rise(EVALUATION[j + 1] + 1), state[j][1])]
+
+        # Arm and select each capture latch, and hand over to the register
+        for j in range(4):
+            evaluation = EVALUATION[j + 1]
+            waves[f"arm{j}"] += [(rise(evaluation), 1), (rise(evaluation + 1), 0)]
+            waves[f"sel{j}"] += [(rise(evaluation), 1), (rise(evaluation + 3), 0)]
+            waves[f"re{j}"] += [(rise(0), 0), (rise(evaluation + 2), 1)]
+            waves[f"rd{j}"] += [(rise(0), 0), (rise(evaluation + 2), state[j][1])]
+    return waves
+
+
+def search_deck(vdd, vddd, header, netlist, kit_cells, plan, timing):
+    """Front end at the corner as the channel has it, with the logic replaced
+    by its outputs forced to the code above each segment's threshold. The
+    capture latches move C3..C0 from the comparator as in the channel. Prints
+    the top-plate residue as CLKC rises for the decision at the threshold,
+    and the value the capture latch took for it."""
+    start, ramp = timing
+    lines = ["wessar overlap thresholds: the decision at each overlapped threshold",
              f".include {header}", f".include {netlist}", f".include {kit_cells}", ""]
     lines += [
         "* supplies ramped from zero, as in the channel",
@@ -98,13 +176,13 @@ def search_deck(vdd, vddd, header, netlist, kit_cells, plan):
         "Xdec3 vrefp vrefn cap_cmim w=40u l=42u",
         "",
         "* 400 MHz clock through a real driver",
-        f"Vclk clk_src 0 pulse(0 {vddd} {CLOCK_DELAY:.4e} 50p 50p 1.2n {PERIOD:.4e})",
+        f"Vclk clk_src 0 pulse(0 {vddd} {CLOCK_DELAY:.4e} {EDGE:.4e} {EDGE:.4e} 1.2n {PERIOD:.4e})",
         "Xck1 clk_buf clk_src vddd 0 sg13g2_buf_2",
         "Xck2 clk clk_buf vddd 0 sg13g2_buf_8",
         "",
     ]
 
-    # Input held at each segment's level from the middle of the one before
+    # Hold the input at each segment's level from the middle of the one before
     pos, neg = [(0.0, vdd / 2 + plan[0][0] / 2)], [(0.0, vdd / 2 - plan[0][0] / 2)]
     for k in range(1, len(plan)):
         change = clock_zero(k) - SEGMENT / 2
@@ -120,76 +198,75 @@ def search_deck(vdd, vddd, header, netlist, kit_cells, plan):
         "",
     ]
 
-    # SAMPLE, CEN, the register's clear and the moves of each segment
-    sample, cen = [], []
-    enable = {j: [] for j in range(8)}
-    direction = {j: [] for j in range(8)}
-    for k, (_, state) in enumerate(plan):
-        zero = clock_zero(k)
-        sample += [(zero - PERIOD / 2 + LOGIC_DELAY, 1), (zero + 1.5 * PERIOD + LOGIC_DELAY, 0)]
-        for clock in range(CLOCKS):
-            high = int(clock in EVALUATION.values())
-            cen.append((zero + (clock - 0.5) * PERIOD + LOGIC_DELAY, high))
-        # Every capacitor moves in every conversion, so that all eight VCM
-        # gates are boosted together at the clear, as in the channel. A gate
-        # boosted beside one that stays boosted loses a third of its lift to
-        # the coupling between their tracks in the drawn array, and its plate
-        # then reaches VCM only after SAMPLE has fallen. C0 is cleared as
-        # SAMPLE rises, because its multiplexer still passes the latch then.
-        for j in range(8):
-            clear = zero - PERIOD / 2 + LOGIC_DELAY if j == 0 else zero + LOGIC_DELAY
-            enable[j].append((clear, 0))
-            evaluated = zero + EVALUATION[j + 1] * PERIOD
-            move = evaluated + (PERIOD + LOGIC_DELAY if j >= 4 else OVERLAP_MOVE)
-            direction[j].append((move - 0.1e-9, state[j][1]))
-            enable[j].append((move, 1))
-    lines.append("* SAMPLE, CEN and register outputs through kit buffers")
-    lines.append(f"Vsample sample_src 0 pwl({_logic_wave(vddd, sample, 0)})")
-    lines.append("Xbsample sample sample_src vddd 0 sg13g2_buf_4")
-    lines.append(f"Vcen cen_src 0 pwl({_logic_wave(vddd, cen, 0)})")
-    lines.append("Xbcen cen cen_src vddd 0 sg13g2_buf_2")
-    for j in range(8):
-        lines.append(f"Ve{j} e{j}_src 0 pwl({_logic_wave(vddd, enable[j], 1)})")
-        lines.append(f"Vd{j} d{j}_src 0 pwl({_logic_wave(vddd, direction[j], j % 2)})")
-        lines.append(f"Xbe{j} e{j} e{j}_src vddd 0 sg13g2_buf_1")
-        lines.append(f"Xbd{j} d{j} d{j}_src vddd 0 sg13g2_buf_1")
+    # Drive the logic outputs through the channel's kit buffers
+    strength = {"sample": 4, "cen": 2}
+    strength.update({f"{x}{j}": 1 for x in ("arm", "sel") for j in range(4)})
+    strength.update({f"e{j}": 4 for j in range(4, 8)})
+    strength.update({f"d{j}": 2 for j in range(4, 8)})
+    strength.update({f"re{j}": 4 for j in range(4)})
+    strength.update({f"rd{j}": 2 for j in range(4)})
+    reset = {name: 0 for name in strength}
+    reset.update({f"e{j}": 1 for j in range(4, 8)})
+    reset.update({f"re{j}": 1 for j in range(4)})
+    lines.append("* logic outputs forced to each segment's code, with the channel's bridge timing")
+    for name, changes in schedule(plan, start, ramp).items():
+        lines.append(f"V{name} {name}_src 0 pwl({_logic_wave(vddd, changes, reset[name], ramp)})")
+        lines.append(f"Xb{name} {name} {name}_src vddd 0 sg13g2_buf_{strength[name]}")
     lines.append("")
 
     gates = " ".join(f"up{j} upb{j} dn{j} dnb{j} cmg{j}" for j in range(7, -1, -1))
     lines += [
-        "* samplers, array, drivers and comparator",
+        "* samplers, array, drivers, capture latches and comparator",
         "Xbootp vinp topp sample vdda 0 bootstrap",
         "Xbootn vinn topn sample vdda 0 bootstrap",
         f"Xdac topp topn vrefp vrefn vcm {gates} vdda 0 cdac",
         "Xvcm vrefp vrefn vcm vcmgen",
+        "Xcmp topp topn clk cen q qb op on clkc vdda 0 comparator",
     ]
+    for j in range(3, -1, -1):
+        lines.append(f"Xmux{j} op on q qb clkc arm{j} sample sel{j} re{j} rd{j} e{j} d{j} le{j} ld{j} vdda 0 ovmux")
     for j, units in zip(range(7, -1, -1), (8, 4, 2, 1, 8, 4, 2, 1)):
         lines.append(f"Xdrv{j} e{j} d{j} up{j} upb{j} dn{j} dnb{j} cmg{j} vcm vdda 0 refdrv units={units}")
     lines += [
-        "Xcmp topp topn clk cen q qb op on clkc vdda 0 comparator",
-        "Xlq q_l q vddd 0 sg13g2_buf_1",
+        "",
+        "* wire loads and logic inputs as in the channel",
+        "Xwsample sample 0 cparasitic c=8f",
+        "Xwcen cen 0 cparasitic c=3f",
+        "Xwclkc clkc 0 cparasitic c=6f",
         "Xwq q 0 cparasitic c=4f",
         "Xwqb qb 0 cparasitic c=2f",
         "Xwop op 0 cparasitic c=5f",
         "Xwon on 0 cparasitic c=5f",
-        "Xwclkc clkc 0 cparasitic c=6f",
+    ]
+    for j in range(8):
+        lines.append(f"Xwe{j} e{j} 0 cparasitic c=2f")
+        lines.append(f"Xwd{j} d{j} 0 cparasitic c=2f")
+    for name in ["clk", "q"] + [f"{x}{j}" for x in ("le", "ld") for j in range(4)]:
+        lines.append(f"Xin{name} {name}_in {name} vddd 0 sg13g2_buf_1")
+    lines += [
         "",
         "* loosen reltol as the channel benches do",
         ".option reltol=1e-3",
         ".control",
-        "save v(topp) v(topn) v(clkc)",
+        "save v(topp) v(topn) v(clkc) " + " ".join(f"v(le{j}) v(ld{j})" for j in range(4)),
         f"tran 50p {clock_zero(len(plan)):.5e} uic",
         f"let half = {vdd / 2}",
     ]
-    for k, (_, state) in enumerate(plan):
-        decision = min(j for j in range(8) if state[j][0])
-        edge = clock_zero(k) + EVALUATION[decision] * PERIOD
+    for k, (_, step) in enumerate(plan):
+        clock = decision_clock(step)
+        edge = clock_zero(k) + clock * PERIOD
+        latch = next(DECISION[n] for n, s in THRESHOLDS if s == step) - 1
+        taken = clock_zero(k) + (clock + 2) * PERIOD - 0.1e-9
         lines += [
             f"meas tran tc{k} when v(clkc)=$&half rise=1 td={edge:.5e}",
             f"meas tran rp{k} find v(topp) at=$&tc{k}",
             f"meas tran rn{k} find v(topn) at=$&tc{k}",
             f"let r{k} = rp{k} - rn{k}",
             f'echo "residue {k} $&r{k}"',
+            f"meas tran taken{k} find v(le{latch}) at={taken:.5e}",
+            f"meas tran value{k} find v(ld{latch}) at={taken:.5e}",
+            f'echo "captured {k} $&taken{k}"',
+            f'echo "decision {k} $&value{k}"',
         ]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -263,6 +340,17 @@ def read_values(text, word, count):
     return [found[k] for k in range(count)]
 
 
+def read_decisions(text, count, vdd):
+    """Value each capture latch took at its threshold (1 for the code above).
+    A latch that took nothing fails."""
+    captured = read_values(text, "captured", count)
+    decided = read_values(text, "decision", count)
+    for k, level in enumerate(captured):
+        if level < vdd / 2:
+            raise ValueError(f"the capture latch took nothing in segment {k}")
+    return [int(level > vdd / 2) for level in decided]
+
+
 def read_offset(text):
     """The offset a bisection printed as 'offset VALUE'."""
     values = [line.split() for line in (text or "").splitlines() if line.startswith("offset")]
@@ -279,12 +367,42 @@ def place(plan, residues, offset):
     The gain from input to residue comes from the last segment."""
     if len(residues) != len(plan):
         raise ValueError(f"{len(plan)} segments but {len(residues)} residues")
-    gain = (residues[-1] - residues[1]) / (plan[-1][0] - plan[1][0])
+    gain = (residues[-1] - residues[0]) / (plan[-1][0] - plan[0][0])
     if not 0.5 < gain < 1.5:
         raise ValueError(f"input-to-residue gain {gain:.3f} is implausible")
     levels = [level - (residue - offset) / gain
-              for (level, _), residue in zip(plan[1:-1], residues[1:-1])]
+              for (level, _), residue in zip(plan[:-1], residues[:-1])]
     return levels, gain
+
+
+def next_probes(estimate, below, above):
+    """Levels to try next for one threshold, given the highest level that
+    read the code below and the lowest that read the code above (None where
+    there is none yet). Empty once the two are RESOLUTION_V apart."""
+    if below is None and above is None:
+        return [estimate + offset for offset in FIRST_PROBES_V]
+    if below is None:
+        return [above - step for step in EXTEND_V]
+    if above is None:
+        return [below + step for step in EXTEND_V]
+    width = above - below
+    if width < RESOLUTION_V + 1e-9:
+        return []
+    return [below + width / 3, below + 2 * width / 3]
+
+
+def bracket(below, above, probes, decisions):
+    """The bracket after probes read decisions (1 for the code above).
+    Fails if a level reads the code above while a higher one reads below."""
+    for level, decision in zip(probes, decisions):
+        if decision:
+            above = level if above is None else min(above, level)
+        else:
+            below = level if below is None else max(below, level)
+    if below is not None and above is not None and below >= above:
+        raise ValueError(f"decisions not monotonic: code below at {below * 1e3:+.4f} mV, "
+                         f"code above at {above * 1e3:+.4f} mV")
+    return below, above
 
 
 def pair_levels(thresholds_v):
@@ -307,23 +425,117 @@ def score(codes, ideal):
     return far, same
 
 
+def simulate_all(folder, decks):
+    """Run named decks in the run folder, WORKERS at a time; returns their outputs."""
+    outputs, pending, running = {}, list(decks.items()), []
+    while pending or running:
+        while pending and len(running) < WORKERS:
+            name, text = pending.pop(0)
+            path = Path(folder) / f"{name}.sp"
+            path.write_text(text)
+            print(f"running {path}", flush=True)
+            with open(Path(folder) / f"{name}.log", "w") as log:
+                run = subprocess.Popen(["ngspice", "-b", str(path)], cwd=folder,
+                                       stdout=log, stderr=subprocess.STDOUT)
+            running.append((name, run))
+        name, run = running.pop(0)
+        if run.wait() != 0:
+            for _, other in running:
+                other.kill()
+                other.wait()
+            raise ValueError(f"ngspice exited with {run.returncode} on {name}")
+        outputs[name] = (Path(folder) / f"{name}.log").read_text()
+    return outputs
+
+
+def run_plan(folder, name, plan, deck):
+    """Convert each (level, step) of plan in WORKERS decks, each after a
+    conversion to warm up. Returns the residues, the captured decisions and
+    the warm-up residue less that of its repeat, in plan order."""
+    shares = [list(range(len(plan)))[w::WORKERS] for w in range(WORKERS)]
+    shares = [share for share in shares if share]
+    decks = {f"{name}_{w}": deck([plan[share[0]]] + [plan[k] for k in share])
+             for w, share in enumerate(shares)}
+    outputs = simulate_all(folder, decks)
+    residues, decisions, memory = [None] * len(plan), [None] * len(plan), []
+    for w, share in enumerate(shares):
+        text = outputs[f"{name}_{w}"]
+        values = read_values(text, "residue", len(share) + 1)
+        taken = read_decisions(text, len(share) + 1, deck.vdd)
+        memory.append(values[0] - values[1])
+        for k, value, decision in zip(share, values[1:], taken[1:]):
+            residues[k], decisions[k] = value, decision
+    return residues, decisions, memory
+
+
+class Deck:
+    """Search decks of one corner."""
+
+    def __init__(self, vdd, vddd, header, netlist, kit, timing):
+        self.vdd, self.vddd = vdd, vddd
+        self.files = (header, netlist, kit)
+        self.timing = timing
+
+    def __call__(self, plan):
+        return search_deck(self.vdd, self.vddd, *self.files, plan, self.timing)
+
+
+def decide(folder, deck, estimates):
+    """Thresholds from the capture latches' own decisions, narrowed round by
+    round around the residue estimates; returns (below, above) of each."""
+    brackets = [(None, None)] * len(THRESHOLDS)
+    for round_number in range(1, ROUNDS + 1):
+        probes = [(index, level) for index, (estimate, (below, above))
+                  in enumerate(zip(estimates, brackets))
+                  for level in next_probes(estimate, below, above)]
+        if not probes:
+            return brackets
+
+        # Narrow each bracket on what the capture latches took
+        plan = [(level, THRESHOLDS[index][1]) for index, level in probes]
+        _, decisions, _ = run_plan(folder, f"overlap_decide_{round_number}", plan, deck)
+        found = {index: ([], []) for index in range(len(THRESHOLDS))}
+        for (index, level), decision in zip(probes, decisions):
+            found[index][0].append(level)
+            found[index][1].append(decision)
+        brackets = [bracket(below, above, *found[index])
+                    for index, (below, above) in enumerate(brackets)]
+        for (name, step), (below, above) in zip(THRESHOLDS, brackets):
+            low = "none" if below is None else f"{below * 1e3:+.4f}"
+            high = "none" if above is None else f"{above * 1e3:+.4f}"
+            print(f"round {round_number} {name} at {step:+d} LSB: code below up to {low} mV, "
+                  f"code above from {high} mV", flush=True)
+    unresolved = [name for (name, _), (below, above) in zip(THRESHOLDS, brackets)
+                  if below is None or above is None or above - below >= RESOLUTION_V + 1e-9]
+    if unresolved:
+        raise ValueError(f"thresholds not resolved after {ROUNDS} rounds: {', '.join(unresolved)}")
+    return brackets
+
+
 def main():
     try:
         folder, header, netlist, vdd, vddd, kit = staircase.environment()
         lsb = 2 * vdd / 512
+        timing = logic_timing(ROOT / "spice/logic_timing.sp", vddd)
+        print(f"logic outputs start {timing[0] * 1e9:.3f} ns after the clock edge "
+              f"and ramp over {timing[1] * 1e9:.3f} ns")
 
-        # Find each threshold on the front end at this corner
-        plan = segments(vdd)
-        residues = read_values(staircase.simulate(
-            folder, "overlap_search", search_deck(vdd, vddd, header, netlist, kit, plan)),
-            "residue", len(plan))
+        # Estimate each threshold from the residue as CLKC rises
+        deck = Deck(vdd, vddd, header, netlist, kit, timing)
         offset = read_offset(staircase.simulate(
             folder, "overlap_offset", offset_deck(vdd, vddd, header, netlist, kit)))
-        thresholds, gain = place(plan, residues, offset)
-        print(f"input-to-residue gain {gain:.4f}, comparator offset {offset * 1e3:.4f} mV")
-        for (name, step), threshold in zip(THRESHOLDS, thresholds):
+        plan = segments(vdd)
+        residues, _, memory = run_plan(folder, "overlap_search", plan, deck)
+        estimates, gain = place(plan, residues, offset)
+        print(f"input-to-residue gain {gain:.4f}, comparator offset {offset * 1e3:.4f} mV, "
+              "warm-up less repeat " + " ".join(f"{value * 1e3:+.4f}" for value in memory) + " mV")
+
+        # Narrow each threshold on the capture latch's own decision
+        brackets = decide(folder, deck, estimates)
+        thresholds = [(below + above) / 2 for below, above in brackets]
+        for (name, step), estimate, threshold in zip(THRESHOLDS, estimates, thresholds):
             print(f"threshold {name} at {step:+d} LSB: {threshold * 1e3:+.4f} mV "
-                  f"({threshold / lsb / step:.4f} of ideal)")
+                  f"({threshold / lsb / step:.4f} of ideal), residue estimate {estimate * 1e3:+.4f} mV")
 
         # Convert a level either side of each threshold through the channel
         levels, ideal, names = pair_levels(thresholds)

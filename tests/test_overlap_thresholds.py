@@ -7,6 +7,8 @@ from pathlib import Path
 
 import pytest
 
+CASES = Path(__file__).resolve().parent / "cases"
+
 # Load benches/overlap_thresholds.py by path
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 sys.path.insert(0, str(BENCHES))
@@ -57,7 +59,7 @@ def test_threshold_placed_where_residue_meets_offset():
     gain, offset = 0.98, 0.05e-3
     truth = [step * 2 * vdd / 512 * 0.95 for _, step in overlap.THRESHOLDS]
     # Residue of each segment from a linear front end
-    edges = [truth[0]] + truth + [truth[0]]
+    edges = truth + [truth[0]]
     residues = [gain * (level - edge) + offset for (level, _), edge in zip(plan, edges)]
     found, found_gain = overlap.place(plan, residues, offset)
     assert found_gain == pytest.approx(gain)
@@ -105,52 +107,171 @@ def test_read_offset():
             overlap.read_offset(text)
 
 
-def test_search_deck_samples_each_level_and_moves_its_bits():
+TIMING = (0.3e-9, 1.0e-9)
+
+
+def test_search_deck_samples_each_level_and_forces_its_code():
     vdd = 1.08
     plan = overlap.segments(vdd)
-    deck = overlap.search_deck(vdd, vdd, "h", "n", "k", plan)
+    deck = overlap.search_deck(vdd, vdd, "h", "n", "k", plan, TIMING)
     positive, negative = _pwl(deck, "Vsigp"), _pwl(deck, "Vsign")
     sample, cen = _pwl(deck, "Vsample"), _pwl(deck, "Vcen")
     period = overlap.PERIOD
-    for k, (level, state) in enumerate(plan):
+    start, ramp = TIMING
+    for k, (level, step) in enumerate(plan):
         zero = overlap.clock_zero(k)
+        state = overlap.moved_bits(step)
         # Check the input in the middle of the sampling window
-        middle = zero + 0.5 * period + overlap.LOGIC_DELAY
+        middle = zero + 0.5 * period + start + ramp
         assert _value(sample, middle) == pytest.approx(vdd)
         assert _value(positive, middle) - _value(negative, middle) == pytest.approx(level, abs=1e-7)
-        # Check the capacitors and CEN as the decision at the threshold starts
-        decision = min(j for j in range(8) if state[j][0])
-        read = zero + overlap.EVALUATION[decision] * period + 0.4e-9
+        # Check the register and CEN as the decision at the threshold starts
+        read = zero + overlap.decision_clock(step) * period + start + ramp
         assert _value(sample, read) == pytest.approx(0)
         assert _value(cen, read) == pytest.approx(vdd)
-        for j in range(8):
-            assert _value(_pwl(deck, f"Ve{j}"), read) == pytest.approx(state[j][0] * vdd)
-            if state[j][0]:
-                assert _value(_pwl(deck, f"Vd{j}"), read) == pytest.approx(state[j][1] * vdd)
+        for j in range(4, 8):
+            assert _value(_pwl(deck, f"Ve{j}"), read) == pytest.approx(vdd)
+            assert _value(_pwl(deck, f"Vd{j}"), read) == pytest.approx(state[j][1] * vdd)
+        # Check that the latch of the decision is armed and selected
+        latch = overlap.DECISION[next(n for n, s in overlap.THRESHOLDS if s == step)] - 1
+        assert _value(_pwl(deck, f"Varm{latch}"), read) == pytest.approx(vdd)
+        assert _value(_pwl(deck, f"Vsel{latch}"), read) == pytest.approx(vdd)
         # Check that CEN is low in the clocks without an evaluation
         for clock in (0, 1, 3, 9, 15):
-            assert _value(cen, zero + clock * period + 0.4e-9) == pytest.approx(0)
+            assert _value(cen, zero + clock * period + start + ramp) == pytest.approx(0)
+
+
+def test_latches_armed_for_their_own_clock_and_handed_to_the_register():
+    vdd = 1.2
+    plan = overlap.segments(vdd)
+    deck = overlap.search_deck(vdd, vdd, "h", "n", "k", plan, TIMING)
+    period = overlap.PERIOD
+    start, ramp = TIMING
+    zero = overlap.clock_zero(3)
+    state = overlap.moved_bits(plan[3][1])
+    for j in range(4):
+        evaluation = overlap.EVALUATION[j + 1]
+        arm, sel = _pwl(deck, f"Varm{j}"), _pwl(deck, f"Vsel{j}")
+        enable, direction = _pwl(deck, f"Vre{j}"), _pwl(deck, f"Vrd{j}")
+        settled = start + ramp
+        assert _value(arm, zero + (evaluation - 1) * period + settled) == pytest.approx(0)
+        assert _value(arm, zero + evaluation * period + settled) == pytest.approx(vdd)
+        assert _value(arm, zero + (evaluation + 1) * period + settled) == pytest.approx(0)
+        # The register holds the latch's value for the last selected clock
+        assert _value(enable, zero + (evaluation + 1) * period + settled) == pytest.approx(0)
+        assert _value(enable, zero + (evaluation + 2) * period + settled) == pytest.approx(vdd)
+        assert _value(direction, zero + (evaluation + 2) * period + settled) == pytest.approx(
+            state[j][1] * vdd)
+        assert _value(sel, zero + (evaluation + 2) * period + settled) == pytest.approx(vdd)
+        assert _value(sel, zero + (evaluation + 3) * period + settled) == pytest.approx(0)
 
 
 def test_search_deck_times_increase():
-    plan = overlap.segments(1.2)
-    deck = overlap.search_deck(1.2, 1.2, "h", "n", "k", plan)
-    names = ["Vsigp", "Vsign", "Vsample", "Vcen"] + [f"V{x}{j}" for x in "ed" for j in range(8)]
+    plan = overlap.segments(1.08)
+    deck = overlap.search_deck(1.08, 1.08, "h", "n", "k", plan, (0.28e-9, 1.16e-9))
+    names = ["Vsigp", "Vsign", "Vsample", "Vcen"] + [f"V{x}{j}" for x in "ed" for j in range(4, 8)]
+    names += [f"V{x}{j}" for x in ("arm", "sel", "re", "rd") for j in range(4)]
     for name in names:
         times = [t for t, _ in _pwl(deck, name)]
         assert all(b > a for a, b in zip(times, times[1:])), name
 
 
-def test_every_capacitor_moves_before_the_next_clear():
+def test_every_register_bit_is_set_before_the_next_clear():
     vdd = 1.08
     plan = overlap.segments(vdd)
-    deck = overlap.search_deck(vdd, vdd, "h", "n", "k", plan)
-    period = overlap.PERIOD
-    for k in range(len(plan) - 1):
-        zero = overlap.clock_zero(k + 1)
-        # Check that C0 clears as SAMPLE rises and the rest at the clock edge
-        for j in range(8):
-            enable = _pwl(deck, f"Ve{j}")
-            clear = zero + overlap.LOGIC_DELAY - (period / 2 if j == 0 else 0)
-            assert _value(enable, clear - 0.1e-9) == pytest.approx(vdd), (k, j)
-            assert _value(enable, clear + 0.1e-9) == pytest.approx(0), (k, j)
+    deck = overlap.search_deck(vdd, vdd, "h", "n", "k", plan, TIMING)
+    start, ramp = TIMING
+    for k in range(1, len(plan)):
+        clear = overlap.clock_zero(k) + start
+        for name in [f"Ve{j}" for j in range(4, 8)] + [f"Vre{j}" for j in range(4)]:
+            wave = _pwl(deck, name)
+            assert _value(wave, clear - 0.05e-9) == pytest.approx(vdd), (k, name)
+            assert _value(wave, clear + ramp) == pytest.approx(0), (k, name)
+
+
+def test_logic_timing_follows_the_channel_law():
+    law = Path(__file__).resolve().parent.parent / "spice/logic_timing.sp"
+    start, ramp = overlap.logic_timing(law, 1.2)
+    assert ramp == pytest.approx(0.5e-9)
+    assert start == pytest.approx(0.163e-9 + overlap.EDGE / 2)
+    start, ramp = overlap.logic_timing(law, 1.08)
+    assert ramp == pytest.approx(2 * 0.25e-9 * (1.2 / 1.08) ** 8)
+    assert start == pytest.approx(0.254e-9 + overlap.EDGE / 2)
+    start, _ = overlap.logic_timing(law, 1.14)
+    assert start == pytest.approx((0.254e-9 + 0.163e-9) / 2 + overlap.EDGE / 2)
+
+
+def test_logic_timing_refuses_a_missing_law():
+    with pytest.raises(ValueError, match="tq_logic"):
+        overlap.logic_timing(CASES / "logic_timing_garbled.sp", 1.2)
+    with pytest.raises(OSError):
+        overlap.logic_timing(CASES / "no_such_file.sp", 1.2)
+
+
+def test_first_probes_straddle_the_estimate():
+    probes = overlap.next_probes(10e-3, None, None)
+    assert probes == pytest.approx([9.55e-3, 9.85e-3, 10.15e-3, 10.45e-3])
+
+
+def test_probes_follow_the_bracket():
+    assert overlap.next_probes(0, 9.85e-3, 10.15e-3) == pytest.approx([9.95e-3, 10.05e-3])
+    assert overlap.next_probes(0, 9.95e-3, 10.05e-3) == []
+    assert overlap.next_probes(0, None, 9.55e-3) == pytest.approx([9.15e-3, 8.35e-3])
+    assert overlap.next_probes(0, 10.45e-3, None) == pytest.approx([10.85e-3, 11.65e-3])
+
+
+def test_bracket_in_either_order():
+    levels, decisions = [9.55e-3, 9.85e-3, 10.15e-3, 10.45e-3], [0, 0, 1, 1]
+    assert overlap.bracket(None, None, levels, decisions) == pytest.approx((9.85e-3, 10.15e-3))
+    assert overlap.bracket(None, None, levels[::-1], decisions[::-1]) == pytest.approx((9.85e-3, 10.15e-3))
+    assert overlap.bracket(9.9e-3, 10.1e-3, [9.95e-3], [1]) == pytest.approx((9.9e-3, 9.95e-3))
+    below, above = overlap.bracket(None, None, levels, [1, 1, 1, 1])
+    assert below is None and above == pytest.approx(9.55e-3)
+
+
+def test_bracket_refuses_decisions_out_of_order():
+    with pytest.raises(ValueError, match="monotonic"):
+        overlap.bracket(None, None, [9.55e-3, 10.45e-3], [1, 0])
+
+
+def test_read_decisions_in_either_order():
+    text = "decision 1 1.07\ncaptured 1 1.08\ncaptured 0 1.08\ndecision 0 0.001\n"
+    assert overlap.read_decisions(text, 2, 1.08) == [0, 1]
+
+
+@pytest.mark.parametrize("text", [
+    None, "", "captured 0 1.08\ndecision 0 1.08\n",
+    "captured 0 1.08\ncaptured 1 0.02\ndecision 0 1.08\ndecision 1 0\n",
+    "captured 0 1.08\ncaptured 1 1.08\ndecision 0 high\ndecision 1 0\n"])
+def test_read_decisions_refuses_missing_garbled_or_empty_latch(text):
+    with pytest.raises(ValueError):
+        overlap.read_decisions(text, 2, 1.08)
+
+
+class _FakeDeck:
+    vdd = 1.08
+
+    def __call__(self, plan):
+        return "\n".join(f"{level!r}" for level, _ in plan)
+
+
+def _fake_simulate(folder, decks):
+    outputs = {}
+    for name, text in decks.items():
+        lines = []
+        for k, level in enumerate(float(x) for x in text.split()):
+            residue = level - 1e-3 + (0.01e-3 if k == 0 else 0)
+            lines += [f"residue {k} {residue}", f"captured {k} 1.08",
+                      f"decision {k} {1.08 if residue > 0 else 0}"]
+        outputs[name] = "\n".join(reversed(lines))
+    return outputs
+
+
+def test_run_plan_keeps_plan_order_and_drops_warm_ups(monkeypatch):
+    monkeypatch.setattr(overlap, "simulate_all", _fake_simulate)
+    monkeypatch.setattr(overlap, "WORKERS", 3)
+    plan = [(level * 1e-3, 2) for level in (0.5, 1.5, 0.2, 2.5, 0.9, 1.1, 3.0)]
+    residues, decisions, memory = overlap.run_plan("folder", "probe", plan, _FakeDeck())
+    assert residues == pytest.approx([level - 1e-3 for level, _ in plan])
+    assert decisions == [0, 1, 0, 1, 0, 1, 1]
+    assert memory == pytest.approx([0.01e-3] * 3)
