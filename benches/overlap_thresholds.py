@@ -288,7 +288,7 @@ def offset_deck(vdd, vddd, header, netlist, kit_cells):
         "Xbclk clk clk_src vddd 0 sg13g2_buf_4",
         "Xbcen cen vddd vddd 0 sg13g2_buf_1",
         "Xcmp inp inn clk cen q qb op on clkc vdd 0 comparator",
-        "Xlq q_l q vddd 0 sg13g2_buf_1",
+        "Xlq q_l q vddd 0 sg13g2_buf_4",
         "Xwop op 0 cparasitic c=12f",
         "Xwon on 0 cparasitic c=12f",
         "Xwq q 0 cparasitic c=12f",
