@@ -70,12 +70,13 @@ def logic_timing(path, vddd):
     source: the channel's bridges ramp over twice the logic's clock-to-output,
     starting once the clock has reached the logic."""
     text = Path(path).read_text()
-    match = re.search(r"^\.param\s+tq_logic\s*=\s*\{\s*([0-9.]+)n\s*\*\s*pow\(\s*([0-9.]+)\s*/\s*vddd\s*,"
-                      r"\s*([0-9.]+)\s*\)\s*\}", text, re.MULTILINE)
+    match = re.search(r"^\.param\s+tq_logic\s*=\s*\{\s*vddd\s*<\s*([0-9.]+)\s*\?\s*([0-9.]+)n\s*:"
+                      r"\s*\(\s*vddd\s*>\s*([0-9.]+)\s*\?\s*([0-9.]+)n\s*:\s*([0-9.]+)n\s*\)\s*\}",
+                      text, re.MULTILINE)
     if not match:
-        raise ValueError(f"no tq_logic law in {path}")
-    scale, reference, power = (float(x) for x in match.groups())
-    clock_to_output = scale * 1e-9 * (reference / vddd) ** power
+        raise ValueError(f"no tq_logic table in {path}")
+    low, slow, high, fast, typical = (float(x) for x in match.groups())
+    clock_to_output = 1e-9 * (slow if vddd < low else fast if vddd > high else typical)
     return EDGE / 2 + _clock_path(vddd), 2 * clock_to_output
 
 

@@ -189,20 +189,23 @@ def test_every_register_bit_is_set_before_the_next_clear():
             assert _value(wave, clear + ramp) == pytest.approx(0), (k, name)
 
 
-def test_logic_timing_follows_the_channel_law():
-    law = Path(__file__).resolve().parent.parent / "spice/logic_timing.sp"
-    start, ramp = overlap.logic_timing(law, 1.2)
-    assert ramp == pytest.approx(0.5e-9)
+def test_logic_timing_follows_the_channel_table():
+    table = Path(__file__).resolve().parent.parent / "spice/logic_timing.sp"
+    start, ramp = overlap.logic_timing(table, 1.2)
+    assert ramp == pytest.approx(2 * 0.39e-9)
     assert start == pytest.approx(0.163e-9 + overlap.EDGE / 2)
-    start, ramp = overlap.logic_timing(law, 1.08)
-    assert ramp == pytest.approx(2 * 0.25e-9 * (1.2 / 1.08) ** 8)
+    start, ramp = overlap.logic_timing(table, 1.08)
+    assert ramp == pytest.approx(2 * 0.62e-9)
     assert start == pytest.approx(0.254e-9 + overlap.EDGE / 2)
-    start, _ = overlap.logic_timing(law, 1.14)
+    _, ramp = overlap.logic_timing(table, 1.32)
+    assert ramp == pytest.approx(2 * 0.26e-9)
+    start, ramp = overlap.logic_timing(table, 1.14)
+    assert ramp == pytest.approx(2 * 0.39e-9)
     assert start == pytest.approx((0.254e-9 + 0.163e-9) / 2 + overlap.EDGE / 2)
 
 
 def test_logic_timing_refuses_a_missing_law():
-    with pytest.raises(ValueError, match="tq_logic"):
+    with pytest.raises(ValueError, match="tq_logic table"):
         overlap.logic_timing(CASES / "logic_timing_garbled.sp", 1.2)
     with pytest.raises(OSError):
         overlap.logic_timing(CASES / "no_such_file.sp", 1.2)
