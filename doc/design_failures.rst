@@ -278,3 +278,20 @@ Setup closed by the register's structure
    have no port buffer (a Q_N output behind a port buffer gained nothing). Setup slack is
    +0.078 ns at the slow corner, and hold slack +0.087 ns at the fast one with a hold
    margin of 0.1 ns, because the registered strobes gave PHASE a short path.
+
+Threshold search with memory and a gain of 4.4
+   On the drawn array the overlap threshold search read the same D4 conversion as +5.1 mV
+   and -8.5 mV in two segments. The forced sequence left the lower capacitors cleared
+   between conversions, and the drawn array couples each VCM gate track to its neighbours
+   (2.8 to 18.2 fF), so a gate boosted beside a static neighbour shared its charge and
+   rose to 1.29 V instead of 1.54 V. C4's plate was then still moving when sampling ended.
+   Every capacitor now moves in every search conversion, so all eight gates boost together
+   as in the channel.
+
+Threshold pairs reading one code
+   Placed from the residue at the comparator clock and the static offset, 6 of 8 pairs at
+   ss_cold and every pair at ff_hot read one code: the channel decides 0.15 to 0.45 mV
+   nearer mid-scale, because the comparator kicks the floating top plates as it starts to
+   evaluate and the overlapped residue is still settling. Each threshold is now bracketed
+   to 0.1 mV on the capture latch's own decision through the channel's multiplexers, and
+   the 16 levels read 16 different codes, each the ideal one, at ss_cold.
