@@ -174,7 +174,10 @@ Crossed corners
 The rows hold at the three corners of the specification. Each block's shortest bench was
 also run once at the crossings that the supply and temperature ranges allow, with slow
 devices against fast passives and the reverse, each at its own temperature (``make
-crossed``, schematic blocks with the extracted cdac).
+crossed``, schematic blocks with the extracted cdac). These runs were made while the
+logic's clock-to-output still followed a supply law in the output bridges, 0.25 ns at
+1.2 V scaled with the eighth power of 1.2 V over the logic supply, before the routed
+logic's figures replaced it.
 
 .. list-table::
    :header-rows: 1
