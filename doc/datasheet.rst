@@ -136,6 +136,13 @@ figure and reason.
 
 .. include:: results.rst
 
+The own row ``overlap_thresholds`` is open. It converts DC levels 0.2 mV either side of the
+D4 to D1 thresholds, placed by a search on the capture latches' own decisions. At ss_cold
+it read every one of its 16 codes right while the logic's timing still followed a supply
+law (``signoff sim``). With the routed logic's timing, ``make overlap`` at ff_hot read every
+code within 1 LSB but each negative pair as one code, and at ss_cold the search read one
+capture latch at 0.40 V, so the bench stopped before its channel run.
+
 The noise figures are estimates. ngspice has no periodic noise analysis and its devices
 are silent in a transient, so the model draws a sampled noise whose rms value is the
 integrated output noise of a top plate in ``.noise`` (the sampling path and the bottom-plate
