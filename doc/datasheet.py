@@ -92,13 +92,26 @@ def figure(value):
     return f"{value:.4g}"
 
 
+def summarised(row, found):
+    """Figures of a row, each corner's mismatch samples folded into their worst."""
+    samples = {}
+    plain = []
+    for where, value, unit in found:
+        match = re.fullmatch(r"(\S+) sample \d+", where)
+        if match:
+            samples.setdefault(match.group(1), []).append(value)
+        else:
+            plain.append(f"{where} {figure(value)}")
+    pick = min if "min" in row and "max" not in row else max
+    folded = [f"{corner} {figure(pick(values))} (worst of {len(values)} samples)" for corner, values in samples.items()]
+    return "; ".join(plain + folded) or "not measured"
+
 def table(rows, values, status):
     """RST list-table of every row with its figures at each corner."""
     lines = [".. list-table::", "   :header-rows: 1", "   :widths: 18 16 36 18 12", "",
              "   * - row", "     - limit", "     - figures", "     - source", "     - status"]
     for name, row in rows.items():
-        found = values.get(name, [])
-        figures = "; ".join(f"{where} {figure(value)}" for where, value, _ in found) or "not measured"
+        figures = summarised(row, values.get(name, []))
         state = "stretch, gates nothing" if row.get("stretch") else status.get(name, ("not run", ""))[0]
         lines += [f"   * - {name}", f"     - {limit_text(row)}", f"     - {figures}",
                   f"     - {SOURCES.get(name, 'transistors')}", f"     - {state}"]
@@ -108,8 +121,7 @@ def table(rows, values, status):
 def markdown_table(rows, values, status):
     lines = ["| row | limit | figures | source | status |", "|---|---|---|---|---|"]
     for name, row in rows.items():
-        found = values.get(name, [])
-        figures = "; ".join(f"{where} {figure(value)}" for where, value, _ in found) or "not measured"
+        figures = summarised(row, values.get(name, []))
         state = "stretch" if row.get("stretch") else status.get(name, ("not run", ""))[0]
         lines.append(f"| {name} | {limit_text(row)} | {figures} | {SOURCES.get(name, 'transistors')} | {state} |")
     return lines

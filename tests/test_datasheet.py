@@ -63,3 +63,16 @@ def test_codes_line(tmp_path):
     assert datasheet.codes_line(path, "model codes") == [4, 38, 71]
     with pytest.raises(ValueError):
         datasheet.codes_line(path, "other codes")
+
+
+def test_summarised_folds_samples_into_their_worst():
+    found = [("tt sample 1", 0.19, "LSB"), ("tt sample 2", 0.22, "LSB"), ("ss_cold sample 1", 0.26, "LSB")]
+    text = datasheet.summarised({"max": 0.5}, found)
+    assert text == "tt 0.22 (worst of 2 samples); ss_cold 0.26 (worst of 1 samples)"
+    assert datasheet.summarised({"max": 0.5}, list(reversed(found))).startswith("ss_cold 0.26")
+    assert "tt 0.22 (worst of 2" in datasheet.summarised({"max": 0.5}, list(reversed(found)))
+    low = [("tt sample 1", 55.2, "dB"), ("tt sample 2", 54.1, "dB")]
+    assert datasheet.summarised({"min": 50}, low) == "tt 54.1 (worst of 2 samples)"
+    assert datasheet.summarised({"min": 50}, list(reversed(low))) == "tt 54.1 (worst of 2 samples)"
+    assert datasheet.summarised({"max": 1}, [("tt", 1.0, "LSB")]) == "tt 1"
+    assert datasheet.summarised({"max": 1}, []) == "not measured"
