@@ -1,0 +1,232 @@
+..
+   Written by doc/datasheet.py (make datasheet) from the sign-off run of 2026-12-20 18:48 UTC,
+   build/signoff/*/spec/values.csv and report.json. Edit the generator, not this file.
+
+Configuration ``wessar`` (verdict FAIL)
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 16 36 18 12
+
+   * - row
+     - limit
+     - figures
+     - source
+     - status
+   * - function_typical
+     - at most 2 LSB
+     - tt 0.6173
+     - transistors, extracted cdac
+     - pass
+   * - function
+     - at most 2 LSB
+     - tt 0.6173; ss_cold 0.5508; ff_hot 0.4393
+     - transistors, extracted cdac
+     - pass
+   * - staircase
+     - at most 2 LSB
+     - tt 0.6667; ss_cold 0.8; ff_hot 0.6
+     - transistors, extracted cdac
+     - pass
+   * - settle
+     - at most 0.5 LSB
+     - tt temp=-40 0.003627; tt temp=27 0.004267; tt temp=85 0.0032; ss_cold temp=-40 0.4702; ss_cold temp=27 0.3484; ss_cold temp=85 0.3425; ff_hot temp=-40 0.002327; ff_hot temp=27 0.003491; ff_hot temp=85 0.003491
+     - transistors, extracted cdac
+     - pass
+   * - comparator_delay
+     - at most 1.2 ns
+     - tt temp=-40 0.6603; tt temp=27 0.6806; tt temp=85 0.7143; ss_cold temp=-40 1.113; ss_cold temp=27 1.118; ss_cold temp=85 1.132; ff_hot temp=-40 0.4432; ff_hot temp=27 0.4857; ff_hot temp=85 0.6107
+     - schematic
+     - pass
+   * - comparator_offset
+     - sigma at most 2.5 mV
+     - tt, sigma of 30 samples 1.859; ss_cold, sigma of 30 samples 1.518; ff_hot, sigma of 30 samples 2.246
+     - schematic
+     - pass
+   * - comparator_offset_stretch
+     - sigma at most 1.5 mV
+     - tt, sigma of 30 samples 1.859; ss_cold, sigma of 30 samples 1.518; ff_hot, sigma of 30 samples 2.246
+     - schematic
+     - stretch, gates nothing
+   * - dnl
+     - at most 0.5 LSB
+     - tt 0.2188 (worst of 10 samples); ss_cold 0.2663 (worst of 10 samples); ff_hot 0.1854 (worst of 10 samples)
+     - model, extracted weights
+     - pass
+   * - inl
+     - at most 1 LSB
+     - tt 0.3064 (worst of 10 samples); ss_cold 0.3354 (worst of 10 samples); ff_hot 0.2345 (worst of 10 samples)
+     - model, extracted weights
+     - pass
+   * - sndr
+     - at least 50 dB
+     - tt 55.07 (worst of 10 samples); ss_cold 54.81 (worst of 10 samples); ff_hot 55.26 (worst of 10 samples)
+     - model, extracted weights
+     - pass
+   * - sfdr_stretch
+     - at least 60 dB
+     - tt 70.3 (worst of 10 samples); ss_cold 69.95 (worst of 10 samples); ff_hot 71.38 (worst of 10 samples)
+     - model, extracted weights
+     - stretch, gates nothing
+   * - power
+     - at most 0.3 mW
+     - tt 0.2356
+     - transistors, extracted cdac
+     - pass
+   * - agreement
+     - at most 1 LSB
+     - tt 1; ss_cold 1; ff_hot 1
+     - model against extracted
+     - pass
+   * - logic_bench
+     - at most 0 failures
+     - tt 0
+     - RTL and model (Verilator)
+     - pass
+   * - logic_reset
+     - at most 0 outputs
+     - tt 0
+     - RTL (Icarus)
+     - pass
+   * - flow_routed
+     - at most 0 violations
+     - tt 0
+     - routed logic
+     - pass
+   * - flow_setup_slack
+     - at least 0 ns
+     - tt 0.0775
+     - routed logic
+     - pass
+   * - flow_hold_slack
+     - at least 0 ns
+     - tt 0.0868
+     - routed logic
+     - pass
+   * - dac_settle
+     - at most 0.125 LSB
+     - tt temp=-40 6.4e-05; tt temp=27 6.4e-05; tt temp=85 8.533e-05; ss_cold temp=-40 0.002892; ss_cold temp=27 0.006021; ss_cold temp=85 0.006139; ff_hot temp=-40 0.0001164; ff_hot temp=27 0.0001745; ff_hot temp=85 0.0003685
+     - transistors, extracted cdac
+     - pass
+   * - oxide
+     - at most 1.65 V
+     - tt temp=-40 1.417; tt temp=27 1.415; tt temp=85 1.412; ss_cold temp=-40 1.355; ss_cold temp=27 1.324; ss_cold temp=85 1.293; ff_hot temp=-40 1.536; ff_hot temp=27 1.535; ff_hot temp=85 1.538
+     - transistors, extracted cdac
+     - pass
+   * - start_up
+     - at most 300 ns
+     - tt 225.9; ss_cold 219.2; ff_hot 261
+     - transistors, extracted cdac
+     - pass
+   * - reset_cut
+     - at most 0 errors
+     - tt 0; ss_cold 0; ff_hot 0
+     - transistors, extracted cdac
+     - pass
+   * - overlap_settle
+     - at most 0.125 LSB
+     - tt 0.0214; ss_cold 0.0077; ff_hot 0.0283
+     - transistors, extracted cdac
+     - pass
+   * - comparator_hysteresis
+     - at most 0.2 mV
+     - tt 0.003; ss_cold 0.1; ff_hot 0.003
+     - schematic
+     - pass
+   * - overlap_thresholds
+     - at most 0
+     - not measured
+     - transistors, extracted cdac
+     - error
+   * - overlap_fallback
+     - at most 0
+     - tt 0; ss_cold 0; ff_hot 0
+     - schematic
+     - pass
+   * - overlap_fallback_seen
+     - at least 4
+     - ss_cold 4
+     - schematic
+     - pass
+
+Configuration ``cdac`` (verdict PASS)
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 16 36 18 12
+
+   * - row
+     - limit
+     - figures
+     - source
+     - status
+   * - cdac_dnl
+     - at most 0.2 LSB
+     - tt 0.1341; ss_cold 0.172; ff_hot 0.0882
+     - extracted layout
+     - pass
+
+Timing at each corner (whole channel in the convert bench, comparator in comp_delay)
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - t_q (ns)
+     - t_d (ns)
+     - CLKC high (ns)
+     - SAMPLE fall to first CLKC (ns)
+     - resolve, 2 mV (ns)
+     - decision after CLK (ns)
+   * - tt, 27 C
+     - 0.61
+     - 0.40
+     - 1.14
+     - 1.00
+     - 0.68
+     - 1.08
+   * - ss_cold, -40 C
+     - 1.07
+     - 0.55
+     - 1.14
+     - 0.68
+     - 1.11
+     - 1.67
+   * - ff_hot, 85 C
+     - 0.40
+     - 0.32
+     - 1.14
+     - 1.15
+     - 0.61
+     - 0.93
+
+Noise estimates from .noise (model bench, first sample of each corner)
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - quantization
+     - sampled, differential
+     - comparator
+     - total
+     - SNR (dB, full-scale sine)
+   * - tt
+     - 0.289
+     - 0.038
+     - 0.024
+     - 0.292
+     - 55.8
+   * - ss_cold
+     - 0.289
+     - 0.037
+     - 0.020
+     - 0.292
+     - 55.9
+   * - ff_hot
+     - 0.289
+     - 0.038
+     - 0.026
+     - 0.292
+     - 55.8
+
