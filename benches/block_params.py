@@ -122,11 +122,12 @@ def boot_deck(vdd, header, netlist, kit):
     return "\n".join(lines) + "\n"
 
 
-def ktc_deck(vdd, ctotal, cboot, header, netlist, kit):
+def ktc_deck(vdd, cboot, header, netlist, kit):
     """Output noise of one top plate sampled through the source and the switch."""
-    # The switch stands as 150 ohm, its R_on budget, because the bootstrap's
-    # boosted gate has no DC operating point. The integrated noise of an RC
-    # network does not depend on R.
+    # The 100 ohm source and the switch stand as 250 ohm (150 ohm is the switch's
+    # R_on budget), because the bootstrap's boosted gate has no DC operating
+    # point. The integrated noise does not depend on that resistance, but it
+    # holds the bottom-plate switches' noise too, about twice kT/C of the top.
     lines = includes("wessar model: sampled noise", header, netlist, kit) + cdac_lines(vdd)
     lines = [line for line in lines if not line.startswith(("Rbp", "Iinj"))]
     lines = [line.replace(" ac 1", "") for line in lines]
@@ -312,7 +313,7 @@ def extract(folder, header, netlist, kit, vdd, vddd, seed, corner):
           f"noise {comp_noise * 1e6:.1f} uV rms over {window * 1e12:.0f} ps", flush=True)
 
     # sampled noise
-    ktc = run("model_ktc", ktc_deck(vdd, ac["ctotal"], boot, header, netlist, kit), ["ktc_v"])["ktc_v"]
+    ktc = run("model_ktc", ktc_deck(vdd, boot, header, netlist, kit), ["ktc_v"])["ktc_v"]
     print(f"sampled noise {ktc * 1e6:.1f} uV rms a side "
           f"(kT/C of the top plate is {math.sqrt(BOLTZMANN * 300 / ctotal) * 1e6:.1f} uV at 300 K)", flush=True)
 
