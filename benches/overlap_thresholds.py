@@ -242,7 +242,8 @@ def search_deck(vdd, vddd, header, netlist, kit_cells, plan, timing):
     for j in range(8):
         lines.append(f"Xwe{j} e{j} 0 cparasitic c=2f")
         lines.append(f"Xwd{j} d{j} 0 cparasitic c=2f")
-    for name in ["clk", "q"] + [f"{x}{j}" for x in ("le", "ld") for j in range(4)]:
+    lines.append("Xinq q_in q vddd 0 sg13g2_buf_4")
+    for name in ["clk"] + [f"{x}{j}" for x in ("le", "ld") for j in range(4)]:
         lines.append(f"Xin{name} {name}_in {name} vddd 0 sg13g2_buf_1")
     lines += [
         "",

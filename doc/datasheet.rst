@@ -96,7 +96,9 @@ these delays, measured at each corner in the sign-off run (see Results for the f
    * - CLKC high
      - the comparator's evaluation window
      - an input still unresolved when CLKC falls keeps the previous decision
-       (row ``comparator_hysteresis``)
+       (row ``comparator_hysteresis``); each capture latch starts that fallback 0.3 to
+       0.5 ns after CLKC falls, once a decision still finishing in the comparator's
+       reset has set Q
    * - resolve
      - CLKC to the SR latch output for 2 mV (row ``comparator_delay``)
      - the overlapped capacitor moves after t_d plus resolve, multiplexer and driver
@@ -136,12 +138,11 @@ figure and reason.
 
 .. include:: results.rst
 
-The own row ``overlap_thresholds`` is open. It converts DC levels 0.2 mV either side of the
-D4 to D1 thresholds, placed by a search on the capture latches' own decisions. At ss_cold
-it read every one of its 16 codes right while the logic's timing still followed a supply
-law (``signoff sim``). With the routed logic's timing, ``make overlap`` at ff_hot read every
-code within 1 LSB but each negative pair as one code, and at ss_cold the search read one
-capture latch at 0.40 V, so the bench stopped before its channel run.
+The own row ``overlap_thresholds`` converts DC levels 0.2 mV either side of the D4 to D1
+thresholds through the whole channel, after a search has placed each threshold to 0.1 mV on
+the capture latches' own decisions in the channel's front end. At ss_cold, its row's
+corner, every one of the 16 codes was the ideal one, so each pair read two codes
+(``signoff sim``, schematic blocks with the extracted cdac, 77 CPU-minutes).
 
 The noise figures are estimates. ngspice has no periodic noise analysis and its devices
 are silent in a transient, so the model draws a sampled noise whose rms value is the
@@ -258,7 +259,7 @@ Each bench runs one ngspice thread a run. The CPU times below were measured with
      - 30 to 37 min, and about 1 min for the model
    * - overlap_thresholds (front-end search, then 16 levels)
      - 1
-     - 4 min when the search stops, about 37 min through the channel
+     - about 77 min on three workers (48 min of wall time)
    * - startup (whole channel, reset and 3 conversions)
      - 3
      - 13 to 14 min

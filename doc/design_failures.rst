@@ -295,3 +295,24 @@ Threshold pairs reading one code
    evaluate and the overlapped residue is still settling. Each threshold is now bracketed
    to 0.1 mV on the capture latch's own decision through the channel's multiplexers, and
    the 16 levels read 16 different codes, each the ideal one, at ss_cold.
+
+Capture latch left half set by a late decision
+   Traced in the waveforms of a threshold search conversion at ss_cold (-40 C), where the
+   search read a capture latch at 0.40 V two clocks after its decision. The residue was
+   near zero, the comparator had not resolved when CLKC fell, and it went on regenerating
+   into its reset: OP rose to 0.79 V after CLKC fell and set Q 0.4 ns later. The fallback
+   had already read the old Q and pulled the zero side of the latch to 0.40 V while the
+   late OP pulled the one side to 0.69 V; each side's lockout then held the other back and
+   the latch stayed between the rails for over 3 ns, with its multiplexer driving C2 from a
+   level of about 0.5 V. Tried first and dropped: OP and ON gated with CLKC's complement in
+   the comparator. A series gate in the pull-up left a floating node that kicked the latch
+   nodes with the last decision (the search's thresholds at ff_hot moved 2.4 mV towards
+   mid-scale); a pull-down in its place cut every decision still regenerating at CLKC's
+   fall, so an input of 0.5 mV after a decision of the other sign was left unresolved at
+   ss_cold (-40 C), against 0.12 mV before and the 0.2 mV of comparator_hysteresis. The
+   fallback now starts from a copy of CLKC whose falling edge each multiplexer delays by
+   0.50 ns at ss_cold (-40 C) and 0.31 ns at ff_hot, past the end of a late decision. The
+   same conversion then took the late decision cleanly: the fallback read the new Q and
+   completed the half-set side, and the latch was final 0.8 ns after CLKC fell.
+   comparator_delay reads 1.126 ns and comparator_hysteresis 0.1 mV at ss_cold
+   (signoff sim comp_delay comp_hysteresis --corner ss_cold).

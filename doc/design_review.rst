@@ -245,7 +245,10 @@ as waveforms, and the revised plan was worked through again by hand.
        one that resolves just as CLKC falls, places each at D4..D1, and compares what
        moved each capacitor with what the register and DOUT stored. At tt and ff_hot
        both RZ outputs rise on such small inputs, so the capture latch's lockout picks
-       one and no input reaches the fallback there.
+       one and no input reaches the fallback there. A threshold search at ss_cold later
+       met a decision finishing in the comparator's reset that fought a fallback already
+       started on the old Q and left the latch half set (see the design failures); each
+       multiplexer now starts its fallback 0.3 to 0.5 ns after CLKC falls.
      - Own rows ``overlap_fallback`` (0 mismatches at every corner) and
        ``overlap_fallback_seen`` (all four fallbacks taken at ss_cold);
        ``overlap_thresholds`` includes D1.

@@ -16,18 +16,28 @@ XMH5 h hn VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.2
 XMH6 hn h VDD VDD sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak keeper
 XMH7 hn h VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak keeper
 
-* fall back to Q or QB once CLKC falls unresolved
-XMT1 takeq hn VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum: NOR of hn, CLKC and QB
-XMT2 takeq CLKC VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum: NOR of hn, CLKC and QB
-XMT3 takeq QB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum: NOR of hn, CLKC and QB
+* wait out the comparator's reset
+* A decision still regenerating when CLKC falls finishes in the comparator's
+* reset, and at ss_cold it set Q up to 0.45 ns after CLKC fell. A fallback that
+* had already read the old Q fought the late OP and left the latch half set, so
+* the fallback starts from ckd, whose falling edge comes 0.5 ns after CLKC's.
+XMK1 ckb CLKC VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ fast: the fallback stops as CLKC rises
+XMK2 ckb CLKC VDD VDD sg13_lv_pmos w=0.3u l=0.7u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long: ckd falls 0.50 ns after CLKC at ss_cold -40 C, 0.31 ns at ff_hot
+XMK3 ckd ckb VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ drives four NOR inputs
+XMK4 ckd ckb VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives four NOR inputs
+
+* fall back to Q or QB once ckd falls unresolved
+XMT1 takeq hn VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum: NOR of hn, ckd and QB
+XMT2 takeq ckd VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum: NOR of hn, ckd and QB
+XMT3 takeq QB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum: NOR of hn, ckd and QB
 XMT4 takeq QB tq1 VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ three-high pull-up, widened for a fast fallback
-XMT5 tq1 CLKC tq2 VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ three-high pull-up, widened for a fast fallback
+XMT5 tq1 ckd tq2 VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ three-high pull-up, widened for a fast fallback
 XMT6 tq2 hn VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ three-high pull-up, widened for a fast fallback
-XMT7 takeqb hn VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum: NOR of hn, CLKC and Q
-XMT8 takeqb CLKC VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum: NOR of hn, CLKC and Q
-XMT9 takeqb Q VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum: NOR of hn, CLKC and Q
+XMT7 takeqb hn VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum: NOR of hn, ckd and Q
+XMT8 takeqb ckd VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum: NOR of hn, ckd and Q
+XMT9 takeqb Q VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum: NOR of hn, ckd and Q
 XMT10 takeqb Q tb1 VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ three-high pull-up, widened for a fast fallback
-XMT11 tb1 CLKC tb2 VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ three-high pull-up, widened for a fast fallback
+XMT11 tb1 ckd tb2 VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ three-high pull-up, widened for a fast fallback
 XMT12 tb2 hn VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ three-high pull-up, widened for a fast fallback
 
 * capture a one (OP first, or Q on fallback)
