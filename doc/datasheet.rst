@@ -142,7 +142,14 @@ The own row ``overlap_thresholds`` converts DC levels 0.2 mV either side of the 
 thresholds through the whole channel, after a search has placed each threshold to 0.1 mV on
 the capture latches' own decisions in the channel's front end. At ss_cold, its row's
 corner, every one of the 16 codes was the ideal one, so each pair read two codes
-(``signoff sim``, schematic blocks with the extracted cdac, 77 CPU-minutes).
+(``signoff sim``, schematic blocks with the extracted cdac, 77 CPU-minutes). ``make overlap``
+runs it at ff_hot too, where every code was within 1 LSB of the ideal one but four pairs
+(D4+, D3-, D2- and D1-) read one code, the upper level one code low (103 CPU-minutes).
+There the channel decides those thresholds more than 0.2 mV away from where the search
+places them. Not traced: a 6-level channel run in which each negative level followed a
+conversion of the positive side still read one code low, and the first conversion after
+start-up at the D3- level read the right code, so a state that builds up over conversions
+at ff_hot is the first suspect.
 
 The noise figures are estimates. ngspice has no periodic noise analysis and its devices
 are silent in a transient, so the model draws a sampled noise whose rms value is the

@@ -315,4 +315,7 @@ Capture latch left half set by a late decision
    same conversion then took the late decision cleanly: the fallback read the new Q and
    completed the half-set side, and the latch was final 0.8 ns after CLKC fell.
    comparator_delay reads 1.126 ns and comparator_hysteresis 0.1 mV at ss_cold
-   (signoff sim comp_delay comp_hysteresis --corner ss_cold).
+   (signoff sim comp_delay comp_hysteresis --corner ss_cold). The four delay stages, the
+   only circuit change between the two sign-off runs, raised the power at tt from 0.236
+   to 0.248 mW; most of it is likely the short-circuit current of the slow edge into the
+   second inverter, which was not measured on its own.

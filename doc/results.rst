@@ -1,8 +1,8 @@
 ..
-   Written by doc/datasheet.py (make datasheet) from the sign-off run of 2026-12-20 18:48 UTC,
+   Written by doc/datasheet.py (make datasheet) from the sign-off run of 2026-12-21 00:20 UTC,
    build/signoff/*/spec/values.csv and report.json. Edit the generator, not this file.
 
-Configuration ``wessar`` (verdict FAIL)
+Configuration ``wessar`` (verdict PASS)
 
 .. list-table::
    :header-rows: 1
@@ -35,7 +35,7 @@ Configuration ``wessar`` (verdict FAIL)
      - pass
    * - comparator_delay
      - at most 1.2 ns
-     - tt temp=-40 0.6603; tt temp=27 0.6806; tt temp=85 0.7143; ss_cold temp=-40 1.113; ss_cold temp=27 1.118; ss_cold temp=85 1.132; ff_hot temp=-40 0.4432; ff_hot temp=27 0.4857; ff_hot temp=85 0.6107
+     - tt temp=-40 0.6581; tt temp=27 0.6786; tt temp=85 0.7129; ss_cold temp=-40 1.109; ss_cold temp=27 1.115; ss_cold temp=85 1.126; ff_hot temp=-40 0.4424; ff_hot temp=27 0.4858; ff_hot temp=85 0.6113
      - schematic
      - pass
    * - comparator_offset
@@ -60,17 +60,17 @@ Configuration ``wessar`` (verdict FAIL)
      - pass
    * - sndr
      - at least 50 dB
-     - tt 55.07 (worst of 10 samples); ss_cold 54.81 (worst of 10 samples); ff_hot 55.26 (worst of 10 samples)
+     - tt 55.07 (worst of 10 samples); ss_cold 54.82 (worst of 10 samples); ff_hot 55.26 (worst of 10 samples)
      - model, extracted weights
      - pass
    * - sfdr_stretch
      - at least 60 dB
-     - tt 70.3 (worst of 10 samples); ss_cold 69.95 (worst of 10 samples); ff_hot 71.38 (worst of 10 samples)
+     - tt 70.3 (worst of 10 samples); ss_cold 70.09 (worst of 10 samples); ff_hot 71.38 (worst of 10 samples)
      - model, extracted weights
      - stretch, gates nothing
    * - power
      - at most 0.3 mW
-     - tt 0.2356
+     - tt 0.248
      - transistors, extracted cdac
      - pass
    * - agreement
@@ -125,7 +125,7 @@ Configuration ``wessar`` (verdict FAIL)
      - pass
    * - overlap_settle
      - at most 0.125 LSB
-     - tt 0.0214; ss_cold 0.0077; ff_hot 0.0283
+     - tt 0.0213; ss_cold 0.0076; ff_hot 0.0281
      - transistors, extracted cdac
      - pass
    * - comparator_hysteresis
@@ -135,9 +135,9 @@ Configuration ``wessar`` (verdict FAIL)
      - pass
    * - overlap_thresholds
      - at most 0
-     - not measured
+     - ss_cold 0
      - transistors, extracted cdac
-     - error
+     - pass
    * - overlap_fallback
      - at most 0
      - tt 0; ss_cold 0; ff_hot 0
@@ -180,18 +180,18 @@ Timing at each corner (whole channel in the convert bench, comparator in comp_de
      - decision after CLK (ns)
    * - tt, 27 C
      - 0.61
-     - 0.40
+     - 0.39
      - 1.14
-     - 1.00
+     - 0.99
      - 0.68
-     - 1.08
+     - 1.07
    * - ss_cold, -40 C
      - 1.07
      - 0.55
      - 1.14
-     - 0.68
+     - 0.67
      - 1.11
-     - 1.67
+     - 1.66
    * - ff_hot, 85 C
      - 0.40
      - 0.32

@@ -36,9 +36,9 @@ that are not met stand in `signoff/pending` with their figures.
 
 <!-- results: written by make datasheet -->
 
-Written by `make datasheet` from the sign-off run of 2026-12-20 18:48 UTC (`signoff run` on each configuration, as `make test` runs it).
+Written by `make datasheet` from the sign-off run of 2026-12-21 00:20 UTC (`signoff run` on each configuration, as `make test` runs it).
 
-Configuration `wessar`, verdict FAIL:
+Configuration `wessar`, verdict PASS:
 
 | row | limit | figures | source | status |
 |---|---|---|---|---|
@@ -46,14 +46,14 @@ Configuration `wessar`, verdict FAIL:
 | function | at most 2 LSB | tt 0.6173; ss_cold 0.5508; ff_hot 0.4393 | transistors, extracted cdac | pass |
 | staircase | at most 2 LSB | tt 0.6667; ss_cold 0.8; ff_hot 0.6 | transistors, extracted cdac | pass |
 | settle | at most 0.5 LSB | tt temp=-40 0.003627; tt temp=27 0.004267; tt temp=85 0.0032; ss_cold temp=-40 0.4702; ss_cold temp=27 0.3484; ss_cold temp=85 0.3425; ff_hot temp=-40 0.002327; ff_hot temp=27 0.003491; ff_hot temp=85 0.003491 | transistors, extracted cdac | pass |
-| comparator_delay | at most 1.2 ns | tt temp=-40 0.6603; tt temp=27 0.6806; tt temp=85 0.7143; ss_cold temp=-40 1.113; ss_cold temp=27 1.118; ss_cold temp=85 1.132; ff_hot temp=-40 0.4432; ff_hot temp=27 0.4857; ff_hot temp=85 0.6107 | schematic | pass |
+| comparator_delay | at most 1.2 ns | tt temp=-40 0.6581; tt temp=27 0.6786; tt temp=85 0.7129; ss_cold temp=-40 1.109; ss_cold temp=27 1.115; ss_cold temp=85 1.126; ff_hot temp=-40 0.4424; ff_hot temp=27 0.4858; ff_hot temp=85 0.6113 | schematic | pass |
 | comparator_offset | sigma at most 2.5 mV | tt, sigma of 30 samples 1.859; ss_cold, sigma of 30 samples 1.518; ff_hot, sigma of 30 samples 2.246 | schematic | pass |
 | comparator_offset_stretch | sigma at most 1.5 mV | tt, sigma of 30 samples 1.859; ss_cold, sigma of 30 samples 1.518; ff_hot, sigma of 30 samples 2.246 | schematic | stretch |
 | dnl | at most 0.5 LSB | tt 0.2188 (worst of 10 samples); ss_cold 0.2663 (worst of 10 samples); ff_hot 0.1854 (worst of 10 samples) | model, extracted weights | pass |
 | inl | at most 1 LSB | tt 0.3064 (worst of 10 samples); ss_cold 0.3354 (worst of 10 samples); ff_hot 0.2345 (worst of 10 samples) | model, extracted weights | pass |
-| sndr | at least 50 dB | tt 55.07 (worst of 10 samples); ss_cold 54.81 (worst of 10 samples); ff_hot 55.26 (worst of 10 samples) | model, extracted weights | pass |
-| sfdr_stretch | at least 60 dB | tt 70.3 (worst of 10 samples); ss_cold 69.95 (worst of 10 samples); ff_hot 71.38 (worst of 10 samples) | model, extracted weights | stretch |
-| power | at most 0.3 mW | tt 0.2356 | transistors, extracted cdac | pass |
+| sndr | at least 50 dB | tt 55.07 (worst of 10 samples); ss_cold 54.82 (worst of 10 samples); ff_hot 55.26 (worst of 10 samples) | model, extracted weights | pass |
+| sfdr_stretch | at least 60 dB | tt 70.3 (worst of 10 samples); ss_cold 70.09 (worst of 10 samples); ff_hot 71.38 (worst of 10 samples) | model, extracted weights | stretch |
+| power | at most 0.3 mW | tt 0.248 | transistors, extracted cdac | pass |
 | agreement | at most 1 LSB | tt 1; ss_cold 1; ff_hot 1 | model against extracted | pass |
 | logic_bench | at most 0 failures | tt 0 | RTL and model (Verilator) | pass |
 | logic_reset | at most 0 outputs | tt 0 | RTL (Icarus) | pass |
@@ -64,9 +64,9 @@ Configuration `wessar`, verdict FAIL:
 | oxide | at most 1.65 V | tt temp=-40 1.417; tt temp=27 1.415; tt temp=85 1.412; ss_cold temp=-40 1.355; ss_cold temp=27 1.324; ss_cold temp=85 1.293; ff_hot temp=-40 1.536; ff_hot temp=27 1.535; ff_hot temp=85 1.538 | transistors, extracted cdac | pass |
 | start_up | at most 300 ns | tt 225.9; ss_cold 219.2; ff_hot 261 | transistors, extracted cdac | pass |
 | reset_cut | at most 0 errors | tt 0; ss_cold 0; ff_hot 0 | transistors, extracted cdac | pass |
-| overlap_settle | at most 0.125 LSB | tt 0.0214; ss_cold 0.0077; ff_hot 0.0283 | transistors, extracted cdac | pass |
+| overlap_settle | at most 0.125 LSB | tt 0.0213; ss_cold 0.0076; ff_hot 0.0281 | transistors, extracted cdac | pass |
 | comparator_hysteresis | at most 0.2 mV | tt 0.003; ss_cold 0.1; ff_hot 0.003 | schematic | pass |
-| overlap_thresholds | at most 0 | not measured | transistors, extracted cdac | error |
+| overlap_thresholds | at most 0 | ss_cold 0 | transistors, extracted cdac | pass |
 | overlap_fallback | at most 0 | tt 0; ss_cold 0; ff_hot 0 | schematic | pass |
 | overlap_fallback_seen | at least 4 | ss_cold 4 | schematic | pass |
 
