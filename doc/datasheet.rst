@@ -96,9 +96,9 @@ these delays, measured at each corner in the sign-off run (see Results for the f
    * - CLKC high
      - the comparator's evaluation window
      - an input still unresolved when CLKC falls keeps the previous decision
-       (row ``comparator_hysteresis``); each capture latch starts that fallback 0.3 to
-       0.5 ns after CLKC falls, once a decision still finishing in the comparator's
-       reset has set Q
+       (row ``comparator_hysteresis``); each capture latch starts that fallback about
+       0.3 to 0.5 ns after CLKC falls (a deck of its delay inverters alone), once a
+       decision still finishing in the comparator's reset has set Q
    * - resolve
      - CLKC to the SR latch output for 2 mV (row ``comparator_delay``)
      - the overlapped capacitor moves after t_d plus resolve, multiplexer and driver

@@ -310,8 +310,10 @@ Capture latch left half set by a late decision
    mid-scale); a pull-down in its place cut every decision still regenerating at CLKC's
    fall, so an input of 0.5 mV after a decision of the other sign was left unresolved at
    ss_cold (-40 C), against 0.12 mV before and the 0.2 mV of comparator_hysteresis. The
-   fallback now starts from a copy of CLKC whose falling edge each multiplexer delays by
-   0.50 ns at ss_cold (-40 C) and 0.31 ns at ff_hot, past the end of a late decision. The
+   fallback now starts from a copy of CLKC whose falling edge each multiplexer delays,
+   past the end of a late decision: 0.50 ns at ss_cold (-40 C) and 0.31 ns at ff_hot (85 C)
+   in a deck of the two inverters alone with 6 fF of load, not measured inside the
+   multiplexer. The
    same conversion then took the late decision cleanly: the fallback read the new Q and
    completed the half-set side, and the latch was final 0.8 ns after CLKC fell.
    comparator_delay reads 1.126 ns and comparator_hysteresis 0.1 mV at ss_cold

@@ -22,7 +22,7 @@ XMH7 hn h VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.2
 * had already read the old Q fought the late OP and left the latch half set, so
 * the fallback starts from ckd, whose falling edge comes 0.5 ns after CLKC's.
 XMK1 ckb CLKC VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ fast: the fallback stops as CLKC rises
-XMK2 ckb CLKC VDD VDD sg13_lv_pmos w=0.3u l=0.7u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long: ckd falls 0.50 ns after CLKC at ss_cold -40 C, 0.31 ns at ff_hot
+XMK2 ckb CLKC VDD VDD sg13_lv_pmos w=0.3u l=0.7u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long: ckd falls 0.50 ns after CLKC at ss_cold -40 C, 0.31 ns at ff_hot (the two inverters alone, 6 fF load)
 XMK3 ckd ckb VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ drives four NOR inputs
 XMK4 ckd ckb VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives four NOR inputs
 
