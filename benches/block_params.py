@@ -8,7 +8,7 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
-import staircase  # noqa: E402
+import deck_run  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 BITS = 8
@@ -46,7 +46,7 @@ def includes(title, header, netlist, kit):
 
 def bench_body(name):
     """A bench deck without its title line, its project includes inlined."""
-    return staircase.expand(HERE / name)[1:]
+    return deck_run.expand(HERE / name)[1:]
 
 
 def cdac_lines(vdd):
@@ -287,7 +287,7 @@ def comparator_noise(density, window):
 def extract(folder, header, netlist, kit, vdd, vddd, seed, corner):
     """Simulate the blocks at this corner and sample and return the model parameters."""
     def run(name, text, names):
-        return figures(staircase.simulate(folder, name, text), names)
+        return figures(deck_run.simulate(folder, name, text), names)
 
     # cdac weights and top-plate load
     names = [f"k{a}{b}{j}" for a in "pn" for b in "pn" for j in range(BITS)] + ["ctotal"]

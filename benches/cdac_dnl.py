@@ -2,11 +2,12 @@
 """DNL of the extracted cdac from its simulated bit weights."""
 
 import math
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import deck_run  # noqa: E402
 
 BITS = 8
 CODES = 512
@@ -169,23 +170,12 @@ def deck(header, netlist, kit_cells):
 
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-        if not kit.is_file():
-            raise ValueError(f"no kit cells at {kit}")
+        folder, header, netlist, _, _, kit = deck_run.environment()
 
         # Simulate the weights
-        path = folder / "cdac_weights.sp"
-        path.write_text(deck(header, netlist, kit))
-        print(f"running {path}", flush=True)
-        run = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
-        (folder / "cdac_weights.log").write_text(run.stdout + run.stderr)
-        if run.returncode != 0:
-            raise ValueError(f"ngspice exited with {run.returncode}")
+        text = deck_run.simulate(folder, "cdac_weights", deck(header, netlist, kit))
         names = ["unit_ff"] + [f"step{bit}" for bit in range(BITS)]
-        figures = read_figures(run.stdout, names)
+        figures = read_figures(text, names)
         weights = [figures[f"step{bit}"] for bit in range(BITS - 1, -1, -1)]
 
         # DNL and the parasitics of both sides

@@ -11,7 +11,7 @@ ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(ROOT))
 import block_params  # noqa: E402
-import staircase  # noqa: E402
+import deck_run  # noqa: E402
 from model import analysis, run  # noqa: E402
 
 DENSITY_SAMPLES = 65536
@@ -34,7 +34,7 @@ def seed():
 
 def corner_params(folder):
     """Parameters from this corner's block simulations, written to params.json."""
-    _, header, netlist, vdd, vddd, kit = staircase.environment()
+    _, header, netlist, vdd, vddd, kit = deck_run.environment()
     corner = os.environ.get("SIGNOFF_CORNER", "")
     if not corner:
         raise ValueError("SIGNOFF_CORNER is not set")
@@ -45,7 +45,7 @@ def corner_params(folder):
 
 def main():
     try:
-        folder, *_ = staircase.environment()
+        folder, *_ = deck_run.environment()
         params = corner_params(folder)
 
         # code density just over full scale

@@ -10,8 +10,8 @@ import numpy as np
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
+import deck_run  # noqa: E402
 import measure  # noqa: E402
-import staircase  # noqa: E402
 
 PERIOD = 2.5e-9
 CLOCK_DELAY = 1e-9
@@ -426,20 +426,20 @@ def read_waves(path):
 
 def main():
     try:
-        folder, header, netlist, vdd, vddd, kit = staircase.environment()
+        folder, header, netlist, vdd, vddd, kit = deck_run.environment()
         library = ROOT / "build/logic/wessar_cosim.so"
         if not library.is_file():
             raise ValueError(f"no logic library at {library}, run make logic-lib")
 
         # Find the balanced input and the one that resolves as CLKC falls
-        band, edge = read_boundary(staircase.simulate(
+        band, edge = read_boundary(deck_run.simulate(
             folder, "fallback_boundary", boundary_deck(vdd, vddd, header, netlist, kit)))
         print(f"after a negative decision the comparator is balanced at {band * 1e3:+.5f} mV "
               f"and resolves {edge * 1e3:+.5f} mV as CLKC falls")
 
         # Convert with residues in the band and at its edge
         table = folder / "fallback.txt"
-        staircase.simulate(folder, "fallback", fallback_deck(
+        deck_run.simulate(folder, "fallback", fallback_deck(
             vdd, vddd, header, netlist, kit, library, band, edge, table))
         mismatches, fallbacks, both, report = check(read_waves(table), vdd)
     except (KeyError, ValueError) as problem:

@@ -10,7 +10,8 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
-import staircase  # noqa: E402
+import channel_levels  # noqa: E402
+import deck_run  # noqa: E402
 
 # Thresholds in LSB whose residue reaches zero at D4, D3, D2 and D1
 THRESHOLDS = [("D4", 16), ("D4", -16), ("D3", 8), ("D3", -8),
@@ -516,7 +517,7 @@ def decide(folder, deck, estimates):
 
 def main():
     try:
-        folder, header, netlist, vdd, vddd, kit = staircase.environment()
+        folder, header, netlist, vdd, vddd, kit = deck_run.environment()
         lsb = 2 * vdd / 512
         timing = logic_timing(ROOT / "spice/logic_timing.sp", vddd)
         print(f"logic outputs start {timing[0] * 1e9:.3f} ns after the clock edge "
@@ -524,7 +525,7 @@ def main():
 
         # Estimate each threshold from the residue as CLKC rises
         deck = Deck(vdd, vddd, header, netlist, kit, timing)
-        offset = read_offset(staircase.simulate(
+        offset = read_offset(deck_run.simulate(
             folder, "overlap_offset", offset_deck(vdd, vddd, header, netlist, kit)))
         plan = segments(vdd)
         residues, _, memory = run_plan(folder, "overlap_search", plan, deck)
@@ -541,7 +542,7 @@ def main():
 
         # Convert a level either side of each threshold through the channel
         levels, ideal, names = pair_levels(thresholds)
-        codes = staircase.run_levels(levels, "overlap_channel")
+        codes = channel_levels.run_levels(levels, "overlap_channel")
         far, same = score(codes, ideal)
     except (KeyError, ValueError) as problem:
         print(f"overlap_thresholds: {problem}", file=sys.stderr)

@@ -1,16 +1,15 @@
-"""Tests of the staircase source."""
+"""Tests of the staircase source and the command benches' environment."""
 
-import importlib.util
 import re
+import sys
 from pathlib import Path
 
 import pytest
 
-# Load benches/staircase.py by path
-_SPEC = importlib.util.spec_from_file_location(
-    "staircase", Path(__file__).resolve().parent.parent / "benches" / "staircase.py")
-staircase = importlib.util.module_from_spec(_SPEC)
-_SPEC.loader.exec_module(staircase)
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import channel_levels  # noqa: E402
+import deck_run  # noqa: E402
+import staircase  # noqa: E402
 
 
 def _points(line):
@@ -35,16 +34,16 @@ def test_levels_span_ninety_percent_both_ways():
 @pytest.mark.parametrize("vdd", [1.08, 1.32])
 def test_each_conversion_samples_its_own_level(vdd):
     levels = staircase.levels_v(vdd)
-    positive, negative = (_points(line) for line in staircase.source_lines(vdd, levels)[:2])
+    positive, negative = (_points(line) for line in channel_levels.source_lines(vdd, levels)[:2])
     for k, level in enumerate(levels):
         # Check the middle of each sampling window
-        t = staircase.FIRST_SAMPLE + k * staircase.PERIOD + 2.5e-9
+        t = channel_levels.FIRST_SAMPLE + k * channel_levels.PERIOD + 2.5e-9
         assert _value(positive, t) - _value(negative, t) == pytest.approx(level, abs=1e-6)
 
 
 def test_levels_step_rather_than_ramp():
     levels = staircase.levels_v(1.2)
-    positive = _points(staircase.source_lines(1.2, levels)[0])
+    positive = _points(channel_levels.source_lines(1.2, levels)[0])
     steps = [t1 - t0 for (t0, v0), (t1, v1) in zip(positive, positive[1:]) if v1 != v0]
     assert max(steps) <= 0.11e-9
 
@@ -54,12 +53,12 @@ def test_levels_step_rather_than_ramp():
 def test_release_time_reads_the_fixture(tmp_path):
     fixture = tmp_path / "fixture.sp"
     fixture.write_text("* fixture\n.param tstart=100n\n.param trelease=102.5n\n")
-    assert staircase.release_time(fixture) == pytest.approx(102.5e-9)
+    assert channel_levels.release_time(fixture) == pytest.approx(102.5e-9)
 
 
 def test_first_sample_follows_the_fixture():
-    release = staircase.release_time(staircase.HERE / "channel_fixture.sp")
-    assert staircase.FIRST_SAMPLE == pytest.approx(release + 7.9e-9)
+    release = channel_levels.release_time(channel_levels.HERE / "channel_fixture.sp")
+    assert channel_levels.FIRST_SAMPLE == pytest.approx(release + 7.9e-9)
 
 
 @pytest.mark.parametrize("text", ["", "* no release here\n", ".param trelease=\n",
@@ -68,12 +67,12 @@ def test_release_time_rejects_garbled_fixture(tmp_path, text):
     fixture = tmp_path / "fixture.sp"
     fixture.write_text(text)
     with pytest.raises(ValueError):
-        staircase.release_time(fixture)
+        channel_levels.release_time(fixture)
 
 
 def test_release_time_rejects_missing_fixture(tmp_path):
     with pytest.raises(OSError):
-        staircase.release_time(tmp_path / "absent.sp")
+        channel_levels.release_time(tmp_path / "absent.sp")
 
 
 # Environment of a command bench
@@ -92,7 +91,7 @@ def _bench_environment(monkeypatch, tmp_path):
 
 def test_environment_reads_the_bench_variables(monkeypatch, tmp_path):
     _bench_environment(monkeypatch, tmp_path)
-    folder, header, netlist, vdd, vddd, kit = staircase.environment()
+    folder, header, netlist, vdd, vddd, kit = deck_run.environment()
     assert (folder, header, netlist) == (tmp_path, "header.sp", "netlist.sp")
     assert (vdd, vddd) == (1.08, 1.32)
     assert kit.is_file()
@@ -103,11 +102,11 @@ def test_environment_rejects_a_missing_variable(monkeypatch, tmp_path, name):
     _bench_environment(monkeypatch, tmp_path)
     monkeypatch.delenv(name)
     with pytest.raises(ValueError):
-        staircase.environment()
+        deck_run.environment()
 
 
 def test_environment_rejects_a_garbled_supply(monkeypatch, tmp_path):
     _bench_environment(monkeypatch, tmp_path)
     monkeypatch.setenv("SIGNOFF_VDD", "1.08 V")
     with pytest.raises(ValueError):
-        staircase.environment()
+        deck_run.environment()

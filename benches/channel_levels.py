@@ -1,0 +1,70 @@
+"""DC levels converted once each through the whole channel."""
+
+import re
+from pathlib import Path
+
+import deck_run
+import measure
+
+HERE = Path(__file__).resolve().parent
+PERIOD = 40e-9
+
+
+def release_time(path):
+    """RST_N release time (s), the trelease parameter of the channel fixture."""
+    text = Path(path).read_text()
+    match = re.search(r"^\.param\s+trelease\s*=\s*([0-9.]+)n\s*$", text, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise ValueError(f"no trelease parameter in {path}")
+    return float(match.group(1)) * 1e-9
+
+
+# The first whole conversion samples from 7.9 ns after the reset is released
+# (counter preset to 14) for 5 ns, and its code is out about 40 ns later. Each
+# level is applied mid-conversion, well before its own sampling phase.
+FIRST_SAMPLE = release_time(HERE / "channel_fixture.sp") + 7.9e-9
+FIRST_CHANGE = FIRST_SAMPLE + 15e-9
+
+
+def source_lines(vdd, levels):
+    """Piecewise-linear input pair, one level a conversion, 0.1 ns steps."""
+    points = [(0.0, levels[0])]
+    for k in range(1, len(levels)):
+        start = FIRST_CHANGE + (k - 1) * PERIOD
+        points += [(start, levels[k - 1]), (start + 0.1e-9, levels[k])]
+    pos = " ".join(f"{t:.4e} {vdd / 2 + level / 2:.6f}" for t, level in points)
+    neg = " ".join(f"{t:.4e} {vdd / 2 - level / 2:.6f}" for t, level in points)
+    return [
+        f"Vsigp srcp 0 pwl({pos})",
+        f"Vsign srcn 0 pwl({neg})",
+        "Rsp srcp vinp 100",
+        "Rsn srcn vinn 100",
+    ]
+
+
+def deck(vdd, header, netlist, kit_cells, levels, title):
+    lines = [f"wessar {title}: {len(levels)} DC levels through the whole channel",
+             f".include {header}", f".include {netlist}", f".include {kit_cells}"]
+    lines += deck_run.expand(HERE / "channel_fixture.sp")
+    lines += deck_run.expand(HERE / "channel_reset.sp")
+    lines += source_lines(vdd, levels)
+    lines += [
+        "* Loosen reltol for the whole channel, as the convert bench does",
+        ".option reltol=1e-3",
+        ".control",
+        "save v(halfd) v(dvalid) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4)"
+        " v(dout3) v(dout2) v(dout1) v(dout0)",
+        f"tran 50p {FIRST_SAMPLE + len(levels) * PERIOD + 2e-9:.4e} uic",
+        f"let conversions = {len(levels)}",
+        f"source {HERE / 'read_codes.ngs'}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def run_levels(levels, title):
+    """Convert each differential level (V) once on transistors; returns the codes."""
+    folder, header, netlist, vdd, _, kit = deck_run.environment()
+    text = deck_run.simulate(folder, title, deck(vdd, header, netlist, kit, levels, title))
+    return measure.codes_from_log(text, len(levels))

@@ -1,0 +1,49 @@
+"""Deck helpers of the command benches."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
+
+
+def environment():
+    """Run folder, header, netlist, supplies and kit cells of a command bench."""
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        vddd = float(os.environ.get("SIGNOFF_VDDD", vdd))
+        kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    except (KeyError, ValueError) as error:
+        raise ValueError(f"environment incomplete: {error}") from None
+    if not kit.is_file():
+        raise ValueError(f"no kit cells at {kit}")
+    return folder, header, netlist, vdd, vddd, kit
+
+
+def expand(path):
+    """Inline the project's includes and put the project root in for $ROOT."""
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        match = re.match(r"\s*\.include\s+\$ROOT/(\S+)", line, re.IGNORECASE)
+        if match:
+            lines.extend(expand(ROOT / match.group(1)))
+        else:
+            lines.append(line.replace("$ROOT", str(ROOT)))
+    return lines
+
+
+def simulate(folder, name, text):
+    """Write a deck into the run folder, run ngspice on it, and return its output."""
+    path = Path(folder) / f"{name}.sp"
+    path.write_text(text)
+    print(f"running {path}", flush=True)
+    run = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
+    (Path(folder) / f"{name}.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise ValueError(f"ngspice exited with {run.returncode} on {name}")
+    return run.stdout
