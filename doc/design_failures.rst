@@ -321,3 +321,20 @@ Capture latch left half set by a late decision
    only circuit change between the two sign-off runs, raised the power at tt from 0.236
    to 0.248 mW; most of it is likely the short-circuit current of the slow edge into the
    second inverter, which was not measured on its own.
+
+C7 step slowed by its neighbour's gate at slow devices with fast passives
+   With slow devices, fast passives, 1.08 V and -40 C, the C7 step read 0.149 LSB at the
+   next evaluation (settle bench, crossed corner of ``make crossed``), over the 0.125 LSB
+   of dac_settle, against 0.003 to 0.006 LSB at ss_cold. Traced in the bench's waveforms:
+   when C7 moves, its boosted gate CMG7 falls by about 1.5 V and pulls the still-boosted
+   CMG6 down by 0.21 V through the 18.2 fF between their Metal3 lines in the drawn array.
+   Fast passives give the drivers' boost capacitors less charge, so CMG6 starts at 1.50 V
+   instead of 1.58 V, and after the sag its VCM switch is near its threshold. The bottom
+   plate of C6 on the side that the top plate kicked upwards then still sat 5.4 mV from VCM
+   at the evaluation. Tried: the CMG lines 1.2 um apart below the gate ports, which cut the
+   coupling to 5.7 fF and the crossed C7 step to 0.0008 LSB. It was not kept, because the
+   same coupling lifts each gate when its neighbour boosts after it in the clear, and
+   without it the full-scale step at ss_cold (-40 C) read 0.564 LSB against the 0.5 LSB of
+   the settle row (0.470 before). Larger boost capacitors would restore the lift but take
+   the VCM switches' gate oxide at fast devices, slow passives and 1.32 V past 1.65 V. The
+   lines stay 0.4 um apart and the crossed corner stays listed as missed.
