@@ -12,7 +12,7 @@ Xdec0 vrefp vrefn cap_cmim w=40u l=42u
 Xdec1 vrefp vrefn cap_cmim w=40u l=42u
 Xdec2 vrefp vrefn cap_cmim w=40u l=42u
 Xdec3 vrefp vrefn cap_cmim w=40u l=42u
-Xvcm vrefp vrefn vcm vcmgen
+Xvcm vrefp vrefn vcm vdda vdda 0 vcmgen
 
 * timing: a mid-scale sample with both held codes cleared in it, then C7
 * moved by its register output at t7 and C3 by the comparator's OP at t3

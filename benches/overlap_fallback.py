@@ -203,7 +203,7 @@ def fallback_deck(vdd, vddd, header, netlist, kit_cells, library, band_v, edge_v
         "* supplies ramped from zero",
         f"Vdda VDDA 0 pwl(0 0 0.3n {vdd})",
         f"Vddd VDDD 0 pwl(0 0 0.3n {vddd})",
-        "Xvcm VDDA 0 VCM vcmgen",
+        "Xvcm VDDA 0 VCM VDDA VDDA 0 vcmgen",
         "",
         "* comparator input through 100 ohm per side",
         f"Vinp inp_src 0 pwl({pos})",

@@ -62,7 +62,7 @@ Xbootn vinn topn sample vdda 0 bootstrap
 Xdac topp topn vrefp vrefn vcm up7 upb7 dn7 dnb7 cmg7 up6 upb6 dn6 dnb6 cmg6
 + up5 upb5 dn5 dnb5 cmg5 up4 upb4 dn4 dnb4 cmg4 up3 upb3 dn3 dnb3 cmg3
 + up2 upb2 dn2 dnb2 cmg2 up1 upb1 dn1 dnb1 cmg1 up0 upb0 dn0 dnb0 cmg0 vdda 0 cdac
-Xvcm vrefp vrefn vcm vcmgen
+Xvcm vrefp vrefn vcm vdda vdda 0 vcmgen
 Xcmp topp topn clk cen q qb op on clkc vdda 0 comparator
 Xmux3 op on q qb clkc arm3 sample sel3 re3 zero e3 d3 le3 ld3 vdda 0 ovmux
 Xmux2 op on q qb clkc zero sample zero re2 zero e2 d2 le2 ld2 vdda 0 ovmux

@@ -222,7 +222,7 @@ def search_deck(vdd, vddd, header, netlist, kit_cells, plan, timing):
         "Xbootp vinp topp sample vdda 0 bootstrap",
         "Xbootn vinn topn sample vdda 0 bootstrap",
         f"Xdac topp topn vrefp vrefn vcm {gates} vdda 0 cdac",
-        "Xvcm vrefp vrefn vcm vcmgen",
+        "Xvcm vrefp vrefn vcm vdda vdda 0 vcmgen",
         "Xcmp topp topn clk cen q qb op on clkc vdda 0 comparator",
     ]
     for j in range(3, -1, -1):

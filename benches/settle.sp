@@ -104,7 +104,7 @@ Xdrv3 e3 d3 up3 upb3 dn3 dnb3 cmg3 vcm vdda 0 refdrv units=8
 Xdrv2 e2 d2 up2 upb2 dn2 dnb2 cmg2 vcm vdda 0 refdrv units=4
 Xdrv1 e1 d1 up1 upb1 dn1 dnb1 cmg1 vcm vdda 0 refdrv units=2
 Xdrv0 e0 d0 up0 upb0 dn0 dnb0 cmg0 vcm vdda 0 refdrv units=1
-Xvcm vrefp vrefn vcm vcmgen
+Xvcm vrefp vrefn vcm vdda vdda 0 vcmgen
 
 * comparator input as the top-plate load, held in precharge
 Xcmp topp topn 0 0 q qb op on clkc vdda 0 comparator

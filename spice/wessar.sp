@@ -8,7 +8,7 @@ Xbootn VINN TOPN SAMPLE VDDA VSSA bootstrap
 
 * split array and its switches
 Xdac TOPP TOPN VREFP VREFN VCM UP7 UPB7 DN7 DNB7 CMG7 UP6 UPB6 DN6 DNB6 CMG6 UP5 UPB5 DN5 DNB5 CMG5 UP4 UPB4 DN4 DNB4 CMG4 UP3 UPB3 DN3 DNB3 CMG3 UP2 UPB2 DN2 DNB2 CMG2 UP1 UPB1 DN1 DNB1 CMG1 UP0 UPB0 DN0 DNB0 CMG0 VDDA VSSA cdac
-Xvcm VREFP VREFN VCM vcmgen
+Xvcm VREFP VREFN VCM RST_N VDDA VSSA vcmgen
 
 * reference decoupling, 4 x 2.5 pF
 Xdec0 VREFP VREFN cap_cmim w=40u l=42u
