@@ -17,8 +17,8 @@ Vhalfd halfd 0 {vddd/2}
 * start-up
 * RST_N is held for the start-up time t_start after the supplies are up, and
 * released 0.6 of a clock after a rising edge, as in every channel bench.
-.param tstart=300n
-.param trelease=307.5n
+.param tstart=80n
+.param trelease=82.5n
 
 * 400 MHz clock through a real driver
 Vclk clk_src 0 pulse(0 {vddd} 1n 50p 50p 1.2n 2.5n)
