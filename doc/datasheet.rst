@@ -118,12 +118,67 @@ conversion. DVALID first rises for a conversion that began with a whole SAMPLE.
 Start-up
 --------
 
-After the supplies are up you must hold RST_N low for the start-up time t_start of
-300 ns. In that time VCM settles to within 2 mV of the references' midpoint through the
-divider and its split decoupling, and every boost capacitor charges to 99% of the supply.
-The ``startup`` bench steps the supplies from zero and measures the time itself, which
-must not exceed 300 ns (row ``start_up``). A reset asserted later cuts the conversion under
-way, raises no DVALID for it, and the next whole conversion is right (row ``reset_cut``).
+After the supplies are up you must hold RST_N low for at least 80 ns. While RST_N is low, a
+precharge divider in vcmgen drives VCM to the references' midpoint. It has 2 kohm a leg,
+1/25 of the main divider in the same rppd shape, and reaches VCM through a complementary
+switch pair, which gives a time constant of 4 to 8 ns over the corners. In the same time
+every boost capacitor charges to 99% of the supply. The precharge draws about 0.3 mA from
+VDDA and VREFP, in reset only.
+
+When RST_N rises, the pair turns off on two mirrored RC edges, so the channel charge and
+gate overlap of its PMOS cancel those of its NMOS, and the precharge current is cut a few
+nanoseconds later. From then on the main divider alone holds VCM, with a time constant of
+about 69 ns, so VCM must already be right at release and stay right.
+
+The ``startup`` bench steps the supplies from zero and measures the start-up time t_start:
+the time after the supply step until VCM is within 2 mV of the references' midpoint and
+every boost capacitor is charged to 99%. The release is part of it, because the bench
+also watches VCM from the release of RST_N until the first SAMPLE begins, and an error over
+2 mV in that window extends t_start to its end. t_start must not exceed 80 ns (row
+``start_up``), and every channel bench releases RST_N 82.5 ns after the start of its supply
+ramp, 1.5 ns after a clock edge. The figures below come from ``signoff sim`` of the
+``startup`` bench at each corner, with the blocks from their schematics and the extracted
+cdac.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - t_start (ns)
+     - VCM at release (mV)
+     - largest VCM error from release to the first SAMPLE (mV)
+     - reset current, VDDA and VREFP (mA)
+     - VCM at the end of the first SAMPLE (mV)
+   * - tt
+     - 18.5
+     - -0.09
+     - 0.36
+     - 0.311
+     - +28.9
+   * - ss_cold
+     - 22.8
+     - -0.08
+     - 0.43
+     - 0.257
+     - +17.8
+   * - ff_hot
+     - 15.2
+     - +0.19
+     - 0.64
+     - 0.376
+     - +37.2
+
+The window ends as the first SAMPLE begins because the clear in every SAMPLE moves VCM
+through the boosted VCM switches, and the main divider does not remove that within a
+conversion. The last column shows it for the first conversion. Later conversions sample
+with VCM about as far above the midpoint: 26.5 mV at tt and 22 to 23 mV at ss_cold in the
+second and third SAMPLE, in a run of the same deck that saved VCM. In VCM-based switching
+such an error moves only the common mode of the array.
+
+A reset asserted later cuts the conversion under way, raises no DVALID for it, and the next
+whole conversion is right (row ``reset_cut``). It turns the precharge on again: its current
+switch closes first and the pair follows about 1.5 ns later, once the divider's midpoint has
+returned from VREFP, so VCM is not pulled towards VREFP.
 
 Results
 -------

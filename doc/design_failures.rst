@@ -321,3 +321,42 @@ Capture latch left half set by a late decision
    only circuit change between the two sign-off runs, raised the power at tt from 0.236
    to 0.248 mW; most of it is likely the short-circuit current of the slow edge into the
    second inverter, which was not measured on its own.
+
+Start-up
+--------
+
+Precharge switches at the references
+   The first sketch of the precharge put a PMOS to VREFP and an NMOS to VREFN in its two
+   legs. The on-resistance of a PMOS per micron is 2.73 times an NMOS's at tt, 2.82 at
+   ss_cold and 2.11 at ff_hot (single devices at their operating point), so legs matched
+   within 12 ohm over the corners would have needed switches of tens of microns, whose
+   leg nodes swing from the references to VCM at release and share their junction charge
+   with it. One wide NMOS now cuts the divider's current, an rppd of its on-resistance sits
+   in the other leg, and a separate pair connects the divider's midpoint to VCM. That pair
+   carries no current once VCM has settled, so its resistance sets only the time constant.
+
+One NMOS to VCM
+   An NMOS of 8/0.5 um alone between the precharge divider and VCM moved VCM by -3.7 mV at
+   tt and -5.5 mV at ff_hot when it turned off, almost the same for gate ramps of 1 ns and
+   8 ns (vcmgen alone with 0.65 pF on VCM and ideal gate ramps). A PMOS of 10.5/0.5 um in
+   parallel, released on the mirrored edge of an RC of the same rppd and MIM, cancels its
+   charge: -0.4 to +0.3 mV at the three corners in the same deck.
+
+Reset asserted in mid-run
+   With the pair and the current switch driven from RST_N together, a reset asserted in
+   mid-run connected the divider to VCM while its midpoint still sat at VREFP. VCM rose by
+   19 to 21 mV and was still 5 to 15 mV off when RST_N rose 7 ns later. The current switch
+   now turns on at once and the pair about 1.5 ns later, through an RC delay. Its output
+   first drove the pair's RC edges through one inverter and a second one in series, and the
+   slow RC edge put them far enough apart that VCM peaked at +1.75 mV at tt and +2.6 mV at
+   ff_hot at release. Two inverters now square the delayed edge first.
+
+Start-up window over the first SAMPLE
+   Watched until the end of the first SAMPLE, the start-up read 95.2 ns at tt and 95.8 ns at
+   ss_cold in the channel although the precharge's release moved VCM by under 0.5 mV. The
+   clear in the first SAMPLE kicks VCM through the boosted VCM switches, to 28.9 mV above
+   the midpoint at tt and 17.8 mV at ss_cold when sampling ends, and every later
+   conversion does the same: 26.5 mV at tt and 21.8 to 23.0 mV at ss_cold at the end of the
+   second and third SAMPLE, before the reset cut (the startup deck saving VCM). This is
+   the channel's VCM in operation, not a start-up error, so the window now ends as the
+   first SAMPLE begins, when the precharge is off.

@@ -80,9 +80,13 @@ Configuration `cdac`, verdict PASS:
 
 ## Start-up
 
-Hold RST_N low for at least 300 ns after the supplies are up. VCM then sits within 2 mV
-of the references' midpoint and every boost capacitor is charged. The `startup` bench
-measures this time at every corner and cuts a conversion with a reset.
+Hold RST_N low for at least 80 ns after the supplies are up. In that time a precharge
+divider in vcmgen brings VCM within 2 mV of the references' midpoint, drawing about 0.3 mA
+from VDDA and VREFP in reset only, and every boost capacitor charges. The precharge lets go
+of VCM without moving it by more than 1 mV before the first SAMPLE. The `startup` bench
+measures this time with the release included, 15.2 to 22.8 ns over the corners
+(`signoff sim` of the `startup` bench, schematic blocks with the extracted cdac), and
+cuts a conversion with a reset.
 
 ## Use
 
