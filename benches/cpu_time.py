@@ -32,7 +32,8 @@ def tool_of(argv):
     """Name of the tracked tool that argv runs, or None."""
     if not argv:
         return None
-    name = os.path.basename(argv[0])
+    # The kit's tools run as NAME.bin behind a shell wrapper named NAME
+    name = os.path.basename(argv[0]).removesuffix(".bin")
     return name if name in TOOLS else None
 
 
@@ -99,7 +100,7 @@ def read_rows(path):
 
 def run_of(row, root):
     """The run a process belongs to: its deck's folder below root, else its
-    working folder below root, else the tool's name."""
+    working folder below root, else None."""
     words = row["command"].split()
     for word in words[1:]:
         if word.endswith((".sp", ".spice", ".cir")):
@@ -110,15 +111,20 @@ def run_of(row, root):
     try:
         return str(folder.resolve().relative_to(Path(root).resolve()))
     except ValueError:
-        return row["tool"]
+        return None
 
 
 def totals(rows, root):
-    """CPU seconds summed by run, and over all rows."""
-    by_run = defaultdict(float)
+    """CPU seconds summed by run below root, their sum, and the seconds of
+    each tool outside root."""
+    by_run, outside = defaultdict(float), defaultdict(float)
     for row in rows:
-        by_run[run_of(row, root)] += row["cpu_s"]
-    return dict(by_run), sum(by_run.values())
+        run = run_of(row, root)
+        if run is None:
+            outside[row["tool"]] += row["cpu_s"]
+        else:
+            by_run[run] += row["cpu_s"]
+    return dict(by_run), sum(by_run.values()), dict(outside)
 
 
 def main(argv=None):
@@ -136,13 +142,15 @@ def main(argv=None):
         watch(args.out, args.interval)
         return 0
     try:
-        by_run, total = totals(read_rows(args.rows), args.root)
+        by_run, total, outside = totals(read_rows(args.rows), args.root)
     except (OSError, ValueError) as problem:
         print(f"cpu_time: {problem}", file=sys.stderr)
         return 1
     for run, seconds in sorted(by_run.items()):
         print(f"{seconds / 60:9.2f}  {run}")
-    print(f"{total / 60:9.2f}  total CPU-minutes")
+    print(f"{total / 60:9.2f}  CPU-minutes below {args.root}")
+    for tool, seconds in sorted(outside.items()):
+        print(f"{seconds / 60:9.2f}  outside: {tool}")
     return 0
 
 

@@ -24,6 +24,7 @@ def test_stat_rejects_a_garbled_line(text):
 
 def test_only_tracked_tools_count():
     assert cpu_time.tool_of(["/usr/bin/ngspice", "-b", "run.sp"]) == "ngspice"
+    assert cpu_time.tool_of(["/usr/local/bin/openroad.bin", "-exit"]) == "openroad"
     assert cpu_time.tool_of(["python3", "bench.py"]) is None
     assert cpu_time.tool_of([]) is None
 
@@ -43,11 +44,11 @@ def test_runs_are_summed_by_deck_folder(tmp_path):
         [4, "Vtb_model", 13.0, 3.0, "build/model/Vtb_model +params=x", root / "wessar/spec/model/tt_1"],
         [5, "yosys", 14.0, 2.5, "yosys -q", tmp_path / "elsewhere"],
     ])
-    by_run, total = cpu_time.totals(cpu_time.read_rows(rows), root)
+    by_run, total, outside = cpu_time.totals(cpu_time.read_rows(rows), root)
     assert by_run["wessar/spec/convert/tt"] == pytest.approx(120.0)
     assert by_run["wessar/spec/model/tt_1"] == pytest.approx(39.0)
-    assert by_run["yosys"] == pytest.approx(2.5)
-    assert total == pytest.approx(161.5)
+    assert outside == {"yosys": pytest.approx(2.5)}
+    assert total == pytest.approx(159.0)
 
 
 def test_rows_with_a_garbled_time_fail(tmp_path):
