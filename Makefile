@@ -16,7 +16,7 @@ VERILATE      := verilator --binary --timing --no-sched-zero-delay -fno-localize
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CDAC_GDS     := build/layout/cdac.gds
 
-.PHONY: test typical corners mismatch crossed overlap signoff logic-lib logic-smoke logic-check logic-lint model-lib model-logic-lib model-logic test-measure layout extract flow model logic datasheet
+.PHONY: cost test typical corners mismatch crossed overlap signoff logic-lib logic-smoke logic-check logic-lint model-lib model-logic-lib model-logic test-measure layout extract flow model logic datasheet
 
 SIGNOFF_CONFIG := signoff/wessar.toml
 
@@ -82,6 +82,18 @@ model: logic-lib layout model-lib
 # Run the logic testbench around the model and the reset test
 logic: model-logic-lib
 	signoff sim $(SIGNOFF_CONFIG) logic --corner tt --out build/signoff/logic
+
+# Run the tests with a record of every simulation's CPU time, and tabulate it
+# The record is taken from /proc while the tests run, so it needs no change to them.
+cost:
+	@mkdir -p build
+	$(PYTHON) benches/cpu_time.py watch build/cpu_time.csv --under $$$$ & watcher=$$!; \
+	start=$$(date +%s); $(MAKE) test; status=$$?; \
+	echo "make test took $$(( $$(date +%s) - start )) s of wall time"; \
+	kill -TERM $$watcher; wait $$watcher; \
+	$(PYTHON) benches/cpu_time.py rst build/cpu_time.csv doc/verification_cost.rst \
+	    --run "make test of $$(git rev-parse --short HEAD) on $$(date -u +%Y-%m-%d), $$(nproc) cores"; \
+	exit $$status
 
 # Write the datasheet's tables and plots from the last sign-off run
 datasheet:

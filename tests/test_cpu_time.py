@@ -67,3 +67,40 @@ def test_rows_with_missing_columns_fail(tmp_path):
 
 def test_a_missing_file_fails(tmp_path):
     assert cpu_time.main(["table", str(tmp_path / "absent.csv")]) == 1
+
+
+def test_runs_are_grouped_by_bench_and_fault():
+    by_run = {"wessar/spec/convert/tt": 600.0, "wessar/spec/convert/ss_cold": 900.0,
+              "wessar/faults/bridge_one_unit/run/spec/model/tt_sample_1": 30.0,
+              "cdac/spec/cdac_dnl/tt": 20.0}
+    benches = cpu_time.by_bench(by_run)
+    assert sorted(benches[("wessar", "convert")]) == [600.0, 900.0]
+    assert benches[("wessar", "fault bridge_one_unit: model")] == [30.0]
+    assert benches[("cdac", "cdac_dnl")] == [20.0]
+
+
+def test_a_run_of_no_bench_fails():
+    with pytest.raises(ValueError):
+        cpu_time.by_bench({"wessar/netlists": 3.0})
+
+
+def test_the_table_puts_the_costliest_bench_first_in_either_order():
+    for order in (1, -1):
+        benches = dict(list({("wessar", "settle"): [60.0, 120.0], ("wessar", "convert"): [1800.0]}.items())[::order])
+        lines = cpu_time.cost_lines(benches, {"openroad": 120.0}, "title")
+        first = lines.index("     - convert")
+        assert first < lines.index("     - settle")
+        assert "     - 1.00 to 2.00" in lines
+        assert lines[-1] == "     - 35.0"
+
+
+def test_descendants_follow_the_parents_and_nothing_else():
+    parents = {10: 1, 11: 10, 12: 11, 20: 1, 21: 20}
+    assert cpu_time.descendants(parents, 10) == {10, 11, 12}
+    assert cpu_time.descendants(parents, 20) == {20, 21}
+
+
+def test_parent_of_reads_the_fourth_field():
+    assert cpu_time.parent_of(STAT) == 1
+    with pytest.raises(ValueError):
+        cpu_time.parent_of("garbled")
