@@ -160,4 +160,5 @@ model-logic: $(MODEL_LOGIC)
 test-measure: model-lib
 	$(PYTHON) -m pytest -q tests/test_measure.py tests/test_staircase.py tests/test_cdac_dnl.py tests/test_overlap_post.py \
 	    tests/test_overlap_thresholds.py tests/test_overlap_fallback.py tests/test_flow.py tests/test_model.py \
-	    tests/test_block_params.py tests/test_logic.py tests/test_datasheet.py tests/test_cpu_time.py
+	    tests/test_block_params.py tests/test_logic.py tests/test_datasheet.py tests/test_cpu_time.py \
+	    tests/test_residues.py
