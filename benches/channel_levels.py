@@ -42,15 +42,29 @@ def source_lines(vdd, levels):
     ]
 
 
+# Simulator settings of each deck by its title. Only the staircase was compared
+# against the settings before, at every residue (datasheet, Simulator
+# settings). Any other deck keeps the loosened reltol alone, because the
+# threshold search places its levels 0.2 mV from a threshold and was not
+# compared at that bar.
+SETTINGS = {"staircase": HERE / "channel_settings.sp"}
+RELTOL_ONLY = [".option reltol=1e-3"]
+
+
+def settings_lines(title):
+    if title in SETTINGS:
+        return deck_run.expand(SETTINGS[title])
+    return RELTOL_ONLY
+
+
 def deck(vdd, header, netlist, kit_cells, levels, title):
     lines = [f"wessar {title}: {len(levels)} DC levels through the whole channel",
              f".include {header}", f".include {netlist}", f".include {kit_cells}"]
     lines += deck_run.expand(HERE / "channel_fixture.sp")
     lines += deck_run.expand(HERE / "channel_reset.sp")
     lines += source_lines(vdd, levels)
+    lines += settings_lines(title)
     lines += [
-        "* Loosen reltol for the whole channel, as the convert bench does",
-        ".option reltol=1e-3",
         ".control",
         "save v(halfd) v(dvalid) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4)"
         " v(dout3) v(dout2) v(dout1) v(dout0)",

@@ -110,3 +110,19 @@ def test_environment_rejects_a_garbled_supply(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_VDD", "1.08 V")
     with pytest.raises(ValueError):
         deck_run.environment()
+
+
+# Simulator settings of the level decks
+
+def test_staircase_deck_takes_the_measured_settings():
+    text = channel_levels.deck(1.2, "h", "n", "k", [0.0, 0.1], "staircase")
+    control = text.index(".control")
+    assert "set xtrtol=7" in text[control:]
+    assert text.index("set xtrtol=7") < text.index("tran ")
+    assert ".option reltol=1e-3" in text
+
+
+def test_other_level_decks_keep_reltol_alone():
+    text = channel_levels.deck(1.2, "h", "n", "k", [0.0, 0.1], "overlap_channel")
+    assert "xtrtol" not in text
+    assert ".option reltol=1e-3" in text
