@@ -74,8 +74,10 @@ def weights_deck(vdd, header, netlist, kit):
     """AC transfer from VREFP to each top plate, one bit moved at a time."""
     # The boosted VCM gates stand at vdd + 0.6 V: the AC operating point only
     # needs the switches on, and the drivers' boost has no DC solution.
+    # Start each operating point with gmin stepping, because the plain Newton
+    # start never converges on the floating top plates and only costs time.
     lines = includes("wessar model: cdac bit weights", header, netlist, kit) + cdac_lines(vdd)
-    lines += [".control"]
+    lines += [".option noopiter", ".control", "save v(topp) v(topn)"]
     for j in range(BITS):
         lines += [
             f"alter vup{j} = {vdd}", f"alter vupb{j} = 0", f"alter vcmg{j} = 0",
@@ -112,7 +114,8 @@ def boot_deck(vdd, header, netlist, kit):
         f"Vout out 0 pwl(0 {mid} 20n {mid} 20.5n {mid + BOOT_STEP_V})",
         "Xboot vin out sample vdd 0 bootstrap",
         ".control",
-        "tran 5p 31n uic",
+        "save vout#branch",
+        "tran 5p 31n 0 50p uic",
         "meas tran qleak integ i(vout) from=9n to=19n",
         "meas tran qstep integ i(vout) from=20n to=30n",
         f"let cboot = abs(qstep - qleak) / {BOOT_STEP_V}",
@@ -183,6 +186,7 @@ def comparator_window_deck(vdd, vddd, header, netlist, kit):
         "Xbclk clk clk_src vddd 0 sg13g2_buf_4",
         "Xdut inp inn clk vddd q qb op on clkc vdd 0 comparator",
         ".control",
+        "save v(clkc) v(xdut.dp)",
         "tran 5p 2.5n",
         f"meas tran tclkc when v(clkc)={vdd / 2} rise=1",
         f"meas tran tdrain when v(xdut.dp)={0.75 * vdd} fall=1",

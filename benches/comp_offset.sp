@@ -36,7 +36,7 @@ let hi = 20e-3
 repeat 12
   let half_input = (lo + hi) / 4
   alter vinp = half_input
-  tran 5p 2.4n
+  tran 5p 2.4n 0 20p
   let last = length(v(op)) - 1
   let decision = v(op)[last] - v(on)[last]
   if decision > 0

@@ -36,7 +36,7 @@ Xcmp topp topn 0 0 q qb op on clkc vdda 0 comparator
 
 .control
 save v(topp) v(topn) v(sample) v(half)
-tran 10p 41n uic
+tran 10p 41n 0 50p uic
 let h = v(half)[0]
 let lsb = 4*h/512
 let vdt = v(topp) - v(topn)

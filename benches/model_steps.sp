@@ -65,7 +65,10 @@ Xwd3 d3 0 cparasitic c=2f
 
 .control
 save v(topp) v(topn) v(e7) v(op) v(half) v(vddd) v(pclk) v(pq) v(pclkc)
-tran 10p 24n uic
+* Put the analog truncation tolerance back, which the probe's XSPICE bridges
+* lower to 1 for the whole circuit.
+set xtrtol=7
+tran 10p 24n 0 20p uic
 let h = v(half)[0]
 let lsb = 4*h/512
 let hd = v(vddd)[length(v(vddd)) - 1] / 2
