@@ -135,6 +135,9 @@ save v(topp) v(topn) v(sample) v(e7) v(half) v(vinp) v(vinn) v(vdda) v(vddd) v(v
 + v(xbootn.gate) v(xbootn.ctop) v(xbootn.cbot) v(xbootn.hold) v(xbootn.mid) v(xbootn.sampleb) v(xbootn.sampled)
 
 * real sampling window
+* The timing probe's XSPICE bridges make ngspice lower trtol to 1 for the
+* whole circuit. Put the analog default back for both runs.
+set xtrtol=7
 tran 10p 52n uic
 let h = v(half)[0]
 set hv = "$&h"
@@ -262,6 +265,8 @@ set voxall = "$&voxall"
 * settled reference: the same edges with a 25 ns window
 alterparam tsamp=25n
 reset
+delete all
+save v(topp) v(topn) v(sample)
 tran 10p 62n uic
 let vdt = v(topp) - v(topn)
 meas tran tfa when v(sample)=$hv fall=2
