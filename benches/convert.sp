@@ -12,8 +12,12 @@ Rsp srcp vinp 100
 Rsn srcn vinn 100
 
 * Loosen reltol for the whole channel: 1e-3 halves its time points against the
-* block benches' 1e-4, which it needs to stay within CI's time.
-.option reltol=1e-3
+* block benches' 1e-4, which it needs to stay within CI's time. KLU factors the
+* channel's matrix in about a third of the default solver's time. Keep trtol
+* where the logic's XSPICE devices put it (1): a looser one moves the sampling
+* edge by a few picoseconds, which the sine's slope turns into held samples
+* more than 0.1 LSB off.
+.option reltol=1e-3 klu
 
 .control
 save vdda#branch vrefp#branch v(half) v(halfd) v(clk) v(dvalid)

@@ -78,14 +78,18 @@ def codes(waves, threshold):
                                                      threshold, after=READ_AFTER))
 
 
-def compare(reference, trial, vdd, vddd=None, plus="topp", minus="topn", tolerance=1.25e-9, common=False):
+def compare(reference, trial, vdd, vddd=None, plus="topp", minus="topn", tolerance=1.25e-9, common=False,
+            level=0.5):
     """Largest move of any residue between two runs, with the evaluations
     paired in order. Both runs must hold the same evaluations, each within
     tolerance of its partner's time, and the same number of codes. With
-    common, a shorter run is compared on the evaluations and codes it holds."""
+    common, a shorter run is compared on the evaluations and codes it holds.
+    level is the fraction of vdd at which the clock's rising edge is taken."""
+    if not 0 < level < 1:
+        raise ValueError(f"clock level {level} is not a fraction of the supply")
     vddd = vdd if vddd is None else vddd
-    times_a, values_a = residues(reference, vdd / 2, plus, minus)
-    times_b, values_b = residues(trial, vdd / 2, plus, minus)
+    times_a, values_a = residues(reference, level * vdd, plus, minus)
+    times_b, values_b = residues(trial, level * vdd, plus, minus)
     codes_a, codes_b = codes(reference, vddd / 2), codes(trial, vddd / 2)
     if common:
         count = min(times_a.size, times_b.size)
@@ -117,6 +121,8 @@ def main(argv=None):
     parser.add_argument("--vddd", type=float)
     parser.add_argument("--plus", default="topp")
     parser.add_argument("--minus", default="topn")
+    parser.add_argument("--level", type=float, default=0.5,
+                        help="fraction of vdd at which the comparator clock's rising edge is taken")
     parser.add_argument("--common", action="store_true",
                         help="compare only the evaluations and codes that both runs hold")
     limit = parser.add_mutually_exclusive_group()
@@ -127,7 +133,7 @@ def main(argv=None):
     lsb = 2 * args.vdd / 2 ** BITS
     try:
         result = compare(read_waves(args.reference), read_waves(args.trial), args.vdd, args.vddd,
-                         args.plus, args.minus, common=args.common)
+                         args.plus, args.minus, common=args.common, level=args.level)
     except ValueError as problem:
         print(f"residues: {problem}", file=sys.stderr)
         return 1

@@ -152,3 +152,16 @@ def test_common_compares_a_shorter_run_on_what_it_holds():
     assert result.evaluations == 2
     assert result.largest_v == pytest.approx(0, abs=1e-12)
     assert result.codes_equal
+
+
+def test_level_sets_where_the_clock_edge_is_taken():
+    times, _ = residues.residues(case("reference"), 0.1 * VDD)
+    assert times == pytest.approx([2.025e-9, 7.025e-9, 12.025e-9], abs=1e-15)
+    result = residues.compare(case("reference"), case("trial"), VDD, level=0.1)
+    assert result.largest_v == pytest.approx(0.4e-3, abs=1e-9)
+
+
+@pytest.mark.parametrize("level", [0.0, 1.0, -0.2])
+def test_a_level_outside_the_supply_fails(level):
+    with pytest.raises(ValueError, match="fraction"):
+        residues.compare(case("reference"), case("trial"), VDD, level=level)
