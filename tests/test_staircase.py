@@ -117,8 +117,8 @@ def test_environment_rejects_a_garbled_supply(monkeypatch, tmp_path):
 def test_staircase_deck_takes_the_measured_settings():
     text = channel_levels.deck(1.2, "h", "n", "k", [0.0, 0.1], "staircase")
     control = text.index(".control")
-    assert "set xtrtol=7" in text[control:]
-    assert text.index("set xtrtol=7") < text.index("tran ")
+    assert "set xtrtol=5" in text[control:]
+    assert text.index("set xtrtol=5") < text.index("tran ")
     assert ".option reltol=1e-3" in text
 
 
