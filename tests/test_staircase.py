@@ -119,10 +119,11 @@ def test_staircase_deck_takes_the_measured_settings():
     control = text.index(".control")
     assert "set xtrtol=5" in text[control:]
     assert text.index("set xtrtol=5") < text.index("tran ")
-    assert ".option reltol=1e-3" in text
+    assert ".option reltol=1e-3 klu" in text
 
 
 def test_other_level_decks_keep_reltol_alone():
     text = channel_levels.deck(1.2, "h", "n", "k", [0.0, 0.1], "overlap_channel")
     assert "xtrtol" not in text
+    assert "klu" not in text
     assert ".option reltol=1e-3" in text
