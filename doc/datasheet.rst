@@ -301,6 +301,639 @@ Each bench runs one ngspice thread a run. The CPU times below were measured with
      - 1
      - about 3.3 min
 
+Simulator settings
+~~~~~~~~~~~~~~~~~~
+
+Every deck runs with the configuration's reltol of 1e-4 and gear integration, and the
+whole-channel decks relax reltol to 1e-3. Two more settings decide most of a deck's
+cost. Once a circuit holds an XSPICE device (the co-simulated logic, or the bridges of the
+timing probe that ``settle`` and the model's step deck include), ngspice lowers trtol
+from 7 to 1 for the whole circuit, and ``set xtrtol=N`` in ``.control`` before the
+``tran`` line sets it to N instead. ``tran TSTEP`` also limits the internal step to TSTEP
+unless the line gives a step limit of its own.
+
+A setting is taken only after a run with it has been compared with a run at the settings
+before, on the same deck. On a channel deck every residue before a decision (the
+differential top-plate voltage as CLKC crosses mid-rail, at every evaluation of the run)
+must move by at most 0.1 LSB of that corner, on the fallback deck by at most 0.05 mV,
+and every code must stay the same. The comparison is made at ss_cold, where the LSB is
+smallest and settling slowest, and confirmed at ff_hot. To repeat it, write CLKC, the top
+plates, DVALID and DOUT with ``wrdata`` in both runs and compare the two tables:
+
+.. code-block:: sh
+
+   python3 benches/residues.py reference.txt trial.txt --vdd 1.08 --limit-lsb 0.1
+
+The settle bench takes a setting only where each of its figures moves by at most a
+quarter of its row's margin at the row's worst corner, and the model's decks only where
+each parameter stays within the bar given below. Unless a line says otherwise, every run
+in this section is ngspice on a deck that ``signoff sim`` or a command bench wrote for
+commit b5f410a, with schematic blocks and the extracted cdac, changed only in its settings
+and its saved nodes, on one thread of a machine shared with other runs. An iteration cost
+up to 60% more in one run than in another with the machine's load, so the iterations are
+the firmer measure of cost.
+
+Settings by deck
+^^^^^^^^^^^^^^^^
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - settings
+     - CPU-s before and after, at the corner measured
+   * - convert
+     - reltol 1e-3, KLU
+     - 2087 to 1841 (ss_cold, whole deck; iterations unchanged)
+   * - staircase (``benches/channel_settings.sp``)
+     - reltol 1e-3, xtrtol=5, KLU
+     - 2124 to 1002 (ss_cold, whole deck; 253 731 to 148 205 iterations)
+   * - level decks of the threshold search
+     - reltol 1e-3, not compared at their 0.05 mV bar
+     - unchanged
+   * - overlap_fallback
+     - unchanged
+     - 343 (ss_cold, both decks)
+   * - settle
+     - xtrtol=7
+     - 172 to 107 (ss_cold, -40 C; 42 013 to 32 159 iterations)
+   * - model block simulations
+     - step limits, xtrtol=7 and gmin stepping by deck, below
+     - 46.0 to 23.1 (tt), 39.1 to 20.9 (ss_cold), without the model itself
+
+Channel decks
+^^^^^^^^^^^^^
+
+The short decks hold the reset and three conversions (437.5 ns, 27 evaluations). At the
+settings before, their 27 residues and three codes equal those of the first three
+conversions of the whole decks, so they stand in for the whole decks in the sweeps. The
+LSB is 4.22 mV at ss_cold and 5.16 mV at ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - corner
+     - setting
+     - CPU-s
+     - time points
+     - iterations
+     - largest residue move
+     - codes
+   * - convert, short
+     - ss_cold
+     - settings before: reltol 1e-3, trtol 1, step at most 50 ps
+     - 793
+     - 29 037
+     - 99 553
+     -
+     -
+   * -
+     -
+     - reltol 0.999e-3, a change that should move nothing
+     - 821
+     - 29 167
+     - 99 777
+     - 0.042 mV (0.010 LSB)
+     - equal
+   * -
+     -
+     - xtrtol=2
+     - 651
+     - 22 137
+     - 77 483
+     - 0.189 mV (0.045 LSB)
+     - equal
+   * -
+     -
+     - xtrtol=3
+     - 514
+     - 18 854
+     - 66 493
+     - 0.334 mV (0.079 LSB)
+     - equal
+   * -
+     -
+     - xtrtol=5, on two conversions (390 ns; 712 s, 25 222 points, 85 490 iterations before)
+     - 478
+     - 14 454
+     - 50 006
+     - 62 mV: a D4 decision reversed
+     - equal (one code)
+   * -
+     -
+     - step at most 250 ps
+     - 727
+     - 25 215
+     - 90 643
+     - 0.386 mV (0.092 LSB)
+     - equal
+   * -
+     -
+     - vntol 1e-5, abstol 1e-10
+     - 735
+     - 29 047
+     - 97 137
+     - 0.234 mV (0.055 LSB)
+     - equal
+   * -
+     -
+     - KLU
+     - 604
+     - 29 072
+     - 99 687
+     - 0.167 mV (0.040 LSB)
+     - equal
+   * -
+     -
+     - KLU, step at most 100 ps
+     - 678
+     - 26 404
+     - 93 694
+     - 0.492 mV (0.117 LSB)
+     - equal
+   * - convert, whole
+     - ss_cold
+     - settings before
+     - 2087
+     - 70 917
+     - 253 848
+     -
+     -
+   * -
+     -
+     - xtrtol=2
+     - 1583
+     - 53 172
+     - 196 963
+     - 0.757 mV (0.179 LSB)
+     - equal
+   * -
+     -
+     - xtrtol=3
+     - 1332
+     - 45 241
+     - 170 711
+     - 58 mV: conversion 10 read 335, not 336
+     - differ
+   * -
+     -
+     - KLU
+     - 1841
+     - 70 911
+     - 253 877
+     - 0.236 mV (0.056 LSB)
+     - equal
+   * - convert, short
+     - ff_hot
+     - settings before
+     - 699
+     - 29 550
+     - 96 761
+     -
+     -
+   * -
+     -
+     - KLU
+     - 672
+     - 29 551
+     - 96 764
+     - below 0.1 uV
+     - equal
+   * - staircase, short
+     - ss_cold
+     - settings before
+     - 775
+     - 29 054
+     - 99 697
+     -
+     -
+   * -
+     -
+     - xtrtol=5
+     - 463
+     - 16 494
+     - 58 304
+     - 0.133 mV (0.032 LSB)
+     - equal
+   * -
+     -
+     - xtrtol=7
+     - 341
+     - 15 101
+     - 54 342
+     - 0.147 mV (0.035 LSB)
+     - equal
+   * - staircase, whole
+     - ss_cold
+     - settings before
+     - 2124
+     - 70 834
+     - 253 731
+     -
+     -
+   * -
+     -
+     - xtrtol=5
+     - 987
+     - 38 655
+     - 148 205
+     - 0.285 mV (0.068 LSB)
+     - equal
+   * -
+     -
+     - xtrtol=5, KLU
+     - 1002
+     - 38 655
+     - 148 205
+     - 0.285 mV (0.068 LSB)
+     - equal
+   * -
+     -
+     - xtrtol=7
+     - 1232
+     - 35 216
+     - 137 540
+     - 0.188 mV (0.045 LSB)
+     - equal
+   * - staircase, short
+     - ff_hot
+     - settings before
+     - 804
+     - 29 509
+     - 96 719
+     -
+     -
+   * -
+     -
+     - xtrtol=3
+     - 650
+     - 20 611
+     - 68 589
+     - 0.146 mV (0.028 LSB)
+     - equal
+   * -
+     -
+     - xtrtol=5
+     - 539
+     - 18 712
+     - 63 460
+     - 0.256 mV (0.050 LSB)
+     - equal
+   * -
+     -
+     - xtrtol=5, KLU
+     - 496
+     - 18 712
+     - 63 460
+     - 0.256 mV (0.050 LSB)
+     - equal
+   * -
+     -
+     - xtrtol=7
+     - 452
+     - 16 111
+     - 54 133
+     - 1.078 mV (0.209 LSB)
+     - equal
+
+The convert deck keeps trtol at 1 and takes KLU, which factors its matrix in about a third
+of the time and leaves the iterations as they were (factor and solve took 87 instead of
+238 s of the whole run). A looser trtol moves the clock and SAMPLE edges by 4 to 12 ps,
+and the sine's slope, up to 66 mV/ns at ss_cold, turns that into held samples: xtrtol=3
+passed on the short deck and failed on the whole one. The convert deck as committed read
+the same 16 codes at ss_cold as the runs above and a function figure of 0.5508 LSB, as in
+the sign-off run (``signoff sim``, 1628 CPU-s on a quieter machine).
+
+The staircase holds each input level still while SAMPLE falls. It takes xtrtol=5 and KLU
+(``benches/channel_settings.sp``), and KLU left every residue of the xtrtol=5 runs as it
+was. At xtrtol=7 and ff_hot the comparator's kickback, which starts within 20 ps of CLKC
+crossing mid-rail, put a residue read at mid-rail 1.08 mV off. Read as CLKC crosses a
+tenth of the supply, before the kickback, the same two runs differ by at most 0.089 LSB.
+
+One whole-channel run at the settings before (convert, ss_cold, 958 ns) took 70 917 time
+points, 51 794 of them accepted and 18 767 rejected, and 253 848 iterations in 2087 CPU-s.
+Of the 2419 s of analysis that ngspice's own timers counted on the shared machine, loading
+the matrix, which is mostly device evaluation, took 2104 s, factoring it 186 s and solving
+it 52 s.
+
+Fallback deck
+^^^^^^^^^^^^^
+
+The fallback bench runs two decks: a bisection of the balanced and the edge inputs on the
+comparator and four multiplexers (no XSPICE device, step at most 5 ps), then the
+co-simulated deck. Its residues are the comparator's differential input as CLKC crosses
+mid-rail. No setting that was tried both passed and saved more than 2%, so both decks
+keep their settings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - corner
+     - setting
+     - CPU-s
+     - iterations
+     - result
+   * - bisection
+     - ss_cold
+     - settings before
+     - 168
+     -
+     - balanced at 97.534 uV, edge at 168.186 uV
+   * -
+     -
+     - step at most 20 ps
+     - 100
+     -
+     - balance unchanged, edge 4.6 uV lower
+   * -
+     -
+     - step at most 50 ps
+     - 81
+     -
+     - balance 3.4 uV lower, edge 0.2 uV lower, every decision of the co-simulated
+       deck unchanged
+   * - bisection
+     - ff_hot
+     - settings before
+     - 140
+     -
+     - balanced at 33.569 uV, edge at 2213.18 uV
+   * -
+     -
+     - step at most 10 ps
+     - 135
+     -
+     - edge 47 uV lower
+   * -
+     -
+     - step at most 20 ps
+     - 105
+     -
+     - edge 187 uV lower: fails
+   * -
+     -
+     - step at most 50 ps
+     - 84
+     -
+     - edge 254 uV lower, two edge evaluations fired both outputs instead of one: fails
+   * - co-simulated
+     - ss_cold
+     - settings before
+     - 185
+     - 36 271
+     -
+   * -
+     -
+     - xtrtol=3
+     - 113
+     - 25 184
+     - residues within 0.012 mV, but one balanced residue was stored as 0 instead of 1:
+       fails
+   * -
+     -
+     - xtrtol=7
+     - 92
+     - 19 317
+     - residues within 0.034 mV, two balanced residues stored the other way: fails
+   * -
+     -
+     - step at most 250 ps
+     - 184
+     - 35 478
+     - residues within 0.002 mV, every decision unchanged, 2% fewer iterations: not
+       worth taking
+
+Settle
+^^^^^^
+
+The settle deck holds the timing probe's bridges, so its trtol was 1. Each figure may move
+by a quarter of its row's margin at the row's worst corner: 0.0075 LSB for ``settle``
+(0.470 at ss_cold, -40 C), 0.030 LSB for ``dac_settle`` (0.006 at ss_cold, 85 C) and
+0.028 V for ``oxide`` (1.538 V at ff_hot, 85 C).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - setting
+     - CPU-s
+     - iterations
+     - settle (LSB)
+     - dac_settle (LSB)
+     - oxide (V)
+   * - ss_cold, -40 C
+     - settings before: trtol 1, step at most 10 ps
+     - 172
+     - 42 013
+     - 0.47021
+     - 0.0028919
+     - 1.35454
+   * -
+     - xtrtol=7
+     - 107
+     - 32 159
+     - 0.46959
+     - 0.0029156
+     - 1.35463
+   * -
+     - step at most 50 ps
+     - 103
+     - 28 523
+     - 0.45689
+     - 0.0026074
+     - 1.35463
+   * -
+     - xtrtol=7, step at most 20 ps
+     - 94
+     -
+     - 0.49176
+     - 0.0016830
+     - 1.34789
+   * -
+     - xtrtol=7, step at most 25 ps
+     - 100
+     -
+     - 0.48820
+     - 0.0015882
+     - 1.34874
+   * -
+     - xtrtol=7, step at most 50 ps
+     - 57
+     -
+     - 0.47576
+     - 0.0014696
+     - 1.34873
+   * - ff_hot, 85 C
+     - settings before
+     - 133
+     - 42 926
+     - 0.0034909
+     - 0.00036848
+     - 1.53778
+   * -
+     - xtrtol=7
+     - 142
+     - 32 766
+     - 0.0029091
+     - 0.00036848
+     - 1.53193
+   * -
+     - xtrtol=7, step at most 20 ps
+     - 82
+     -
+     - 0.0025212
+     - 0.00036848
+     - 1.53166
+   * -
+     - xtrtol=7, step at most 50 ps
+     - 55
+     -
+     - 0.0029091
+     - 0.00036848
+     - 1.53155
+
+Settle takes xtrtol=7 and keeps its 10 ps step limit. The step limits moved the settle
+figure by up to 0.022 LSB in no order with the limit, so the one that passed at ss_cold
+was not taken. The runs before and with xtrtol=7 were repeated one after the other on a
+quieter machine for their CPU times. Even so, an iteration cost 2.5 to 4.0 ms from run to
+run, so the xtrtol=7 run at ff_hot took longer with 24% fewer iterations. The committed
+deck read the same figures (``signoff sim``, ss_cold at -40 C and ff_hot at 85 C).
+
+Model block simulations
+^^^^^^^^^^^^^^^^^^^^^^^
+
+The model's figures do not make a fine bar for a setting. The code-density test counts
+about 77 samples in a code near mid-scale, so one sample more or fewer moves DNL by about
+0.013 LSB, and with the noise draws a change of 0.14% in the sampler's time constant alone
+moved INL by 0.014 LSB (ss_cold, mismatch sample 3). Each parameter therefore gets a bar
+from its first-order effect on the codes, 0.01 LSB, and the figures are shown beside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - bar
+     - largest move seen
+   * - C7 and C3 settling residuals
+     - residual times step at most 0.01 LSB
+     - 0.0007 LSB (C3, ss_cold, sample 3)
+   * - sampler time constant
+     - tracking error of the full-scale step at most 0.01 LSB
+     - 0.0015 LSB (ss_cold, sample 3), 0.15% of the time constant
+   * - sampler gain
+     - at most 4e-5 (0.01 LSB at full scale)
+     - 3.4e-5 (ss_cold)
+   * - top-plate capacitance (the sampler load)
+     - at most 4e-5 of it
+     - 1.6e-5 (ss_cold)
+   * - comparator offset
+     - at most 0.04 mV (0.01 LSB at ss_cold)
+     - 0.0195 mV (tt, sample 3): two steps of the bisection
+   * - comparator hysteresis
+     - the same level
+     - the same level at every run
+   * - bit weights
+     - as the top-plate capacitance
+     - 1.7e-6 of a weight (ss_cold), from the operating point's start
+   * - sampled noise
+     - none set, it follows the sampler load
+     - 4e-5 of it (ss_cold)
+   * - noise density, integration window
+     - decks unchanged
+     - unchanged
+
+The comparisons ran the decks of commit b5f410a and the new decks through the model's block
+extraction at tt and ss_cold, without mismatch and with mismatch sample 3:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - DNL (LSB)
+     - INL (LSB)
+     - SNDR (dB)
+     - SFDR (dB)
+   * - tt
+     - 0.1588 to 0.1567
+     - 0.1943 to 0.1943
+     - 55.284 to 55.259
+     - 74.59 to 74.64
+   * - ss_cold
+     - 0.2009 to 0.2008
+     - 0.2716 to 0.2774
+     - 55.103 to 55.102
+     - 75.62 to 75.31
+   * - tt, sample 3
+     - 0.2054 to 0.1956
+     - 0.2505 to 0.2505
+     - 55.235 to 55.220
+     - 70.30 to 70.13
+   * - ss_cold, sample 3
+     - 0.2663 to 0.2917
+     - 0.2921 to 0.3043
+     - 54.997 to 55.010
+     - 70.09 to 69.99
+
+Each deck's CPU time before and after, the two sets of decks run side by side at each
+corner without mismatch:
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - change
+     - tt (s)
+     - ss_cold (s)
+   * - C7 and C3 steps
+     - xtrtol=7, step at most 20 ps
+     - 18.1 to 9.3
+     - 16.1 to 8.7
+   * - sampler tracking
+     - step at most 50 ps
+     - 9.0 to 2.3
+     - 7.3 to 2.2
+   * - offset (``comp_offset.sp``)
+     - step at most 20 ps
+     - 6.8 to 3.0
+     - 5.4 to 2.5
+   * - sampler load
+     - step at most 50 ps, saves only the source current
+     - 1.2 to 0.3
+     - 1.2 to 0.3
+   * - bit weights
+     - gmin stepping first, saves only the top plates
+     - 2.7 to 1.6
+     - 2.3 to 1.4
+   * - hysteresis, noise density, integration window, sampled noise
+     - none (the window deck saves only what it reads)
+     - 8.2 to 6.6
+     - 6.8 to 5.8
+   * - all block simulations
+     -
+     - 46.0 to 23.1
+     - 39.1 to 20.9
+   * - the model itself
+     - none
+     - 2.0 to 1.6
+     - 1.9 to 1.6
+
+The unchanged decks' times show how much the machine's load moved the figures.
+
+A whole model run (``signoff sim ... model --samples 0``) took 67.5 CPU-s at tt before,
+and 31.7 s at tt and 30.4 s at ss_cold after, each on a busier machine than the pairs
+above. The hysteresis deck kept its 10 ps limit, because at 50 ps it read the next level
+down at tt. The offset deck is also the ``comparator_offset`` row's. Over five mismatch
+samples at tt and at ss_cold its offset moved by at most two steps of its bisection
+(19.5 uV).
+
+The model converts the staircase's 16 levels to the same codes with either set of
+parameters at tt and ss_cold, so the ``agreement`` row reads as before. The committed
+staircase bench at ss_cold, with xtrtol=5 and before KLU was added, read the sign-off
+run's codes, 0.8 LSB for ``staircase`` and 1 LSB for ``agreement`` (``signoff sim``,
+1005 CPU-s with the model).
+
 Design notes
 ------------
 

@@ -321,3 +321,36 @@ Capture latch left half set by a late decision
    only circuit change between the two sign-off runs, raised the power at tt from 0.236
    to 0.248 mW; most of it is likely the short-circuit current of the slow edge into the
    second inverter, which was not measured on its own.
+
+Verification
+------------
+
+These entries come from runs of the channel, fallback and settle decks of commit b5f410a,
+schematic blocks with the extracted cdac, changed only in their simulator settings.
+
+Simulator setting passed on three conversions and failed on sixteen
+   With xtrtol=3 the convert deck's reset and three conversions moved no residue by more
+   than 0.33 mV at ss_cold, but the whole deck moved the tenth conversion's held sample
+   by 0.58 mV and its code from 336 to 335. A looser trtol moves the clock and SAMPLE
+   edges by 4 to 12 ps, and the sine's slope of up to 66 mV/ns turns that into the held
+   sample. The convert deck keeps trtol at 1 and takes only KLU, and a setting for a deck
+   with a moving input is judged on the whole deck.
+
+Residue read inside the comparator's kickback
+   At ff_hot the staircase with xtrtol=7 moved a residue by 1.08 mV (0.21 LSB), read as
+   CLKC crosses mid-rail. The comparator starts to kick the top plates within 20 ps of
+   that crossing, and the coarser time points of the trial run interpolated across the
+   start of the kick. Read at a tenth of the supply, the same runs differ by 0.089 LSB.
+   The staircase takes xtrtol=5 (0.050 LSB at mid-rail, ff_hot).
+
+Step limits that moved the settle figure without order
+   On the settle deck at ss_cold, -40 C, step limits of 20, 25 and 50 ps moved the
+   sampling error by +0.022, +0.018 and +0.006 LSB with xtrtol=7, and 50 ps alone by
+   -0.013 LSB, against a bar of 0.0075 LSB (32 uV on a difference of two held values
+   about 2 mV apart). Settle keeps its 10 ps limit and takes xtrtol=7 alone
+   (-0.0006 LSB).
+
+Bisection edge moved by the step limit at ff_hot
+   A 50 ps step limit halved the fallback bench's bisection at ss_cold and moved its
+   inputs by at most 3.4 uV there, but at ff_hot it moved the edge input by 254 uV and two
+   edge evaluations fired both outputs instead of one. The bisection keeps its 5 ps limit.
