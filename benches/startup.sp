@@ -18,7 +18,7 @@ Rsn srcn vinn 100
 Vrst rst_n 0 pwl(0 0 {trelease-0.1n} 0 {trelease} {vddd} {tcut} {vddd} {tcut+0.1n} 0
 + {trestart-0.1n} 0 {trestart} {vddd})
 
-.option reltol=1e-3
+.include $ROOT/benches/channel_settings.sp
 
 .control
 save v(half) v(halfd) v(vdda) v(vrefp) v(vrefn) v(xdut.vcm) v(xdut.sample) v(dvalid)
