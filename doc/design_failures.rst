@@ -367,7 +367,8 @@ Crossed corners
 C7 step slowed by its neighbour's gate at slow devices with fast passives
    With slow devices, fast passives, 1.08 V and -40 C, the C7 step read 0.149 LSB at the
    next evaluation (settle bench, crossed corner of ``make crossed``), over the 0.125 LSB
-   of dac_settle, against 0.003 to 0.006 LSB at ss_cold. Traced in the bench's waveforms:
+   of dac_settle, against 0.003 to 0.006 LSB at ss_cold, and 0.142 LSB once the settle
+   deck took xtrtol=7 (``make crossed`` on commit d81f214). Traced in the bench's waveforms:
    when C7 moves, its boosted gate CMG7 falls by about 1.5 V and pulls the still-boosted
    CMG6 down by 0.21 V through the 18.2 fF between their Metal3 lines in the drawn array.
    Fast passives give the drivers' boost capacitors less charge, so CMG6 starts at 1.50 V
@@ -413,3 +414,15 @@ Bisection edge moved by the step limit at ff_hot
    A 50 ps step limit halved the fallback bench's bisection at ss_cold and moved its
    inputs by at most 3.4 uV there, but at ff_hot it moved the edge input by 254 uV and two
    edge evaluations fired both outputs instead of one. The bisection keeps its 5 ps limit.
+
+Fallback bench on the supply law's clock-to-output
+   The fallback deck still ramps its logic outputs over twice 0.25 ns scaled with the
+   eighth power of 1.2 V over the logic supply (0.25 ns at tt), while every channel deck
+   takes the routed logic's 0.62, 0.39 and 0.26 ns. With the routed figures at tt the
+   four band inputs fired both RZ outputs instead of leaving them low through CLKC, so
+   ``overlap_fallback_seen`` read 0 of 4 while ``overlap_fallback`` stayed at 0
+   mismatches (``signoff sim`` on commit d81f214 with the deck changed). The band is found
+   on the comparator with four unarmed capture latches, and the later ARM and SEL edges
+   of the routed timing load OP and ON differently during the evaluation, so the balanced
+   input moves. The bench keeps the supply law until its bisection runs with the capture
+   latches armed at the routed timing.
