@@ -36,7 +36,7 @@ signoff: logic-lib layout model-lib model-logic-lib
 # Convert the sine at the typical corner and plot it
 typical: logic-lib layout
 	signoff sim $(SIGNOFF_CONFIG) convert --corner tt
-	$(PYTHON) benches/plot_typical.py build/signoff/wessar.sim.convert/spec/convert/tt/run.log doc/typical.png
+	$(PYTHON) benches/plot_typical.py build/signoff/wessar.sim.convert/spec/convert/tt/command.log doc/typical.png
 
 # Draw the cdac and take its picture
 layout: $(CDAC_GDS) doc/cdac_layout.png
@@ -173,4 +173,4 @@ test-measure: model-lib
 	$(PYTHON) -m pytest -q tests/test_measure.py tests/test_staircase.py tests/test_cdac_dnl.py tests/test_overlap_post.py \
 	    tests/test_overlap_thresholds.py tests/test_overlap_fallback.py tests/test_flow.py tests/test_model.py \
 	    tests/test_block_params.py tests/test_logic.py tests/test_datasheet.py tests/test_cpu_time.py \
-	    tests/test_startup.py tests/test_residues.py
+	    tests/test_startup.py tests/test_residues.py tests/test_convert.py

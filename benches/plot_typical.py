@@ -11,7 +11,7 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
-from convert_post import CONVERSIONS, FIN_HZ, FS_HZ  # noqa: E402
+from convert import CONVERSIONS, FIN_HZ, FS_HZ  # noqa: E402
 
 
 def main(log, picture):
@@ -46,7 +46,7 @@ def main(log, picture):
 
 if __name__ == "__main__":
     if len(sys.argv) != 3:
-        print("usage: plot_typical.py RUN_LOG PICTURE", file=sys.stderr)
+        print("usage: plot_typical.py LOG PICTURE", file=sys.stderr)
         sys.exit(2)
     try:
         sys.exit(main(sys.argv[1], sys.argv[2]))

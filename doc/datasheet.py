@@ -229,7 +229,7 @@ def timing_table(spec):
              "   * - corner", "     - t_q (ns)", "     - t_d (ns)", "     - CLKC high (ns)",
              "     - SAMPLE fall to first CLKC (ns)", "     - resolve, 2 mV (ns)", "     - decision after CLK (ns)"]
     for corner, temp in CORNERS:
-        log = spec / "convert" / corner / "run.log"
+        log = spec / "convert" / corner / "command.log"
         t_q, t_d = printed(log, "t_q_ns"), printed(log, "t_d_ns")
         high, first = printed(log, "clkc_high_ns"), printed(log, "t_first_eval_ns")
         resolve = printed(spec / "comp_delay" / f"{corner}_temp_{temp}" / "run.log", "t_resolve_ns")

@@ -109,6 +109,7 @@ packages.
 | `make flow` | runs the logic through the kit's stock OpenROAD flow and prints violations, slack and the clock-to-output of each output |
 | `make datasheet` | writes the datasheet's tables and plots and the results above from the last sign-off run in `build/signoff` |
 | `make test` | builds the logic from source, runs the logic and measurement tests, then `signoff run` on each configuration in `signoff/` and prints the open items |
+| `make cost` | runs `make test` while it records the CPU time of every simulation, prints the wall time and writes the table `doc/verification_cost.rst` |
 
 `signoff` is the project's sign-off tool. Its last line gives the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the
