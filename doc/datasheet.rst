@@ -244,10 +244,8 @@ Crossed corners
 The rows hold at the three corners of the specification. Each block's shortest bench was
 also run once at the crossings that the supply and temperature ranges allow, with slow
 devices against fast passives and the reverse, each at its own temperature (``make
-crossed``, schematic blocks with the extracted cdac). These runs were made while the
-logic's clock-to-output still followed a supply law in the output bridges, 0.25 ns at
-1.2 V scaled with the eighth power of 1.2 V over the logic supply, before the routed
-logic's figures replaced it.
+crossed`` on commit d81f214, schematic blocks with the extracted cdac, the routed logic's
+clock-to-output in the channel).
 
 .. list-table::
    :header-rows: 1
@@ -260,31 +258,31 @@ logic's figures replaced it.
      - comparator_hysteresis (mV)
      - overlap_settle (LSB)
    * - ss, 1.32 V, -40 C, passives wcs
-     - 0.004
-     - 0.00002
-     - 1.615
-     - 0.639
+     - 0.005
+     - 0.0001
+     - 1.614
+     - 0.638
      - 0.003
      - 0.017
    * - ff, 1.08 V, 85 C, passives bcs
-     - 0.003
-     - 0.0003
+     - 0.002
+     - 0.0001
      - 1.259
-     - 0.786
+     - 0.788
      - 0.003
      - 0.025
    * - ss, 1.08 V, -40 C, passives bcs
      - 0.174
-     - 0.120
-     - 1.342
-     - 1.096
+     - 0.142 (missed)
+     - 1.339
+     - 1.095
      - 0.1
      - 0.025
    * - ff, 1.32 V, 85 C, passives wcs
-     - 0.002
-     - 0.0003
+     - 0.0004
+     - 0.0002
      - 1.593
-     - 0.604
+     - 0.606
      - 0.003
      - 0.024
    * - limit
@@ -295,11 +293,13 @@ logic's figures replaced it.
      - 0.2
      - 0.125
 
-Every row holds at every crossing. Two come close: the gate oxide at the slow corner with
-the high supply (1.615 V of 1.65 V), and the C7 step with slow devices and fast passives
-(0.120 LSB of 0.125 LSB). With the reference driver used before the overlap path was
-shortened, the same crossing read 0.001 LSB, so the faster driver spent that margin. Its
-cause within the driver has not been traced.
+One row is missed at one crossing. With slow devices and fast passives the C7 step
+leaves 0.142 LSB at the next evaluation, over the 0.125 LSB of dac_settle, because the
+falling C7 gate pulls the boosted C6 gate down by 0.21 V through the 18.2 fF between their
+Metal3 lines, and the fast passives have left that gate at 1.50 V instead of 1.58 V. Moving
+the lines apart mended this crossing but took the settle row at ss_cold, -40 C, past its
+limit (see the design failures), so the miss stays listed as pending. The gate oxide at the
+slow corner with the high supply comes close (1.614 V of 1.65 V).
 
 Verification cost
 -----------------
@@ -398,11 +398,14 @@ Settings by deck
      - settings
      - CPU-s before and after, at the corner measured
    * - convert
-     - reltol 1e-3, KLU
-     - 2087 to 1841 (ss_cold, whole deck; iterations unchanged)
+     - reltol 1e-3, KLU, in two decks at once
+     - 2087 to 1841 (ss_cold, whole deck; iterations unchanged), then 15% more for the split
    * - staircase (``benches/channel_settings.sp``)
      - reltol 1e-3, xtrtol=5, KLU
      - 2124 to 1002 (ss_cold, whole deck; 253 731 to 148 205 iterations)
+   * - startup (``benches/channel_settings.sp``)
+     - reltol 1e-3, xtrtol=5, KLU
+     - 713 to 448 (ss_cold, ngspice's analysis time; 67 077 to 39 607 iterations)
    * - level decks of the threshold search
      - reltol 1e-3, not compared at their 0.05 mV bar
      - unchanged
@@ -651,6 +654,54 @@ LSB is 4.22 mV at ss_cold and 5.16 mV at ff_hot.
      - 54 133
      - 1.078 mV (0.209 LSB)
      - equal
+   * - convert, short, 80 ns reset
+     - ss_cold
+     - settings before: reltol 1e-3, KLU, gear
+     - 637
+     - 18 679
+     - 66 828
+     -
+     -
+   * -
+     -
+     - trapezoidal integration
+     - 523
+     - 13 163
+     - 48 759
+     - 0.498 mV (0.118 LSB)
+     - one differs (445, 444)
+   * - startup, whole
+     - ss_cold
+     - settings before: reltol 1e-3
+     - 713
+     - 18 788
+     - 67 077
+     -
+     -
+   * -
+     -
+     - xtrtol=5, KLU
+     - 448
+     - 10 360
+     - 39 607
+     - 0.108 mV (0.026 LSB), see below
+     - equal
+   * - startup, whole
+     - ff_hot
+     - settings before: reltol 1e-3
+     - 753
+     - 21 059
+     - 72 684
+     -
+     -
+   * -
+     -
+     - xtrtol=5, KLU
+     - 498
+     - 12 305
+     - 45 466
+     - 0.317 mV (0.061 LSB)
+     - equal
 
 The convert deck keeps trtol at 1 and takes KLU, which factors its matrix in about a third
 of the time and leaves the iterations as they were (factor and solve took 87 instead of
@@ -665,6 +716,33 @@ The staircase holds each input level still while SAMPLE falls. It takes xtrtol=5
 was. At xtrtol=7 and ff_hot the comparator's kickback, which starts within 20 ps of CLKC
 crossing mid-rail, put a residue read at mid-rail 1.08 mV off. Read as CLKC crosses a
 tenth of the supply, before the kickback, the same two runs differ by at most 0.089 LSB.
+
+The startup deck holds its input still, as the staircase does, and takes the same file of
+settings. The rows above for the convert deck with the 80 ns reset, trapezoidal
+integration and the startup deck are ngspice's own analysis times on a deck that
+``signoff sim`` wrote for commit d81f214, on a machine running eleven simulations on eight
+cores, so their iterations are the measure of cost. In the startup deck one evaluation moved
+by 1.8 LSB at ss_cold: it comes 1.35 ns after RST_N falls in the third conversion, which
+the reset cuts and whose decisions reach no code. Every other residue moved by at most
+0.026 LSB at ss_cold and 0.061 LSB at ff_hot, the three codes stayed, and the start-up time
+moved from 22.832 to 22.828 ns at ss_cold and from 15.211 to 15.285 ns at ff_hot.
+Trapezoidal integration moved a residue of the convert deck by 0.118 LSB and turned one
+code, so every deck keeps gear integration.
+
+The convert bench runs its sixteen samples in two decks at once, so that no ngspice run
+takes more than 20 minutes. The first deck converts samples 1 to 8 after the reset. The
+second starts from its own reset with the sine's phase advanced by seven sample periods
+(22.5 degrees), converts sample 8 to give sample 9 the conversion before it, and keeps
+samples 9 to 16. Power is averaged over conversions 3 to 16 as before, each deck's share
+weighted by the time it spans. Against one deck of all sixteen samples at ss_cold
+(``signoff sim`` on commit d81f214 with the 80 ns reset), the first deck's residues are
+identical, and those of samples 9 to 16 moved by at most 0.079 LSB in sample 9 and 0.013
+LSB after it. One code differs: sample 12 read 66 instead of 67. Its last decision starts
+from a residue of +0.43 LSB, which the comparator's kickback carries through zero during
+the evaluation, and that residue moved by 0.008 LSB, the size of the change that a reltol
+of 0.999e-3 makes. The function figure read 0.5405 LSB split and 0.6030 LSB whole. The two
+decks took 240 038 iterations against 208 538, so the split costs about 15% more CPU time
+and halves the wall time (1994 CPU-s in 1075 s, on a machine running five simulations).
 
 One whole-channel run at the settings before (convert, ss_cold, 958 ns) took 70 917 time
 points, 51 794 of them accepted and 18 767 rejected, and 253 848 iterations in 2087 CPU-s.
