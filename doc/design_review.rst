@@ -26,7 +26,7 @@ First review
      - high
      - The converted sine is scored after a three-parameter fit at the known
        frequency (amplitude, phase, offset).
-     - ``benches/convert_post.py``; ``tests/test_measure.py`` feeds an ideal sine
+     - ``benches/convert.py``; ``tests/test_measure.py`` feeds an ideal sine
        delayed by 0.5 ns, which reads below 0.1 LSB.
    * - DR-2
      - At ss_cold a decision that resolves after CLKC falls leaves C3 on VCM while
@@ -178,8 +178,9 @@ as waveforms, and the revised plan was worked through again by hand.
        0.54 V at ss_cold, and the first conversion read 1.8 to 2.5 LSB off.
      - high
      - Every channel bench starts with every node at zero as the supply ramp leaves
-       it, and holds RST_N for the start-up time of 300 ns, in which VCM settles
-       from a supply step to within 2 mV of the references' midpoint.
+       it, and holds RST_N for the start-up time, in which VCM settles from a supply
+       step to within 2 mV of the references' midpoint (300 ns then, 80 ns since the
+       precharge of R4-9).
      - Own rows ``start_up`` (``startup.t_start_ns``) and ``reset_cut``
        (``startup.reset_errors``: a reset in the third conversion raises no DVALID
        for it, and the next whole conversion reads within 1 LSB).
@@ -275,3 +276,105 @@ as waveforms, and the revised plan was worked through again by hand.
      - low
      - The cdac's own row bounds the DNL computed from the extracted weights.
      - ``cdac_dnl`` in ``signoff/cdac.toml`` (at most 0.2 LSB at every corner).
+
+Review of the second landing
+----------------------------
+
+The second landing was read for the cost of its verification, with a whole-channel deck at
+ss_cold over the reset and two conversions run at four simulator settings, and the plan of
+the second phase was worked through once more.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R4-1
+     - CI of f182613 took 6267 s on 8 cores, and the sign-off spent about 470
+       CPU-minutes, about 4 hours on a 2-core machine against CI's 120 minutes.
+     - high
+     - A budget of 240 CPU-minutes for ``make test`` (aiming at 200), 30 minutes on 8
+       cores and 20 minutes for any one ngspice run. ``make cost`` records the CPU time
+       of every simulation while the tests run. The sine and the threshold bench's
+       levels are converted in two decks at once, each led by the conversion before its
+       share.
+     - ``make cost`` and the datasheet's verification cost section, which names the run
+       it comes from.
+   * - R4-2
+     - Every channel log reads "Reducing trtol to 1 for xspice 'A' devices": the
+       co-simulated logic sets the analog truncation tolerance of the whole circuit,
+       and the 300 ns reset cost as many time points a nanosecond as the conversions.
+     - medium
+     - Settings chosen deck by deck by comparison (R4-10): xtrtol=5 and KLU on the
+       staircase and startup decks, KLU alone on the convert deck, xtrtol=7 on settle,
+       and the reset cut to 80 ns (R4-9). Trapezoidal integration and looser trtol on
+       the convert deck were tried and refused.
+     - The datasheet's simulator settings section, with each comparison.
+   * - R4-3
+     - ``make overlap`` at ff_hot: four pairs read one code. The search's first
+       conversion and its repeat differed by 0.39 to 0.58 mV at ff_hot.
+     - medium
+     - Traced: after a reset the top plates start about 0.6 V from the input, so the
+       boosted switches' gate drive and turn-off charge differ by side in the first
+       conversion only (0.10 LSB). The search leads every deck with the conversion
+       before it in the channel, converts in ascending order, and runs its decision
+       decks at the channel's trtol of 1, because at ff_hot the capture latch takes
+       the earlier of two rising RZ outputs.
+     - ``overlap_thresholds`` at ss_cold in CI, and ``make overlap`` at ff_hot
+       (design failures, "First conversion after reset held 0.5 mV off at ff_hot").
+   * - R4-4
+     - The crossed-corner table predated the routed logic's clock-to-output, and read
+       dac_settle at 0.120 of 0.125 LSB with slow devices and fast passives.
+     - medium
+     - Re-run on commit d81f214: 0.142 LSB, missed. Traced to 18.2 fF between the C7
+       and C6 gate lines on Metal3. Wider spacing mended the crossing but broke the
+       settle row at ss_cold, -40 C, so the miss is listed as pending.
+     - ``make crossed``; ``crossed_dac_settle`` in ``signoff/pending``.
+   * - R4-5
+     - The deck helpers lived in the staircase bench, which imported the model bench,
+       so the model, the block parameters and the threshold search hung on each other.
+     - low
+     - ``benches/deck_run.py`` and ``benches/channel_levels.py`` hold the helpers, and
+       every command bench imports them.
+     - The command benches' tests (``make test-measure``).
+   * - R4-6
+     - With the reset cut, xtrtol and a 25-minute search, the estimate still came to
+       about 266 CPU-minutes.
+     - medium
+     - The model's block simulations cut to about half their time (step limits,
+       xtrtol=7 and gmin stepping, each checked against the parameters it reads),
+       settle at xtrtol=7 with fewer saved nodes, and the benches ordered so the longest
+       start first.
+     - ``make cost``, whose total stands in the datasheet.
+   * - R4-7
+     - A one-row ABBA input pair with shared diffusions would give dp two drain strips
+       and dn one, about 15% more capacitance and an offset near 4 mV.
+     - high
+     - The comparator's layout must be mirror-symmetric with a two-row cross quad.
+     - The comparator's layout and its own row comparator_systematic, not built yet.
+   * - R4-8
+     - If each interleaved channel sampled the line itself, its sampler at 99 MHz would
+       limit SNDR near 40 dB by the first-order law.
+     - medium
+     - Where sampling happens is decided before the interleaving work, and the
+       sampler's distortion is measured from a spectrum.
+     - The samplers' layout and own row sampler_thd, not built yet.
+   * - R4-9
+     - The startup bench read VCM only before release, where a large precharge switch
+       would hide 2.4 mV of release error that takes about 69 ns to recover.
+     - high
+     - Small precharge switches released slowly with matched legs, and the bench reads
+       VCM from the release until the first SAMPLE.
+     - Own rows ``start_up`` (at most 80 ns) and ``reset_cut``.
+   * - R4-10
+     - A setting accepted at 0.15 LSB could move a threshold by 0.47 mV and flip about
+       two staircase codes.
+     - high
+     - A setting is kept only where every residue before a decision moves by at most
+       0.1 LSB on a channel deck and 0.05 mV on the threshold and fallback decks, with
+       every code unchanged.
+     - ``benches/residues.py`` and its tests; the comparisons in the datasheet.
