@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
 """DC levels either side of the overlapped decision thresholds."""
 
-import os
 import re
+import resource
+import statistics
 import subprocess
 import sys
 from pathlib import Path
+from time import monotonic
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
@@ -13,9 +15,12 @@ sys.path.insert(0, str(HERE))
 import channel_levels  # noqa: E402
 import deck_run  # noqa: E402
 
-# Thresholds in LSB whose residue reaches zero at D4, D3, D2 and D1
-THRESHOLDS = [("D4", 16), ("D4", -16), ("D3", 8), ("D3", -8),
-              ("D2", 4), ("D2", -4), ("D1", 2), ("D1", -2)]
+# Thresholds in LSB whose residue reaches zero at D4, D3, D2 and D1, in the
+# order the channel converts their pairs. Ascending levels keep the jump from
+# one pair to the next at 31 mV or less, so each level follows a conversion
+# near its own.
+THRESHOLDS = [("D4", -16), ("D3", -8), ("D2", -4), ("D1", -2),
+              ("D1", 2), ("D2", 4), ("D3", 8), ("D4", 16)]
 DECISION = {"D4": 4, "D3": 3, "D2": 2, "D1": 1}
 OFFSET_V = 0.2e-3
 
@@ -29,16 +34,41 @@ EDGE = 50e-12
 EVALUATION = {8: 2, 7: 4, 6: 6, 5: 8, 4: 10, 3: 11, 2: 12, 1: 13, 0: 14}
 GAIN_STEP_V = 4e-3
 
+# Residue read before the comparator's kick, which moves the top plates by
+# up to 0.9 mV within 0.1 ns of CLKC and makes a value read on the edge
+# depend on the time step
+BEFORE_EDGE = 50e-12
+
 # Clock source to the logic's input buffer through the kit clock buffers,
 # measured in a deck of those cells at ss_cold, tt and ff_hot
 CLOCK_PATH = [(1.08, 0.254e-9), (1.2, 0.163e-9), (1.32, 0.120e-9)]
 
-# Decision search around the residue estimate
-FIRST_PROBES_V = (-0.45e-3, -0.15e-3, 0.15e-3, 0.45e-3)
-EXTEND_V = (0.4e-3, 1.2e-3)
+# Time-step control of the decision probes
+# The channel deck runs at trtol=1, which ngspice sets for the whole circuit
+# because of the XSPICE devices, and the search deck has none, so it ran at
+# 7. Against trtol=1 on the same deck at ff_hot, trtol=7 moved every residue
+# before a decision by 0.10 to 0.11 mV (0.03 mV at ss_cold) and the D3-
+# threshold by 0.3 to 0.5 mV, trtol=2 still moved it by 0.1 to 0.3 mV, and
+# a 5 ps breakpoint comb over each decision cost as much as trtol=1. At
+# trtol=1 the residues before every decision were within 0.03 mV of the
+# channel deck's, and a largest step of 250 ps left the decisions unchanged
+# but saved only 2% of the time points, so it is not used.
+ACCURATE = [".option trtol=1"]
+
+# Decision search
+# The capture latch decides nearer mid-scale than the level where the residue
+# before CLKC is zero, by 0.2, 0.3, 0.4 and 0.5 mV at D1, D2, D3 and D4 in the
+# search at ss_cold: the capacitor moved just before the decision is the
+# larger, and its kick on the floating top plates the larger, the higher the
+# bit. At ff_hot D3- decides about 1.4 mV nearer, where both RZ outputs rise
+# and the latch takes the earlier. The first probes straddle the slow-corner
+# shift, and later ones follow the shift found for the mirror threshold or for
+# the other thresholds of the same sign.
+SHIFT_STEP_V = 0.1e-3
+HALF_WIDTH_V = 0.05e-3
 RESOLUTION_V = 0.1e-3
-ROUNDS = 5
-WORKERS = int(os.environ.get("OVERLAP_WORKERS", "3"))
+ROUNDS = 8
+WORKERS = 2
 
 
 def code_above(step):
@@ -54,16 +84,6 @@ def moved_bits(step):
     decision = DECISION[name]
     code = code_above(step)
     return {j: (int(j >= decision), (code >> (j + 1)) & 1) for j in range(7, -1, -1)}
-
-
-def segments(vdd):
-    """(level, step) of the residue run: one conversion a threshold at its
-    ideal level, and one more at the first plus GAIN_STEP_V."""
-    lsb = 2 * vdd / 512
-    first = THRESHOLDS[0][1]
-    plan = [(step * lsb, step) for _, step in THRESHOLDS]
-    plan.append((first * lsb + GAIN_STEP_V, first))
-    return plan
 
 
 def logic_timing(path, vddd):
@@ -156,12 +176,13 @@ def schedule(plan, start, ramp):
     return waves
 
 
-def search_deck(vdd, vddd, header, netlist, kit_cells, plan, timing):
+def search_deck(vdd, vddd, header, netlist, kit_cells, plan, timing, accurate=False):
     """Front end at the corner as the channel has it, with the logic replaced
     by its outputs forced to the code above each segment's threshold. The
     capture latches move C3..C0 from the comparator as in the channel. Prints
-    the top-plate residue as CLKC rises for the decision at the threshold,
-    and the value the capture latch took for it."""
+    the top-plate residue just before CLKC rises for the decision at the
+    threshold, and the value the capture latch took for it. accurate runs the
+    deck at the channel deck's time-step control."""
     start, ramp = timing
     lines = ["wessar overlap thresholds: the decision at each overlapped threshold",
              f".include {header}", f".include {netlist}", f".include {kit_cells}", ""]
@@ -250,6 +271,10 @@ def search_deck(vdd, vddd, header, netlist, kit_cells, plan, timing):
         "",
         "* loosen reltol as the channel benches do",
         ".option reltol=1e-3",
+    ]
+    if accurate:
+        lines += ACCURATE
+    lines += [
         ".control",
         "save v(topp) v(topn) v(clkc) " + " ".join(f"v(le{j}) v(ld{j})" for j in range(4)),
         f"tran 50p {clock_zero(len(plan)):.5e} uic",
@@ -262,8 +287,9 @@ def search_deck(vdd, vddd, header, netlist, kit_cells, plan, timing):
         taken = clock_zero(k) + (clock + 2) * PERIOD - 0.1e-9
         lines += [
             f"meas tran tc{k} when v(clkc)=$&half rise=1 td={edge:.5e}",
-            f"meas tran rp{k} find v(topp) at=$&tc{k}",
-            f"meas tran rn{k} find v(topn) at=$&tc{k}",
+            f"let tb{k} = tc{k} - {BEFORE_EDGE:.3e}",
+            f"meas tran rp{k} find v(topp) at=$&tb{k}",
+            f"meas tran rn{k} find v(topn) at=$&tb{k}",
             f"let r{k} = rp{k} - rn{k}",
             f'echo "residue {k} $&r{k}"',
             f"meas tran taken{k} find v(le{latch}) at={taken:.5e}",
@@ -273,51 +299,6 @@ def search_deck(vdd, vddd, header, netlist, kit_cells, plan, timing):
         ]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
-
-
-def offset_deck(vdd, vddd, header, netlist, kit_cells):
-    """Comparator offset by bisection, loaded as in the channel."""
-    return "\n".join([
-        "wessar overlap thresholds: comparator offset",
-        f".include {header}", f".include {netlist}", f".include {kit_cells}",
-        f"Vdd vdd 0 {vdd}",
-        f"Vddd vddd 0 {vddd}",
-        f"Vcm cm 0 {vdd / 2}",
-        "Vinp inp_src cm 0",
-        "Einn inn_src cm inp_src cm -1",
-        "Rinp inp_src inp 100",
-        "Rinn inn_src inn 100",
-        f"Vclk clk_src 0 pulse(0 {vddd} 0.1n 50p 50p 5n 10n)",
-        "Xbclk clk clk_src vddd 0 sg13g2_buf_4",
-        "Xbcen cen vddd vddd 0 sg13g2_buf_1",
-        "Xcmp inp inn clk cen q qb op on clkc vdd 0 comparator",
-        "Xlq q_l q vddd 0 sg13g2_buf_4",
-        "Xwop op 0 cparasitic c=12f",
-        "Xwon on 0 cparasitic c=12f",
-        "Xwq q 0 cparasitic c=12f",
-        "Xwqb qb 0 cparasitic c=12f",
-        "Xwclkc clkc 0 cparasitic c=15f",
-        ".control",
-        "save v(op) v(on)",
-        "let lo = -5e-3",
-        "let hi = 5e-3",
-        "repeat 14",
-        "  let half_input = (lo + hi) / 4",
-        "  alter vinp = half_input",
-        "  tran 5p 2.4n",
-        "  let last = length(v(op)) - 1",
-        "  if v(op)[last] - v(on)[last] > 0",
-        "    let hi = (lo + hi) / 2",
-        "  else",
-        "    let lo = (lo + hi) / 2",
-        "  end",
-        "  destroy",
-        "end",
-        "let vos = (lo + hi) / 2",
-        'echo "offset $&vos"',
-        ".endc",
-        ".end",
-    ]) + "\n"
 
 
 def read_values(text, word, count):
@@ -354,43 +335,91 @@ def read_decisions(text, count, vdd):
     return [int(level > vdd / 2) for level in decided]
 
 
-def read_offset(text):
-    """The offset a bisection printed as 'offset VALUE'."""
-    values = [line.split() for line in (text or "").splitlines() if line.startswith("offset")]
-    if len(values) != 1 or len(values[0]) != 2:
-        raise ValueError("expected one 'offset VALUE' line")
-    try:
-        return float(values[0][1])
-    except ValueError:
-        raise ValueError(f"garbled offset line: {' '.join(values[0])!r}") from None
+def residue_plan(vdd):
+    """(level, step) of the residue run: the positive thresholds at their ideal
+    levels, then the last one again GAIN_STEP_V higher."""
+    lsb = 2 * vdd / 512
+    plan = [(step * lsb, step) for _, step in THRESHOLDS if step > 0]
+    plan.append((plan[-1][0] + GAIN_STEP_V, plan[-1][1]))
+    return plan
 
 
-def place(plan, residues, offset):
-    """Input level of each threshold, where the residue meets the offset.
-    The gain from input to residue comes from the last segment."""
+def place(plan, residues):
+    """Level at which each threshold's residue is zero, in THRESHOLDS order, and
+    the input-to-residue gain from the last two segments. The two sides of the
+    array mirror each other, so a negative threshold is its positive one
+    mirrored."""
     if len(residues) != len(plan):
         raise ValueError(f"{len(plan)} segments but {len(residues)} residues")
-    gain = (residues[-1] - residues[0]) / (plan[-1][0] - plan[0][0])
+    if plan[-1][1] != plan[-2][1]:
+        raise ValueError("the last two segments must share a threshold")
+    gain = (residues[-1] - residues[-2]) / (plan[-1][0] - plan[-2][0])
     if not 0.5 < gain < 1.5:
         raise ValueError(f"input-to-residue gain {gain:.3f} is implausible")
-    levels = [level - (residue - offset) / gain
-              for (level, _), residue in zip(plan[:-1], residues[:-1])]
-    return levels, gain
+    zeros = {step: level - residue / gain for (level, step), residue in zip(plan[:-1], residues[:-1])}
+    missing = [step for _, step in THRESHOLDS if abs(step) not in zeros]
+    if missing:
+        raise ValueError(f"no residue for the thresholds at {missing} LSB")
+    return [zeros[step] if step > 0 else -zeros[-step] for _, step in THRESHOLDS], gain
 
 
-def next_probes(estimate, below, above):
-    """Levels to try next for one threshold, given the highest level that
-    read the code below and the lowest that read the code above (None where
-    there is none yet). Empty once the two are RESOLUTION_V apart."""
+def toward_middle(step):
+    """Sign of a level change toward mid-scale at a threshold."""
+    return -1 if step > 0 else 1
+
+
+def first_shift(name):
+    """First guess of a threshold's distance toward mid-scale from its
+    residue-zero level."""
+    return SHIFT_STEP_V * (DECISION[name] + 1)
+
+
+def expected_shifts(zeros, brackets):
+    """Expected distance toward mid-scale from each residue-zero level to its
+    threshold: that of the mirror threshold once bracketed, else the first
+    guess corrected by the median error over the bracketed thresholds of the
+    same sign."""
+    found = [None if below is None or above is None else toward_middle(step) * ((below + above) / 2 - zero)
+             for (_, step), zero, (below, above) in zip(THRESHOLDS, zeros, brackets)]
+    index = {threshold: k for k, threshold in enumerate(THRESHOLDS)}
+    shifts = []
+    for name, step in THRESHOLDS:
+        mirror = found[index[(name, -step)]]
+        if mirror is not None:
+            shifts.append(mirror)
+            continue
+        errors = [shift - first_shift(other) for (other, side), shift in zip(THRESHOLDS, found)
+                  if shift is not None and side * step > 0]
+        shifts.append(first_shift(name) + (statistics.median(errors) if errors else 0.0))
+    return shifts
+
+
+def estimate(zero, step, shift):
+    """Expected threshold level from its residue-zero level and its shift."""
+    return zero + toward_middle(step) * shift
+
+
+def next_probes(guess, below, above, open_rounds):
+    """Levels to try next for one threshold, given the expected threshold, the
+    highest level that read the code below and the lowest that read the code
+    above (None where there is none yet), and the rounds the bracket has been
+    open on one side. Empty once the two are RESOLUTION_V apart."""
     if below is None and above is None:
-        return [estimate + offset for offset in FIRST_PROBES_V]
-    if below is None:
-        return [above - step for step in EXTEND_V]
+        return [guess - HALF_WIDTH_V, guess + HALF_WIDTH_V]
+
+    # Step past the known side, three times further each round, or to the guess
+    reach = RESOLUTION_V * 3 ** max(open_rounds - 1, 0)
     if above is None:
-        return [below + step for step in EXTEND_V]
+        return [max(guess, below + reach)]
+    if below is None:
+        return [min(guess, above - reach)]
+
+    # Split a closed bracket in two or three
     width = above - below
     if width < RESOLUTION_V + 1e-9:
         return []
+    if width < 2 * RESOLUTION_V + 1e-9:
+        return [below + width / 2]
     return [below + width / 3, below + 2 * width / 3]
 
 
@@ -451,24 +480,21 @@ def simulate_all(folder, decks):
     return outputs
 
 
-def run_plan(folder, name, plan, deck):
-    """Convert each (level, step) of plan in WORKERS decks, each after a
-    conversion to warm up. Returns the residues, the captured decisions and
-    the warm-up residue less that of its repeat, in plan order."""
-    shares = [list(range(len(plan)))[w::WORKERS] for w in range(WORKERS)]
-    shares = [share for share in shares if share]
-    decks = {f"{name}_{w}": deck([plan[share[0]]] + [plan[k] for k in share])
-             for w, share in enumerate(shares)}
+def run_decks(folder, name, shares, deck, accurate):
+    """Convert each share's (level, step) segments in a deck of its own, after
+    one leading segment that gives the first the history it has in the
+    channel. Returns the residues and captured decisions of every share,
+    leading segments dropped."""
+    decks = {f"{name}_{w}": deck([lead] + segments, accurate)
+             for w, (lead, segments) in enumerate(shares)}
     outputs = simulate_all(folder, decks)
-    residues, decisions, memory = [None] * len(plan), [None] * len(plan), []
-    for w, share in enumerate(shares):
+    results = []
+    for w, (_, segments) in enumerate(shares):
         text = outputs[f"{name}_{w}"]
-        values = read_values(text, "residue", len(share) + 1)
-        taken = read_decisions(text, len(share) + 1, deck.vdd)
-        memory.append(values[0] - values[1])
-        for k, value, decision in zip(share, values[1:], taken[1:]):
-            residues[k], decisions[k] = value, decision
-    return residues, decisions, memory
+        residues = read_values(text, "residue", len(segments) + 1)
+        decisions = read_decisions(text, len(segments) + 1, deck.vdd)
+        results.append((residues[1:], decisions[1:]))
+    return results
 
 
 class Deck:
@@ -479,30 +505,49 @@ class Deck:
         self.files = (header, netlist, kit)
         self.timing = timing
 
-    def __call__(self, plan):
-        return search_deck(self.vdd, self.vddd, *self.files, plan, self.timing)
+    def __call__(self, plan, accurate=False):
+        return search_deck(self.vdd, self.vddd, *self.files, plan, self.timing, accurate)
 
 
-def decide(folder, deck, estimates):
+def shares_of(wanted, lead_levels):
+    """Split probes [(index, level)] between the workers by the sign of their
+    threshold, in THRESHOLDS order and ascending level, each share led by the
+    level that comes before its first threshold in the channel run."""
+    shares, owners = [], []
+    for sign in (-1, 1):
+        probes = sorted((index, level) for index, level in wanted if THRESHOLDS[index][1] * sign > 0)
+        if probes:
+            first = probes[0][0]
+            lead = (lead_levels[first], THRESHOLDS[max(first - 1, 0)][1])
+            shares.append((lead, [(level, THRESHOLDS[index][1]) for index, level in probes]))
+            owners.append([index for index, _ in probes])
+    return shares, owners
+
+
+def decide(folder, deck, zeros, gain, lead_levels):
     """Thresholds from the capture latches' own decisions, narrowed round by
-    round around the residue estimates; returns (below, above) of each."""
+    round around the expected thresholds; returns (below, above) of each."""
     brackets = [(None, None)] * len(THRESHOLDS)
+    open_rounds = [0] * len(THRESHOLDS)
     for round_number in range(1, ROUNDS + 1):
-        probes = [(index, level) for index, (estimate, (below, above))
-                  in enumerate(zip(estimates, brackets))
-                  for level in next_probes(estimate, below, above)]
-        if not probes:
+        shifts = expected_shifts(zeros, brackets)
+        wanted = []
+        for index, ((_, step), zero, shift, (below, above)) in enumerate(zip(THRESHOLDS, zeros, shifts, brackets)):
+            guess = estimate(zero, step, shift)
+            wanted += [(index, level) for level in next_probes(guess, below, above, open_rounds[index])]
+        if not wanted:
             return brackets
 
         # Narrow each bracket on what the capture latches took
-        plan = [(level, THRESHOLDS[index][1]) for index, level in probes]
-        _, decisions, _ = run_plan(folder, f"overlap_decide_{round_number}", plan, deck)
-        found = {index: ([], []) for index in range(len(THRESHOLDS))}
-        for (index, level), decision in zip(probes, decisions):
-            found[index][0].append(level)
-            found[index][1].append(decision)
-        brackets = [bracket(below, above, *found[index])
-                    for index, (below, above) in enumerate(brackets)]
+        shares, owners = shares_of(wanted, lead_levels)
+        results = run_decks(folder, f"overlap_decide_{round_number}", shares, deck, True)
+        for (_, segments), indices, (residues, decisions) in zip(shares, owners, results):
+            for index, (level, _), residue, decision in zip(indices, segments, residues, decisions):
+                below, above = bracket(*brackets[index], [level], [decision])
+                brackets[index] = (below, above)
+                zeros[index] = level - residue / gain
+        for index, (below, above) in enumerate(brackets):
+            open_rounds[index] += (below is None) != (above is None)
         for (name, step), (below, above) in zip(THRESHOLDS, brackets):
             low = "none" if below is None else f"{below * 1e3:+.4f}"
             high = "none" if above is None else f"{above * 1e3:+.4f}"
@@ -515,6 +560,12 @@ def decide(folder, deck, estimates):
     return brackets
 
 
+def cpu_seconds():
+    """CPU time of every simulation this process has waited for."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def main():
     try:
         folder, header, netlist, vdd, vddd, kit = deck_run.environment()
@@ -522,27 +573,33 @@ def main():
         timing = logic_timing(ROOT / "spice/logic_timing.sp", vddd)
         print(f"logic outputs start {timing[0] * 1e9:.3f} ns after the clock edge "
               f"and ramp over {timing[1] * 1e9:.3f} ns")
+        started, cpu_start = monotonic(), cpu_seconds()
 
-        # Estimate each threshold from the residue as CLKC rises
+        # Find where each threshold's residue is zero
         deck = Deck(vdd, vddd, header, netlist, kit, timing)
-        offset = read_offset(deck_run.simulate(
-            folder, "overlap_offset", offset_deck(vdd, vddd, header, netlist, kit)))
-        plan = segments(vdd)
-        residues, _, memory = run_plan(folder, "overlap_search", plan, deck)
-        estimates, gain = place(plan, residues, offset)
-        print(f"input-to-residue gain {gain:.4f}, comparator offset {offset * 1e3:.4f} mV, "
-              "warm-up less repeat " + " ".join(f"{value * 1e3:+.4f}" for value in memory) + " mV")
+        plan = residue_plan(vdd)
+        [(residues, _)] = run_decks(folder, "overlap_residue", [(plan[0], plan)], deck, False)
+        zeros, gain = place(plan, residues)
+        print(f"input-to-residue gain {gain:.4f}", flush=True)
 
-        # Narrow each threshold on the capture latch's own decision
-        brackets = decide(folder, deck, estimates)
+        # Lead each search deck and the channel run as the channel's own order does
+        lead_levels = [zeros[max(index - 1, 0)] for index in range(len(THRESHOLDS))]
+        first_zeros = list(zeros)
+        brackets = decide(folder, deck, zeros, gain, lead_levels)
         thresholds = [(below + above) / 2 for below, above in brackets]
-        for (name, step), estimate, threshold in zip(THRESHOLDS, estimates, thresholds):
+        for (name, step), first, threshold in zip(THRESHOLDS, first_zeros, thresholds):
             print(f"threshold {name} at {step:+d} LSB: {threshold * 1e3:+.4f} mV "
-                  f"({threshold / lsb / step:.4f} of ideal), residue estimate {estimate * 1e3:+.4f} mV")
+                  f"({threshold / lsb / step:.4f} of ideal), "
+                  f"{toward_middle(step) * (threshold - first) * 1e3:+.4f} mV toward mid-scale "
+                  f"from the residue estimate")
+        search_cpu, search_wall = cpu_seconds() - cpu_start, monotonic() - started
 
-        # Convert a level either side of each threshold through the channel
+        # Convert a level either side of each threshold through the channel, after
+        # one conversion that stands for the pair before the first
         levels, ideal, names = pair_levels(thresholds)
-        codes = channel_levels.run_levels(levels, "overlap_channel")
+        codes = channel_levels.run_levels([lead_levels[0]] + levels, "overlap_channel")[1:]
+        channel_cpu = cpu_seconds() - cpu_start - search_cpu
+        channel_wall = monotonic() - started - search_wall
         far, same = score(codes, ideal)
     except (KeyError, ValueError) as problem:
         print(f"overlap_thresholds: {problem}", file=sys.stderr)
@@ -551,6 +608,8 @@ def main():
     for name, level, code, want in zip(names, levels, codes, ideal):
         print(f"{name:>14}: {level * 1e3:+9.4f} mV  code {int(code):3d}  "
               f"ideal {want:3d}  error {int(code) - want:+d}")
+    print(f"search: {search_cpu / 60:.1f} CPU-minutes in {search_wall / 60:.1f} minutes; "
+          f"channel run: {channel_cpu / 60:.1f} CPU-minutes in {channel_wall / 60:.1f} minutes")
     print(f"codes more than 1 LSB off: {far}, pairs reading one code: {same}")
     print(f"misses = {far + same}")
     return 0

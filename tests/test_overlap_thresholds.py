@@ -46,65 +46,105 @@ def test_pairs_straddle_each_threshold_with_adjacent_codes():
     thresholds = [step * 4e-3 for _, step in overlap.THRESHOLDS]
     levels, ideal, names = overlap.pair_levels(thresholds)
     assert len(levels) == 16
-    assert levels[6] == pytest.approx(-32e-3 - 0.2e-3)
-    assert levels[7] == pytest.approx(-32e-3 + 0.2e-3)
-    assert ideal[6:8] == [247, 248]
-    assert ideal[0:2] == [271, 272]
-    assert names[7] == "D3- +0.2mV"
+    assert levels[2] == pytest.approx(-32e-3 - 0.2e-3)
+    assert levels[3] == pytest.approx(-32e-3 + 0.2e-3)
+    assert ideal[2:4] == [247, 248]
+    assert ideal[0:2] == [239, 240]
+    assert ideal[14:16] == [271, 272]
+    assert names[3] == "D3- +0.2mV"
 
 
-def test_threshold_placed_where_residue_meets_offset():
-    vdd = 1.2
-    plan = overlap.segments(vdd)
-    gain, offset = 0.98, 0.05e-3
-    truth = [step * 2 * vdd / 512 * 0.95 for _, step in overlap.THRESHOLDS]
-    # Residue of each segment from a linear front end
-    edges = truth + [truth[0]]
-    residues = [gain * (level - edge) + offset for (level, _), edge in zip(plan, edges)]
-    found, found_gain = overlap.place(plan, residues, offset)
+def test_thresholds_in_ascending_levels():
+    steps = [step for _, step in overlap.THRESHOLDS]
+    assert steps == sorted(steps)
+    assert len(set(steps)) == 8
+
+
+def test_residue_plan_holds_the_positive_thresholds_and_a_gain_step():
+    plan = overlap.residue_plan(1.2)
+    lsb = 2.4 / 512
+    assert [step for _, step in plan] == [2, 4, 8, 16, 16]
+    assert plan[3][0] == pytest.approx(16 * lsb)
+    assert plan[4][0] - plan[3][0] == pytest.approx(overlap.GAIN_STEP_V)
+
+
+def test_zero_residue_levels_mirror_the_positive_thresholds():
+    plan = overlap.residue_plan(1.2)
+    gain = 0.97
+    truth = {2: 8.1e-3, 4: 16.3e-3, 8: 32.9e-3, 16: 66.0e-3}
+    residues = [gain * (level - truth[step]) for level, step in plan]
+    zeros, found_gain = overlap.place(plan, residues)
     assert found_gain == pytest.approx(gain)
-    assert found == pytest.approx(truth, abs=1e-9)
+    expected = [truth[abs(step)] * (1 if step > 0 else -1) for _, step in overlap.THRESHOLDS]
+    assert zeros == pytest.approx(expected, abs=1e-9)
 
 
 def test_implausible_gain_fails():
-    plan = overlap.segments(1.2)
-    residues = [0.0] * len(plan)
+    plan = overlap.residue_plan(1.2)
     with pytest.raises(ValueError, match="gain"):
-        overlap.place(plan, residues, 0.0)
+        overlap.place(plan, [0.0] * len(plan))
 
 
-def test_score_counts_far_codes_and_shared_pairs():
-    ideal = [271, 272, 239, 240]
-    assert overlap.score([271, 272, 239, 240], ideal) == (0, 0)
-    assert overlap.score([241, 272, 239, 240], ideal) == (1, 0)
-    assert overlap.score([272, 272, 239, 240], ideal) == (0, 1)
-    assert overlap.score([271, 272, 240, 240], ideal) == (0, 1)
-    assert overlap.score([271, 272, 239, 237], ideal) == (1, 0)
-
-
-def test_score_refuses_unpaired_codes():
+@pytest.mark.parametrize("cut", [1, -1])
+def test_place_refuses_a_missing_residue(cut):
+    plan = overlap.residue_plan(1.2)
+    residues = [1e-3] * len(plan)
     with pytest.raises(ValueError):
-        overlap.score([271, 272, 239], [271, 272, 239])
+        overlap.place(plan, residues[:cut] if cut < 0 else residues[cut:])
 
 
-def test_read_values_in_either_order():
-    text = "residue 1 -2e-3\nnoise\nresidue 0 1.5e-3\n"
-    assert overlap.read_values(text, "residue", 2) == [1.5e-3, -2e-3]
+def test_place_needs_a_gain_pair_at_the_end():
+    plan = overlap.residue_plan(1.2)[:-1]
+    with pytest.raises(ValueError, match="share"):
+        overlap.place(plan, [1e-3] * len(plan))
 
 
-@pytest.mark.parametrize("text", [
-    None, "", "residue 0 1e-3\n", "residue 0 1e-3\nresidue 1 x\n",
-    "residue 0 1e-3\nresidue 0 2e-3\nresidue 1 0\n", "residue 0\nresidue 1 0\n"])
-def test_read_values_refuses_missing_or_garbled(text):
-    with pytest.raises(ValueError):
-        overlap.read_values(text, "residue", 2)
+def test_thresholds_expected_toward_mid_scale():
+    assert overlap.estimate(30e-3, 8, 0.3e-3) == pytest.approx(29.7e-3)
+    assert overlap.estimate(-30e-3, -8, 0.3e-3) == pytest.approx(-29.7e-3)
 
 
-def test_read_offset():
-    assert overlap.read_offset("x\noffset -3.05e-07\n") == pytest.approx(-3.05e-7)
-    for text in (None, "", "offset\n", "offset abc\n", "offset 1\noffset 2\n"):
-        with pytest.raises(ValueError):
-            overlap.read_offset(text)
+def test_first_shift_grows_with_the_bit():
+    assert [overlap.first_shift(name) for name in ("D1", "D2", "D3", "D4")] == pytest.approx(
+        [0.2e-3, 0.3e-3, 0.4e-3, 0.5e-3])
+
+
+def _closed(zeros, shifts_mv):
+    brackets = []
+    for (_, step), zero, shift in zip(overlap.THRESHOLDS, zeros, shifts_mv):
+        if shift is None:
+            brackets.append((None, None))
+            continue
+        middle = zero + overlap.toward_middle(step) * shift * 1e-3
+        brackets.append((middle - 0.05e-3, middle + 0.05e-3))
+    return brackets
+
+
+ZEROS = [step * 4e-3 for _, step in overlap.THRESHOLDS]
+FIRST = [overlap.first_shift(name) for name, _ in overlap.THRESHOLDS]
+
+
+def test_shifts_start_from_the_first_guess():
+    assert overlap.expected_shifts(ZEROS, _closed(ZEROS, [None] * 8)) == pytest.approx(FIRST)
+
+
+def test_a_bracketed_mirror_sets_the_shift():
+    # D4- bracketed 1.4 mV toward mid-scale, so D4+ expects the same
+    shifts = overlap.expected_shifts(ZEROS, _closed(ZEROS, [1.4, None, None, None, None, None, None, None]))
+    assert shifts[7] == pytest.approx(1.4e-3)
+    assert shifts[0] == pytest.approx(1.4e-3)
+
+
+def test_shift_errors_of_one_sign_correct_its_open_thresholds_in_either_order():
+    # D3- 0.2 mV past its guess, D2- 0.9 mV and D1- 0.1 mV: median 0.2 mV, then
+    # the same errors on other thresholds
+    closed = [None, 0.6, 1.2, 0.3, None, None, None, None]
+    shifts = overlap.expected_shifts(ZEROS, _closed(ZEROS, closed))
+    assert shifts[0] == pytest.approx(0.7e-3)
+    assert shifts[4:] == pytest.approx([0.3e-3, 1.2e-3, 0.6e-3, 0.5e-3])
+    swapped = [None, 1.3, 0.4, 0.4, None, None, None, None]
+    shifts = overlap.expected_shifts(ZEROS, _closed(ZEROS, swapped))
+    assert shifts[0] == pytest.approx(0.7e-3)
 
 
 TIMING = (0.3e-9, 1.0e-9)
@@ -112,7 +152,7 @@ TIMING = (0.3e-9, 1.0e-9)
 
 def test_search_deck_samples_each_level_and_forces_its_code():
     vdd = 1.08
-    plan = overlap.segments(vdd)
+    plan = overlap.residue_plan(vdd)
     deck = overlap.search_deck(vdd, vdd, "h", "n", "k", plan, TIMING)
     positive, negative = _pwl(deck, "Vsigp"), _pwl(deck, "Vsign")
     sample, cen = _pwl(deck, "Vsample"), _pwl(deck, "Vcen")
@@ -143,7 +183,7 @@ def test_search_deck_samples_each_level_and_forces_its_code():
 
 def test_latches_armed_for_their_own_clock_and_handed_to_the_register():
     vdd = 1.2
-    plan = overlap.segments(vdd)
+    plan = overlap.residue_plan(vdd)
     deck = overlap.search_deck(vdd, vdd, "h", "n", "k", plan, TIMING)
     period = overlap.PERIOD
     start, ramp = TIMING
@@ -167,7 +207,7 @@ def test_latches_armed_for_their_own_clock_and_handed_to_the_register():
 
 
 def test_search_deck_times_increase():
-    plan = overlap.segments(1.08)
+    plan = overlap.residue_plan(1.08)
     deck = overlap.search_deck(1.08, 1.08, "h", "n", "k", plan, (0.28e-9, 1.16e-9))
     names = ["Vsigp", "Vsign", "Vsample", "Vcen"] + [f"V{x}{j}" for x in "ed" for j in range(4, 8)]
     names += [f"V{x}{j}" for x in ("arm", "sel", "re", "rd") for j in range(4)]
@@ -176,9 +216,26 @@ def test_search_deck_times_increase():
         assert all(b > a for a, b in zip(times, times[1:])), name
 
 
+def test_accurate_decks_run_at_the_channel_time_step_control():
+    plan = overlap.residue_plan(1.2)
+    plain = overlap.search_deck(1.2, 1.2, "h", "n", "k", plan, TIMING)
+    accurate = overlap.search_deck(1.2, 1.2, "h", "n", "k", plan, TIMING, accurate=True)
+    assert "trtol" not in plain
+    assert ".option trtol=1" in accurate.splitlines()
+    assert accurate.index(".option trtol=1") < accurate.index(".control")
+
+
+def test_residue_read_before_the_kick():
+    plan = overlap.residue_plan(1.2)
+    deck = overlap.search_deck(1.2, 1.2, "h", "n", "k", plan, TIMING).splitlines()
+    assert "let tb0 = tc0 - 5.000e-11" in deck
+    assert "meas tran rp0 find v(topp) at=$&tb0" in deck
+    assert "meas tran rn0 find v(topn) at=$&tb0" in deck
+
+
 def test_every_register_bit_is_set_before_the_next_clear():
     vdd = 1.08
-    plan = overlap.segments(vdd)
+    plan = overlap.residue_plan(vdd)
     deck = overlap.search_deck(vdd, vdd, "h", "n", "k", plan, TIMING)
     start, ramp = TIMING
     for k in range(1, len(plan)):
@@ -211,16 +268,28 @@ def test_logic_timing_refuses_a_missing_law():
         overlap.logic_timing(CASES / "no_such_file.sp", 1.2)
 
 
-def test_first_probes_straddle_the_estimate():
-    probes = overlap.next_probes(10e-3, None, None)
-    assert probes == pytest.approx([9.55e-3, 9.85e-3, 10.15e-3, 10.45e-3])
+def test_first_probes_straddle_the_guess():
+    assert overlap.next_probes(10e-3, None, None, 0) == pytest.approx([9.95e-3, 10.05e-3])
 
 
-def test_probes_follow_the_bracket():
-    assert overlap.next_probes(0, 9.85e-3, 10.15e-3) == pytest.approx([9.95e-3, 10.05e-3])
-    assert overlap.next_probes(0, 9.95e-3, 10.05e-3) == []
-    assert overlap.next_probes(0, None, 9.55e-3) == pytest.approx([9.15e-3, 8.35e-3])
-    assert overlap.next_probes(0, 10.45e-3, None) == pytest.approx([10.85e-3, 11.65e-3])
+def test_open_bracket_steps_further_each_round():
+    assert overlap.next_probes(10e-3, 10.05e-3, None, 1) == pytest.approx([10.15e-3])
+    assert overlap.next_probes(10e-3, 10.15e-3, None, 2) == pytest.approx([10.45e-3])
+    assert overlap.next_probes(10e-3, 10.45e-3, None, 3) == pytest.approx([11.35e-3])
+    assert overlap.next_probes(10e-3, None, 9.95e-3, 1) == pytest.approx([9.85e-3])
+    assert overlap.next_probes(10e-3, None, 9.85e-3, 2) == pytest.approx([9.55e-3])
+
+
+def test_open_bracket_jumps_to_a_guess_beyond_it():
+    assert overlap.next_probes(11e-3, 10.05e-3, None, 1) == pytest.approx([11e-3])
+    assert overlap.next_probes(9e-3, None, 9.95e-3, 1) == pytest.approx([9e-3])
+
+
+def test_closed_bracket_is_split_down_to_the_resolution():
+    assert overlap.next_probes(0, 9.85e-3, 10.05e-3, 0) == pytest.approx([9.95e-3])
+    assert overlap.next_probes(0, 9.85e-3, 10.15e-3, 0) == pytest.approx([9.95e-3, 10.05e-3])
+    assert overlap.next_probes(0, 9.85e-3, 10.75e-3, 0) == pytest.approx([10.15e-3, 10.45e-3])
+    assert overlap.next_probes(0, 9.95e-3, 10.05e-3, 0) == []
 
 
 def test_bracket_in_either_order():
@@ -254,7 +323,7 @@ def test_read_decisions_refuses_missing_garbled_or_empty_latch(text):
 class _FakeDeck:
     vdd = 1.08
 
-    def __call__(self, plan):
+    def __call__(self, plan, accurate=False):
         return "\n".join(f"{level!r}" for level, _ in plan)
 
 
@@ -263,18 +332,37 @@ def _fake_simulate(folder, decks):
     for name, text in decks.items():
         lines = []
         for k, level in enumerate(float(x) for x in text.split()):
-            residue = level - 1e-3 + (0.01e-3 if k == 0 else 0)
+            residue = level - 1e-3 + (0.5e-3 if k == 0 else 0)
             lines += [f"residue {k} {residue}", f"captured {k} 1.08",
                       f"decision {k} {1.08 if residue > 0 else 0}"]
         outputs[name] = "\n".join(reversed(lines))
     return outputs
 
 
-def test_run_plan_keeps_plan_order_and_drops_warm_ups(monkeypatch):
+def test_run_decks_keeps_order_and_drops_the_leading_segment(monkeypatch):
     monkeypatch.setattr(overlap, "simulate_all", _fake_simulate)
-    monkeypatch.setattr(overlap, "WORKERS", 3)
-    plan = [(level * 1e-3, 2) for level in (0.5, 1.5, 0.2, 2.5, 0.9, 1.1, 3.0)]
-    residues, decisions, memory = overlap.run_plan("folder", "probe", plan, _FakeDeck())
-    assert residues == pytest.approx([level - 1e-3 for level, _ in plan])
-    assert decisions == [0, 1, 0, 1, 0, 1, 1]
-    assert memory == pytest.approx([0.01e-3] * 3)
+    shares = [((0.9e-3, -2), [(0.5e-3, -2), (1.5e-3, -2), (0.2e-3, -2)]),
+              ((0.7e-3, 2), [(2.5e-3, 2), (0.9e-3, 2)])]
+    results = overlap.run_decks("folder", "probe", shares, _FakeDeck(), True)
+    assert results[0][0] == pytest.approx([-0.5e-3, 0.5e-3, -0.8e-3])
+    assert results[0][1] == [0, 1, 0]
+    assert results[1][0] == pytest.approx([1.5e-3, -0.1e-3])
+    assert results[1][1] == [1, 0]
+
+
+def test_shares_split_by_sign_and_led_by_the_pair_before():
+    leads = [10 * index * 1e-3 for index in range(8)]
+    wanted = [(6, 33e-3), (1, -31e-3), (4, 8e-3), (1, -30.9e-3), (3, -7e-3)]
+    shares, owners = overlap.shares_of(wanted, leads)
+    assert owners == [[1, 1, 3], [4, 6]]
+    assert shares[0][0] == (leads[1], -16)
+    assert shares[0][1] == [(-31e-3, -8), (-30.9e-3, -8), (-7e-3, -2)]
+    assert shares[1][0] == (leads[4], -2)
+    assert shares[1][1] == [(8e-3, 2), (33e-3, 8)]
+
+
+def test_a_share_that_starts_at_the_first_pair_is_led_by_its_own_level():
+    leads = [-60e-3] + [0.0] * 7
+    shares, owners = overlap.shares_of([(0, -62e-3)], leads)
+    assert owners == [[0]]
+    assert shares[0][0] == (-60e-3, -16)
