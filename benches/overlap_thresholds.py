@@ -45,14 +45,15 @@ CLOCK_PATH = [(1.08, 0.254e-9), (1.2, 0.163e-9), (1.32, 0.120e-9)]
 
 # Time-step control of the decision probes
 # The channel deck runs at trtol=1, which ngspice sets for the whole circuit
-# because of the XSPICE devices, and the search deck has none, so it ran at
-# 7. Against trtol=1 on the same deck at ff_hot, trtol=7 moved every residue
-# before a decision by 0.10 to 0.11 mV (0.03 mV at ss_cold) and the D3-
-# threshold by 0.3 to 0.5 mV, trtol=2 still moved it by 0.1 to 0.3 mV, and
-# a 5 ps breakpoint comb over each decision cost as much as trtol=1. At
-# trtol=1 the residues before every decision were within 0.03 mV of the
-# channel deck's, and a largest step of 250 ps left the decisions unchanged
-# but saved only 2% of the time points, so it is not used.
+# because of its XSPICE devices, while the search deck has none and ran at 7.
+# Compared on the search deck at ff_hot, trtol=7 kept every residue before a
+# decision within 0.05 mV of trtol=1 (0.11 mV in a deck's first conversion)
+# but moved the D3- threshold from a residue between 1.29 and 1.49 mV to one
+# between 0.81 and 1.01 mV, because the capture latch there takes the earlier
+# of two rising RZ outputs a few picoseconds apart. The channel deck decided
+# between 1.19 and 1.38 mV. trtol=2 still moved the threshold below 1.29 mV,
+# and a largest step of 250 ps at trtol=1 kept every decision and every
+# residue within 0.003 mV but saved only 2% of the time points.
 ACCURATE = [".option trtol=1"]
 
 # Decision search
@@ -69,6 +70,7 @@ HALF_WIDTH_V = 0.05e-3
 RESOLUTION_V = 0.1e-3
 ROUNDS = 8
 WORKERS = 2
+SPLIT_AT = 8
 
 
 def code_above(step):
@@ -510,17 +512,40 @@ class Deck:
 
 
 def shares_of(wanted, lead_levels):
-    """Split probes [(index, level)] between the workers by the sign of their
-    threshold, in THRESHOLDS order and ascending level, each share led by the
-    level that comes before its first threshold in the channel run."""
+    """Group probes [(index, level)] into decks, in THRESHOLDS order and
+    ascending level. Probes of consecutive thresholds form a chain, which a
+    conversion at the level before its first threshold in the channel run
+    leads; a chain of more than SPLIT_AT probes is cut in two at a threshold,
+    so that two workers share it. Returns the decks as (lead, segments) and
+    the threshold index of each segment."""
+    chains = []
+    for index, level in sorted(wanted):
+        if not chains or index > chains[-1][-1][0] + 1:
+            chains.append([])
+        chains[-1].append((index, level))
+    cut = []
+    for chain in chains:
+        indices = sorted({index for index, _ in chain})
+        if len(chain) > SPLIT_AT and len(indices) > 1:
+            middle = indices[len(indices) // 2]
+            cut += [[p for p in chain if p[0] < middle], [p for p in chain if p[0] >= middle]]
+        else:
+            cut.append(chain)
+
+    # Share the chains out, each still led by its own conversion
+    decks = [[] for _ in range(min(WORKERS, len(cut)))]
+    for number, chain in enumerate(cut):
+        decks[number * len(decks) // len(cut)].append(chain)
     shares, owners = [], []
-    for sign in (-1, 1):
-        probes = sorted((index, level) for index, level in wanted if THRESHOLDS[index][1] * sign > 0)
-        if probes:
-            first = probes[0][0]
+    for deck in decks:
+        segments, indices = [], []
+        for chain in deck:
+            first = chain[0][0]
             lead = (lead_levels[first], THRESHOLDS[max(first - 1, 0)][1])
-            shares.append((lead, [(level, THRESHOLDS[index][1]) for index, level in probes]))
-            owners.append([index for index, _ in probes])
+            segments += [lead] + [(level, THRESHOLDS[index][1]) for index, level in chain]
+            indices += [None] + [index for index, _ in chain]
+        shares.append((segments[0], segments[1:]))
+        owners.append(indices[1:])
     return shares, owners
 
 
@@ -543,6 +568,8 @@ def decide(folder, deck, zeros, gain, lead_levels):
         results = run_decks(folder, f"overlap_decide_{round_number}", shares, deck, True)
         for (_, segments), indices, (residues, decisions) in zip(shares, owners, results):
             for index, (level, _), residue, decision in zip(indices, segments, residues, decisions):
+                if index is None:
+                    continue
                 below, above = bracket(*brackets[index], [level], [decision])
                 brackets[index] = (below, above)
                 zeros[index] = level - residue / gain

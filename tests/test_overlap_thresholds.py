@@ -350,19 +350,27 @@ def test_run_decks_keeps_order_and_drops_the_leading_segment(monkeypatch):
     assert results[1][1] == [1, 0]
 
 
-def test_shares_split_by_sign_and_led_by_the_pair_before():
-    leads = [10 * index * 1e-3 for index in range(8)]
-    wanted = [(6, 33e-3), (1, -31e-3), (4, 8e-3), (1, -30.9e-3), (3, -7e-3)]
-    shares, owners = overlap.shares_of(wanted, leads)
-    assert owners == [[1, 1, 3], [4, 6]]
-    assert shares[0][0] == (leads[1], -16)
-    assert shares[0][1] == [(-31e-3, -8), (-30.9e-3, -8), (-7e-3, -2)]
+def test_a_full_round_is_split_between_two_workers():
+    leads = [10e-3 * index for index in range(8)]
+    wanted = [(index, index * 1e-3 + side) for index in range(8) for side in (0.1e-3, 0.2e-3)]
+    shares, owners = overlap.shares_of(wanted[::-1], leads)
+    assert owners == [[0, 0, 1, 1, 2, 2, 3, 3], [4, 4, 5, 5, 6, 6, 7, 7]]
+    assert shares[0][0] == (leads[0], -16)
     assert shares[1][0] == (leads[4], -2)
-    assert shares[1][1] == [(8e-3, 2), (33e-3, 8)]
+    assert shares[1][1][:2] == [(4.1e-3, 2), (4.2e-3, 2)]
 
 
-def test_a_share_that_starts_at_the_first_pair_is_led_by_its_own_level():
-    leads = [-60e-3] + [0.0] * 7
-    shares, owners = overlap.shares_of([(0, -62e-3)], leads)
-    assert owners == [[0]]
-    assert shares[0][0] == (-60e-3, -16)
+def test_consecutive_thresholds_share_a_chain():
+    leads = [10e-3 * index for index in range(8)]
+    shares, owners = overlap.shares_of([(4, 2e-3), (3, 1e-3), (6, 3e-3)], leads)
+    assert owners == [[3, 4], [6]]
+    assert shares[0] == ((leads[3], -4), [(1e-3, -2), (2e-3, 2)])
+    assert shares[1] == ((leads[6], 4), [(3e-3, 8)])
+
+
+def test_a_skipped_threshold_gets_a_lead_of_its_own():
+    leads = [10e-3 * index for index in range(8)]
+    shares, owners = overlap.shares_of([(0, 1e-3), (2, 2e-3), (4, 3e-3)], leads)
+    assert owners == [[0, None, 2], [4]]
+    assert shares[0] == ((leads[0], -16), [(1e-3, -16), (leads[2], -8), (2e-3, -4)])
+    assert shares[1] == ((leads[4], -2), [(3e-3, 2)])
