@@ -99,6 +99,33 @@ def test_place_needs_a_gain_pair_at_the_end():
         overlap.place(plan, [1e-3] * len(plan))
 
 
+def test_score_counts_far_codes_and_shared_pairs():
+    ideal = [271, 272, 239, 240]
+    assert overlap.score([271, 272, 239, 240], ideal) == (0, 0)
+    assert overlap.score([241, 272, 239, 240], ideal) == (1, 0)
+    assert overlap.score([272, 272, 239, 240], ideal) == (0, 1)
+    assert overlap.score([271, 272, 240, 240], ideal) == (0, 1)
+    assert overlap.score([271, 272, 239, 237], ideal) == (1, 0)
+
+
+def test_score_refuses_unpaired_codes():
+    with pytest.raises(ValueError):
+        overlap.score([271, 272, 239], [271, 272, 239])
+
+
+def test_read_values_in_either_order():
+    text = "residue 1 -2e-3\nnoise\nresidue 0 1.5e-3\n"
+    assert overlap.read_values(text, "residue", 2) == [1.5e-3, -2e-3]
+
+
+@pytest.mark.parametrize("text", [
+    None, "", "residue 0 1e-3\n", "residue 0 1e-3\nresidue 1 x\n",
+    "residue 0 1e-3\nresidue 0 2e-3\nresidue 1 0\n", "residue 0\nresidue 1 0\n"])
+def test_read_values_refuses_missing_or_garbled(text):
+    with pytest.raises(ValueError):
+        overlap.read_values(text, "residue", 2)
+
+
 def test_thresholds_expected_toward_mid_scale():
     assert overlap.estimate(30e-3, 8, 0.3e-3) == pytest.approx(29.7e-3)
     assert overlap.estimate(-30e-3, -8, 0.3e-3) == pytest.approx(-29.7e-3)
