@@ -70,7 +70,7 @@ HALF_WIDTH_V = 0.05e-3
 RESOLUTION_V = 0.1e-3
 ROUNDS = 8
 WORKERS = 2
-SPLIT_AT = 8
+SPLIT_AT = 4
 
 
 def code_above(step):

@@ -401,3 +401,16 @@ def test_a_skipped_threshold_gets_a_lead_of_its_own():
     assert owners == [[0, None, 2], [4]]
     assert shares[0] == ((leads[0], -16), [(1e-3, -16), (leads[2], -8), (2e-3, -4)])
     assert shares[1] == ((leads[4], -2), [(3e-3, 2)])
+
+
+def test_one_probe_a_threshold_still_uses_both_workers():
+    leads = [10e-3 * index for index in range(8)]
+    shares, owners = overlap.shares_of([(index, index * 1e-3) for index in range(8)], leads)
+    assert owners == [[0, 1, 2, 3], [4, 5, 6, 7]]
+    assert [lead for lead, _ in shares] == [(leads[0], -16), (leads[4], -2)]
+
+
+def test_a_short_chain_stays_in_one_deck():
+    leads = [10e-3 * index for index in range(8)]
+    shares, owners = overlap.shares_of([(2, 1e-3), (2, 1.1e-3), (3, 2e-3), (4, 3e-3)], leads)
+    assert owners == [[2, 2, 3, 4]]
