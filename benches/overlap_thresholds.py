@@ -32,7 +32,12 @@ START = 10e-9
 CLOCK_DELAY = 1e-9
 EDGE = 50e-12
 EVALUATION = {8: 2, 7: 4, 6: 6, 5: 8, 4: 10, 3: 11, 2: 12, 1: 13, 0: 14}
-GAIN_STEP_V = 4e-3
+
+# Residue run near the thresholds, where a residue of 1.6 mV or less makes the
+# input-to-residue gain matter little: 0.991 to 0.993 at ff_hot and ss_cold
+# from a pair of levels 4 mV apart
+NEAR_THRESHOLD = 0.9
+GAIN = 0.99
 
 # Residue read before the comparator's kick, which moves the top plates by
 # up to 0.9 mV within 0.1 ns of CLKC and makes a value read on the edge
@@ -338,31 +343,23 @@ def read_decisions(text, count, vdd):
 
 
 def residue_plan(vdd):
-    """(level, step) of the residue run: the positive thresholds at their ideal
-    levels, then the last one again GAIN_STEP_V higher."""
+    """(level, step) of the residue run: the positive thresholds a little
+    below their ideal levels."""
     lsb = 2 * vdd / 512
-    plan = [(step * lsb, step) for _, step in THRESHOLDS if step > 0]
-    plan.append((plan[-1][0] + GAIN_STEP_V, plan[-1][1]))
-    return plan
+    return [(NEAR_THRESHOLD * step * lsb, step) for _, step in THRESHOLDS if step > 0]
 
 
 def place(plan, residues):
-    """Level at which each threshold's residue is zero, in THRESHOLDS order, and
-    the input-to-residue gain from the last two segments. The two sides of the
-    array mirror each other, so a negative threshold is its positive one
-    mirrored."""
+    """Level at which each threshold's residue is zero, in THRESHOLDS order.
+    The two sides of the array mirror each other, so a negative threshold is
+    its positive one mirrored."""
     if len(residues) != len(plan):
         raise ValueError(f"{len(plan)} segments but {len(residues)} residues")
-    if plan[-1][1] != plan[-2][1]:
-        raise ValueError("the last two segments must share a threshold")
-    gain = (residues[-1] - residues[-2]) / (plan[-1][0] - plan[-2][0])
-    if not 0.5 < gain < 1.5:
-        raise ValueError(f"input-to-residue gain {gain:.3f} is implausible")
-    zeros = {step: level - residue / gain for (level, step), residue in zip(plan[:-1], residues[:-1])}
+    zeros = {step: level - residue / GAIN for (level, step), residue in zip(plan, residues)}
     missing = [step for _, step in THRESHOLDS if abs(step) not in zeros]
     if missing:
         raise ValueError(f"no residue for the thresholds at {missing} LSB")
-    return [zeros[step] if step > 0 else -zeros[-step] for _, step in THRESHOLDS], gain
+    return [zeros[step] if step > 0 else -zeros[-step] for _, step in THRESHOLDS]
 
 
 def toward_middle(step):
@@ -549,7 +546,7 @@ def shares_of(wanted, lead_levels):
     return shares, owners
 
 
-def decide(folder, deck, zeros, gain, lead_levels):
+def decide(folder, deck, zeros, lead_levels):
     """Thresholds from the capture latches' own decisions, narrowed round by
     round around the expected thresholds; returns (below, above) of each."""
     brackets = [(None, None)] * len(THRESHOLDS)
@@ -572,7 +569,7 @@ def decide(folder, deck, zeros, gain, lead_levels):
                     continue
                 below, above = bracket(*brackets[index], [level], [decision])
                 brackets[index] = (below, above)
-                zeros[index] = level - residue / gain
+                zeros[index] = level - residue / GAIN
         for index, (below, above) in enumerate(brackets):
             open_rounds[index] += (below is None) != (above is None)
         for (name, step), (below, above) in zip(THRESHOLDS, brackets):
@@ -606,13 +603,13 @@ def main():
         deck = Deck(vdd, vddd, header, netlist, kit, timing)
         plan = residue_plan(vdd)
         [(residues, _)] = run_decks(folder, "overlap_residue", [(plan[0], plan)], deck, False)
-        zeros, gain = place(plan, residues)
-        print(f"input-to-residue gain {gain:.4f}", flush=True)
+        zeros = place(plan, residues)
+        print("residue-zero levels " + " ".join(f"{zero * 1e3:+.4f}" for zero in zeros) + " mV", flush=True)
 
         # Lead each search deck and the channel run as the channel's own order does
         lead_levels = [zeros[max(index - 1, 0)] for index in range(len(THRESHOLDS))]
         first_zeros = list(zeros)
-        brackets = decide(folder, deck, zeros, gain, lead_levels)
+        brackets = decide(folder, deck, zeros, lead_levels)
         thresholds = [(below + above) / 2 for below, above in brackets]
         for (name, step), first, threshold in zip(THRESHOLDS, first_zeros, thresholds):
             print(f"threshold {name} at {step:+d} LSB: {threshold * 1e3:+.4f} mV "

@@ -60,29 +60,30 @@ def test_thresholds_in_ascending_levels():
     assert len(set(steps)) == 8
 
 
-def test_residue_plan_holds_the_positive_thresholds_and_a_gain_step():
+def test_residue_plan_holds_the_positive_thresholds_near_their_levels():
     plan = overlap.residue_plan(1.2)
     lsb = 2.4 / 512
-    assert [step for _, step in plan] == [2, 4, 8, 16, 16]
-    assert plan[3][0] == pytest.approx(16 * lsb)
-    assert plan[4][0] - plan[3][0] == pytest.approx(overlap.GAIN_STEP_V)
+    assert [step for _, step in plan] == [2, 4, 8, 16]
+    assert plan[3][0] == pytest.approx(0.9 * 16 * lsb)
+    assert plan[0][0] == pytest.approx(0.9 * 2 * lsb)
 
 
 def test_zero_residue_levels_mirror_the_positive_thresholds():
     plan = overlap.residue_plan(1.2)
-    gain = 0.97
     truth = {2: 8.1e-3, 4: 16.3e-3, 8: 32.9e-3, 16: 66.0e-3}
-    residues = [gain * (level - truth[step]) for level, step in plan]
-    zeros, found_gain = overlap.place(plan, residues)
-    assert found_gain == pytest.approx(gain)
+    residues = [overlap.GAIN * (level - truth[step]) for level, step in plan]
+    zeros = overlap.place(plan, residues)
     expected = [truth[abs(step)] * (1 if step > 0 else -1) for _, step in overlap.THRESHOLDS]
     assert zeros == pytest.approx(expected, abs=1e-9)
 
 
-def test_implausible_gain_fails():
-    plan = overlap.residue_plan(1.2)
-    with pytest.raises(ValueError, match="gain"):
-        overlap.place(plan, [0.0] * len(plan))
+def test_a_positive_residue_puts_the_zero_below_the_level():
+    plan = [(10e-3, 2), (20e-3, 4), (40e-3, 8), (80e-3, 16)]
+    zeros = overlap.place(plan, [1e-3, -1e-3, 0.0, 2e-3])
+    assert zeros[4] == pytest.approx(10e-3 - 1e-3 / overlap.GAIN)
+    assert zeros[5] == pytest.approx(20e-3 + 1e-3 / overlap.GAIN)
+    assert zeros[2] == pytest.approx(-zeros[5])
+    assert zeros[0] == pytest.approx(-80e-3 + 2e-3 / overlap.GAIN)
 
 
 @pytest.mark.parametrize("cut", [1, -1])
@@ -93,9 +94,9 @@ def test_place_refuses_a_missing_residue(cut):
         overlap.place(plan, residues[:cut] if cut < 0 else residues[cut:])
 
 
-def test_place_needs_a_gain_pair_at_the_end():
+def test_place_refuses_a_missing_threshold():
     plan = overlap.residue_plan(1.2)[:-1]
-    with pytest.raises(ValueError, match="share"):
+    with pytest.raises(ValueError, match="no residue"):
         overlap.place(plan, [1e-3] * len(plan))
 
 
