@@ -321,3 +321,38 @@ Capture latch left half set by a late decision
    only circuit change between the two sign-off runs, raised the power at tt from 0.236
    to 0.248 mW; most of it is likely the short-circuit current of the slow edge into the
    second inverter, which was not measured on its own.
+
+First conversion after reset held 0.5 mV off at ff_hot
+   The threshold search read the first conversion of each deck 0.39 to 0.58 mV away from
+   its repeat at ff_hot (0.07 to 0.09 mV at ss_cold), and a one-conversion channel run at
+   the D3- +0.2 mV level read 248 where the same level read 247 inside a sequence. Traced
+   in the search deck at ff_hot, with the D3- level converted four times after a 300 ns
+   reset that held the array on VCM: the input was tracked to within 1 µV in every
+   conversion, and the held value of the first parted from the others by 0.54 mV as the
+   switches turned off (0.10 LSB), and by 0.57 mV with VCM from an ideal source. Each
+   sampler's boost capacitor is charged to VDD in hold and gives up a share of its
+   charge when the switch turns on, and that share depends on where the top plate sits
+   then. After the reset the top plates started 0.61 V above the input on the P side and
+   0.62 V below it on the N side, so the boosted gate-source voltage ended 14 mV low on
+   one side and 15 mV high on the other, and the charge the two switches released at
+   turn-off differed by the 0.54 mV. Within a sequence the top plates end each
+   conversion near the common mode with a residue under 1 LSB: the second to fourth
+   conversions agreed within 1 µV, a level of another overlapped threshold before a
+   conversion moved its residue by at most 0.01 mV at ff_hot and 0.09 mV at ss_cold, and
+   levels of ±480 mV moved it by 0.07 to 0.18 mV. Only the first conversion after reset
+   is affected, which the reset_cut row holds to 1 LSB, so the circuit is unchanged.
+   ``overlap_thresholds`` now leads every search deck and its channel run with one
+   conversion that stands for the pair converted before, and converts the pairs in
+   ascending order, so each level follows a conversion at most 31 mV away.
+
+Threshold search at a coarser time step than the channel
+   At ff_hot four pairs read one code, the upper level one code low, with every code
+   within 1 LSB. The channel deck runs at trtol=1, because ngspice lowers it for the whole
+   circuit when XSPICE devices are present, and the search deck has none and ran at
+   trtol=7. For these small inputs at ff_hot both RZ outputs rise, and the capture latch
+   takes the one that rises first, 5 to 20 ps apart over residues of 1.1 to 1.9 mV, so
+   the decision follows the time step. The residues before the D3- decision agreed
+   within 0.01 mV, but the latch took the code above from a residue of 1.01 mV at
+   trtol=7, from 1.49 mV at trtol=1 (code below up to 1.29 mV) and from 1.38 mV in the
+   channel deck (code below up to 1.19 mV). The decision probes now run at trtol=1, which
+   doubles their cost.
