@@ -104,7 +104,7 @@ Xdrv3 e3 d3 up3 upb3 dn3 dnb3 cmg3 vcm vdda 0 refdrv units=8
 Xdrv2 e2 d2 up2 upb2 dn2 dnb2 cmg2 vcm vdda 0 refdrv units=4
 Xdrv1 e1 d1 up1 upb1 dn1 dnb1 cmg1 vcm vdda 0 refdrv units=2
 Xdrv0 e0 d0 up0 upb0 dn0 dnb0 cmg0 vcm vdda 0 refdrv units=1
-Xvcm vrefp vrefn vcm vcmgen
+Xvcm vrefp vrefn vcm vdda vdda 0 vcmgen
 
 * comparator input as the top-plate load, held in precharge
 Xcmp topp topn 0 0 q qb op on clkc vdda 0 comparator
@@ -135,6 +135,9 @@ save v(topp) v(topn) v(sample) v(e7) v(half) v(vinp) v(vinn) v(vdda) v(vddd) v(v
 + v(xbootn.gate) v(xbootn.ctop) v(xbootn.cbot) v(xbootn.hold) v(xbootn.mid) v(xbootn.sampleb) v(xbootn.sampled)
 
 * real sampling window
+* The timing probe's XSPICE bridges make ngspice lower trtol to 1 for the
+* whole circuit. Put the analog default back for both runs.
+set xtrtol=7
 tran 10p 52n uic
 let h = v(half)[0]
 set hv = "$&h"
@@ -262,6 +265,8 @@ set voxall = "$&voxall"
 * settled reference: the same edges with a 25 ns window
 alterparam tsamp=25n
 reset
+delete all
+save v(topp) v(topn) v(sample)
 tran 10p 62n uic
 let vdt = v(topp) - v(topn)
 meas tran tfa when v(sample)=$hv fall=2

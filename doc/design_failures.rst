@@ -322,6 +322,101 @@ Capture latch left half set by a late decision
    to 0.248 mW; most of it is likely the short-circuit current of the slow edge into the
    second inverter, which was not measured on its own.
 
+Start-up
+--------
+
+Precharge switches at the references
+   The first sketch of the precharge put a PMOS to VREFP and an NMOS to VREFN in its two
+   legs. The on-resistance of a PMOS per micron is 2.73 times an NMOS's at tt, 2.82 at
+   ss_cold and 2.11 at ff_hot (single devices at their operating point), so legs matched
+   within 12 ohm over the corners would have needed switches of tens of microns, whose
+   leg nodes swing from the references to VCM at release and share their junction charge
+   with it. One wide NMOS now cuts the divider's current, an rppd of its on-resistance sits
+   in the other leg, and a separate pair connects the divider's midpoint to VCM. That pair
+   carries no current once VCM has settled, so its resistance sets only the time constant.
+
+One NMOS to VCM
+   An NMOS of 8/0.5 um alone between the precharge divider and VCM moved VCM by -3.7 mV at
+   tt and -5.5 mV at ff_hot when it turned off, almost the same for gate ramps of 1 ns and
+   8 ns (vcmgen alone with 0.65 pF on VCM and ideal gate ramps). A PMOS of 10.5/0.5 um in
+   parallel, released on the mirrored edge of an RC of the same rppd and MIM, cancels its
+   charge: -0.4 to +0.3 mV at the three corners in the same deck.
+
+Reset asserted in mid-run
+   With the pair and the current switch driven from RST_N together, a reset asserted in
+   mid-run connected the divider to VCM while its midpoint still sat at VREFP. VCM rose by
+   19 to 21 mV and was still 5 to 15 mV off when RST_N rose 7 ns later. The current switch
+   now turns on at once and the pair about 1.5 ns later, through an RC delay. Its output
+   first drove the pair's RC edges through one inverter and a second one in series, and the
+   slow RC edge put them far enough apart that VCM peaked at +1.75 mV at tt and +2.6 mV at
+   ff_hot at release. Two inverters now square the delayed edge first.
+
+Start-up window over the first SAMPLE
+   Watched until the end of the first SAMPLE, the start-up read 95.2 ns at tt and 95.8 ns at
+   ss_cold in the channel although the precharge's release moved VCM by under 0.5 mV. The
+   clear in the first SAMPLE kicks VCM through the boosted VCM switches, to 28.9 mV above
+   the midpoint at tt and 17.8 mV at ss_cold when sampling ends, and every later
+   conversion does the same: 26.5 mV at tt and 21.8 to 23.0 mV at ss_cold at the end of the
+   second and third SAMPLE, before the reset cut (the startup deck saving VCM). This is
+   the channel's VCM in operation, not a start-up error, so the window now ends as the
+   first SAMPLE begins, when the precharge is off.
+
+Crossed corners
+---------------
+
+C7 step slowed by its neighbour's gate at slow devices with fast passives
+   With slow devices, fast passives, 1.08 V and -40 C, the C7 step read 0.149 LSB at the
+   next evaluation (settle bench, crossed corner of ``make crossed``), over the 0.125 LSB
+   of dac_settle, against 0.003 to 0.006 LSB at ss_cold. Traced in the bench's waveforms:
+   when C7 moves, its boosted gate CMG7 falls by about 1.5 V and pulls the still-boosted
+   CMG6 down by 0.21 V through the 18.2 fF between their Metal3 lines in the drawn array.
+   Fast passives give the drivers' boost capacitors less charge, so CMG6 starts at 1.50 V
+   instead of 1.58 V, and after the sag its VCM switch is near its threshold. The bottom
+   plate of C6 on the side that the top plate kicked upwards then still sat 5.4 mV from VCM
+   at the evaluation. Tried: the CMG lines 1.2 um apart below the gate ports, which cut the
+   coupling to 5.7 fF and the crossed C7 step to 0.0008 LSB. It was not kept, because the
+   same coupling lifts each gate when its neighbour boosts after it in the clear, and
+   without it the full-scale step at ss_cold (-40 C) read 0.564 LSB against the 0.5 LSB of
+   the settle row (0.470 before). Larger boost capacitors would restore the lift but take
+   the VCM switches' gate oxide at fast devices, slow passives and 1.32 V past 1.65 V. The
+   lines stay 0.4 um apart and the crossed corner stays listed as missed.
+
+Verification
+------------
+
+These entries come from runs of the channel, fallback and settle decks of commit b5f410a,
+schematic blocks with the extracted cdac, changed only in their simulator settings.
+
+Simulator setting passed on three conversions and failed on sixteen
+   With xtrtol=3 the convert deck's reset and three conversions moved no residue by more
+   than 0.33 mV at ss_cold, but the whole deck moved the tenth conversion's held sample
+   by 0.58 mV and its code from 336 to 335. A looser trtol moves the clock and SAMPLE
+   edges by 4 to 12 ps, and the sine's slope of up to 66 mV/ns turns that into the held
+   sample. The convert deck keeps trtol at 1 and takes only KLU, and a setting for a deck
+   with a moving input is judged on the whole deck.
+
+Residue read inside the comparator's kickback
+   At ff_hot the staircase with xtrtol=7 moved a residue by 1.08 mV (0.21 LSB), read as
+   CLKC crosses mid-rail. The comparator starts to kick the top plates within 20 ps of
+   that crossing, and the coarser time points of the trial run interpolated across the
+   start of the kick. Read at a tenth of the supply, the same runs differ by 0.089 LSB.
+   The staircase takes xtrtol=5 (0.050 LSB at mid-rail, ff_hot).
+
+Step limits that moved the settle figure without order
+   On the settle deck at ss_cold, -40 C, step limits of 20, 25 and 50 ps moved the
+   sampling error by +0.022, +0.018 and +0.006 LSB with xtrtol=7, and 50 ps alone by
+   -0.013 LSB, against a bar of 0.0075 LSB (32 uV on a difference of two held values
+   about 2 mV apart). Settle keeps its 10 ps limit and takes xtrtol=7 alone
+   (-0.0006 LSB).
+
+Bisection edge moved by the step limit at ff_hot
+   A 50 ps step limit halved the fallback bench's bisection at ss_cold and moved its
+   inputs by at most 3.4 uV there, but at ff_hot it moved the edge input by 254 uV and two
+   edge evaluations fired both outputs instead of one. The bisection keeps its 5 ps limit.
+
+Threshold search
+----------------
+
 First conversion after reset held 0.5 mV off at ff_hot
    The threshold search read the first conversion of each deck 0.39 to 0.58 mV away from
    its repeat at ff_hot (0.07 to 0.09 mV at ss_cold), and a one-conversion channel run at
