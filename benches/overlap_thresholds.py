@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 """DC levels either side of the overlapped decision thresholds."""
 
+import math
+import os
 import re
 import resource
-import statistics
 import subprocess
 import sys
 from pathlib import Path
@@ -14,6 +15,7 @@ ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 import channel_levels  # noqa: E402
 import deck_run  # noqa: E402
+import measure  # noqa: E402
 
 # Thresholds in LSB whose residue reaches zero at D4, D3, D2 and D1, in the
 # order the channel converts their pairs. Ascending levels keep the jump from
@@ -66,16 +68,27 @@ ACCURATE = [".option trtol=1"]
 # before CLKC is zero, by 0.2, 0.3, 0.4 and 0.5 mV at D1, D2, D3 and D4 in the
 # search at ss_cold: the capacitor moved just before the decision is the
 # larger, and its kick on the floating top plates the larger, the higher the
-# bit. At ff_hot D3- decides about 1.4 mV nearer, where both RZ outputs rise
-# and the latch takes the earlier. The first probes straddle the slow-corner
-# shift, and later ones follow the shift found for the mirror threshold or for
-# the other thresholds of the same sign.
+# bit. The first probes straddle that shift. At ff_hot both RZ outputs rise
+# for these small inputs and the latch takes the earlier, and the search read
+# the thresholds from 0.8 mV beyond that guess to 1.0 mV inside it, the
+# negative ones all further toward mid-scale and the positive ones mostly
+# less, so no shift learned on one threshold fits another. A threshold
+# outside its first probes is looked for 0.4 and 1.2 mV beyond the known
+# side, which brackets such errors in one round.
 SHIFT_STEP_V = 0.1e-3
 HALF_WIDTH_V = 0.05e-3
+LADDER_V = (0.4e-3, 1.2e-3)
 RESOLUTION_V = 0.1e-3
+MOST_SPLITS = 3
 ROUNDS = 8
 WORKERS = 2
 SPLIT_AT = 4
+
+# Probes a search deck, so that no run takes more than about 15 minutes
+MOST_PROBES = 12
+
+# Channel run in this many decks at once, each led by the level before its first
+CHANNEL_DECKS = 2
 
 
 def code_above(step):
@@ -373,26 +386,6 @@ def first_shift(name):
     return SHIFT_STEP_V * (DECISION[name] + 1)
 
 
-def expected_shifts(zeros, brackets):
-    """Expected distance toward mid-scale from each residue-zero level to its
-    threshold: that of the mirror threshold once bracketed, else the first
-    guess corrected by the median error over the bracketed thresholds of the
-    same sign."""
-    found = [None if below is None or above is None else toward_middle(step) * ((below + above) / 2 - zero)
-             for (_, step), zero, (below, above) in zip(THRESHOLDS, zeros, brackets)]
-    index = {threshold: k for k, threshold in enumerate(THRESHOLDS)}
-    shifts = []
-    for name, step in THRESHOLDS:
-        mirror = found[index[(name, -step)]]
-        if mirror is not None:
-            shifts.append(mirror)
-            continue
-        errors = [shift - first_shift(other) for (other, side), shift in zip(THRESHOLDS, found)
-                  if shift is not None and side * step > 0]
-        shifts.append(first_shift(name) + (statistics.median(errors) if errors else 0.0))
-    return shifts
-
-
 def estimate(zero, step, shift):
     """Expected threshold level from its residue-zero level and its shift."""
     return zero + toward_middle(step) * shift
@@ -406,20 +399,18 @@ def next_probes(guess, below, above, open_rounds):
     if below is None and above is None:
         return [guess - HALF_WIDTH_V, guess + HALF_WIDTH_V]
 
-    # Step past the known side, three times further each round, or to the guess
-    reach = RESOLUTION_V * 3 ** max(open_rounds - 1, 0)
+    # Step past the known side, three times further each round
+    scale = 3 ** max(open_rounds - 1, 0)
     if above is None:
-        return [max(guess, below + reach)]
+        return [below + step * scale for step in LADDER_V]
     if below is None:
-        return [min(guess, above - reach)]
+        return [above - step * scale for step in LADDER_V[::-1]]
 
-    # Split a closed bracket in two or three
+    # Split a closed bracket into parts no wider than the resolution, or as
+    # near as MOST_SPLITS probes get
     width = above - below
-    if width < RESOLUTION_V + 1e-9:
-        return []
-    if width < 2 * RESOLUTION_V + 1e-9:
-        return [below + width / 2]
-    return [below + width / 3, below + 2 * width / 3]
+    parts = min(math.ceil(width / RESOLUTION_V - 1e-6), MOST_SPLITS + 1)
+    return [below + width * k / parts for k in range(1, parts)]
 
 
 def bracket(below, above, probes, decisions):
@@ -457,8 +448,9 @@ def score(codes, ideal):
 
 
 def simulate_all(folder, decks):
-    """Run named decks in the run folder, WORKERS at a time; returns their outputs."""
-    outputs, pending, running = {}, list(decks.items()), []
+    """Run named decks in the run folder, WORKERS at a time; returns their
+    outputs and prints the CPU time of each run."""
+    outputs, pending, running = {}, list(decks.items()), {}
     while pending or running:
         while pending and len(running) < WORKERS:
             name, text = pending.pop(0)
@@ -468,13 +460,21 @@ def simulate_all(folder, decks):
             with open(Path(folder) / f"{name}.log", "w") as log:
                 run = subprocess.Popen(["ngspice", "-b", str(path)], cwd=folder,
                                        stdout=log, stderr=subprocess.STDOUT)
-            running.append((name, run))
-        name, run = running.pop(0)
-        if run.wait() != 0:
-            for _, other in running:
+            running[run.pid] = (name, run, monotonic())
+
+        # Take whichever run ends first, with its own CPU time
+        pid, status, usage = os.wait4(-1, 0)
+        if pid not in running:
+            continue
+        name, run, started = running.pop(pid)
+        run.returncode = os.waitstatus_to_exitcode(status)
+        if run.returncode != 0:
+            for _, other, _ in running.values():
                 other.kill()
                 other.wait()
             raise ValueError(f"ngspice exited with {run.returncode} on {name}")
+        print(f"{name}: {(usage.ru_utime + usage.ru_stime) / 60:.1f} CPU-minutes "
+              f"in {(monotonic() - started) / 60:.1f} minutes", flush=True)
         outputs[name] = (Path(folder) / f"{name}.log").read_text()
     return outputs
 
@@ -508,13 +508,23 @@ class Deck:
         return search_deck(self.vdd, self.vddd, *self.files, plan, self.timing, accurate)
 
 
+def _halves(chain):
+    """A chain cut in two at its middle threshold, or itself if it holds one."""
+    indices = sorted({index for index, _ in chain})
+    if len(indices) < 2:
+        return [chain]
+    middle = indices[len(indices) // 2]
+    return [[p for p in chain if p[0] < middle], [p for p in chain if p[0] >= middle]]
+
+
 def shares_of(wanted, lead_levels):
     """Group probes [(index, level)] into decks, in THRESHOLDS order and
     ascending level. Probes of consecutive thresholds form a chain, which a
     conversion at the level before its first threshold in the channel run
     leads; a chain of more than SPLIT_AT probes is cut in two at a threshold,
-    so that two workers share it. Returns the decks as (lead, segments) and
-    the threshold index of each segment."""
+    so that two workers share it, and again until no part holds more than
+    MOST_PROBES. Returns the decks as (lead, segments) and the threshold index
+    of each segment."""
     chains = []
     for index, level in sorted(wanted):
         if not chains or index > chains[-1][-1][0] + 1:
@@ -522,17 +532,21 @@ def shares_of(wanted, lead_levels):
         chains[-1].append((index, level))
     cut = []
     for chain in chains:
-        indices = sorted({index for index, _ in chain})
-        if len(chain) > SPLIT_AT and len(indices) > 1:
-            middle = indices[len(indices) // 2]
-            cut += [[p for p in chain if p[0] < middle], [p for p in chain if p[0] >= middle]]
-        else:
-            cut.append(chain)
+        parts = _halves(chain) if len(chain) > SPLIT_AT else [chain]
+        while any(len(part) > MOST_PROBES and len(_halves(part)) > 1 for part in parts):
+            parts = [half for part in parts
+                     for half in (_halves(part) if len(part) > MOST_PROBES else [part])]
+        cut += parts
 
-    # Share the chains out, each still led by its own conversion
-    decks = [[] for _ in range(min(WORKERS, len(cut)))]
-    for number, chain in enumerate(cut):
-        decks[number * len(decks) // len(cut)].append(chain)
+    # Fill the decks in order, about equally, each chain still led by its own conversion
+    count = max(min(WORKERS, len(cut)), math.ceil(len(wanted) / MOST_PROBES))
+    target = len(wanted) / count
+    decks = [[]]
+    for chain in cut:
+        held = sum(len(c) for c in decks[-1])
+        if decks[-1] and (held >= target - 1e-9 or held + len(chain) > MOST_PROBES):
+            decks.append([])
+        decks[-1].append(chain)
     shares, owners = [], []
     for deck in decks:
         segments, indices = [], []
@@ -548,14 +562,13 @@ def shares_of(wanted, lead_levels):
 
 def decide(folder, deck, zeros, lead_levels):
     """Thresholds from the capture latches' own decisions, narrowed round by
-    round around the expected thresholds; returns (below, above) of each."""
+    round from the first guesses; returns (below, above) of each."""
     brackets = [(None, None)] * len(THRESHOLDS)
     open_rounds = [0] * len(THRESHOLDS)
     for round_number in range(1, ROUNDS + 1):
-        shifts = expected_shifts(zeros, brackets)
         wanted = []
-        for index, ((_, step), zero, shift, (below, above)) in enumerate(zip(THRESHOLDS, zeros, shifts, brackets)):
-            guess = estimate(zero, step, shift)
+        for index, ((name, step), zero, (below, above)) in enumerate(zip(THRESHOLDS, zeros, brackets)):
+            guess = estimate(zero, step, first_shift(name))
             wanted += [(index, level) for level in next_probes(guess, below, above, open_rounds[index])]
         if not wanted:
             return brackets
@@ -567,9 +580,10 @@ def decide(folder, deck, zeros, lead_levels):
             for index, (level, _), residue, decision in zip(indices, segments, residues, decisions):
                 if index is None:
                     continue
-                below, above = bracket(*brackets[index], [level], [decision])
-                brackets[index] = (below, above)
-                zeros[index] = level - residue / GAIN
+                brackets[index] = bracket(*brackets[index], [level], [decision])
+                name, step = THRESHOLDS[index]
+                print(f"probe {name} at {step:+d} LSB: {level * 1e3:+.4f} mV, residue "
+                      f"{residue * 1e3:+.4f} mV, code {'above' if decision else 'below'}", flush=True)
         for index, (below, above) in enumerate(brackets):
             open_rounds[index] += (below is None) != (above is None)
         for (name, step), (below, above) in zip(THRESHOLDS, brackets):
@@ -582,6 +596,30 @@ def decide(folder, deck, zeros, lead_levels):
     if unresolved:
         raise ValueError(f"thresholds not resolved after {ROUNDS} rounds: {', '.join(unresolved)}")
     return brackets
+
+
+def channel_shares(lead, levels):
+    """The channel's levels cut into CHANNEL_DECKS runs of about equal length,
+    each as (lead, levels): the first led by lead, every other by the level
+    converted before its first."""
+    size = math.ceil(len(levels) / CHANNEL_DECKS)
+    shares = []
+    for start in range(0, len(levels), size):
+        shares.append((lead if start == 0 else levels[start - 1], levels[start:start + size]))
+    return shares
+
+
+def channel_codes(folder, deck, shares):
+    """Codes of every share's levels, converted in decks that run at once,
+    each deck's leading conversion dropped, in the order of the shares."""
+    decks = {f"overlap_channel_{k}": deck([lead] + levels, f"overlap_channel_{k}")
+             for k, (lead, levels) in enumerate(shares)}
+    outputs = simulate_all(folder, decks)
+    codes = []
+    for k, (_, levels) in enumerate(shares):
+        read = measure.codes_from_log(outputs[f"overlap_channel_{k}"], len(levels) + 1)
+        codes += [int(code) for code in read[1:]]
+    return codes
 
 
 def cpu_seconds():
@@ -621,7 +659,11 @@ def main():
         # Convert a level either side of each threshold through the channel, after
         # one conversion that stands for the pair before the first
         levels, ideal, names = pair_levels(thresholds)
-        codes = channel_levels.run_levels([lead_levels[0]] + levels, "overlap_channel")[1:]
+
+        def channel_deck(plan, title):
+            return channel_levels.deck(vdd, header, netlist, kit, plan, title)
+
+        codes = channel_codes(folder, channel_deck, channel_shares(lead_levels[0], levels))
         channel_cpu = cpu_seconds() - cpu_start - search_cpu
         channel_wall = monotonic() - started - search_wall
         far, same = score(codes, ideal)

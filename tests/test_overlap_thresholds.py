@@ -137,44 +137,6 @@ def test_first_shift_grows_with_the_bit():
         [0.2e-3, 0.3e-3, 0.4e-3, 0.5e-3])
 
 
-def _closed(zeros, shifts_mv):
-    brackets = []
-    for (_, step), zero, shift in zip(overlap.THRESHOLDS, zeros, shifts_mv):
-        if shift is None:
-            brackets.append((None, None))
-            continue
-        middle = zero + overlap.toward_middle(step) * shift * 1e-3
-        brackets.append((middle - 0.05e-3, middle + 0.05e-3))
-    return brackets
-
-
-ZEROS = [step * 4e-3 for _, step in overlap.THRESHOLDS]
-FIRST = [overlap.first_shift(name) for name, _ in overlap.THRESHOLDS]
-
-
-def test_shifts_start_from_the_first_guess():
-    assert overlap.expected_shifts(ZEROS, _closed(ZEROS, [None] * 8)) == pytest.approx(FIRST)
-
-
-def test_a_bracketed_mirror_sets_the_shift():
-    # D4- bracketed 1.4 mV toward mid-scale, so D4+ expects the same
-    shifts = overlap.expected_shifts(ZEROS, _closed(ZEROS, [1.4, None, None, None, None, None, None, None]))
-    assert shifts[7] == pytest.approx(1.4e-3)
-    assert shifts[0] == pytest.approx(1.4e-3)
-
-
-def test_shift_errors_of_one_sign_correct_its_open_thresholds_in_either_order():
-    # D3- 0.2 mV past its guess, D2- 0.9 mV and D1- 0.1 mV: median 0.2 mV, then
-    # the same errors on other thresholds
-    closed = [None, 0.6, 1.2, 0.3, None, None, None, None]
-    shifts = overlap.expected_shifts(ZEROS, _closed(ZEROS, closed))
-    assert shifts[0] == pytest.approx(0.7e-3)
-    assert shifts[4:] == pytest.approx([0.3e-3, 1.2e-3, 0.6e-3, 0.5e-3])
-    swapped = [None, 1.3, 0.4, 0.4, None, None, None, None]
-    shifts = overlap.expected_shifts(ZEROS, _closed(ZEROS, swapped))
-    assert shifts[0] == pytest.approx(0.7e-3)
-
-
 TIMING = (0.3e-9, 1.0e-9)
 
 
@@ -301,22 +263,22 @@ def test_first_probes_straddle_the_guess():
 
 
 def test_open_bracket_steps_further_each_round():
-    assert overlap.next_probes(10e-3, 10.05e-3, None, 1) == pytest.approx([10.15e-3])
-    assert overlap.next_probes(10e-3, 10.15e-3, None, 2) == pytest.approx([10.45e-3])
-    assert overlap.next_probes(10e-3, 10.45e-3, None, 3) == pytest.approx([11.35e-3])
-    assert overlap.next_probes(10e-3, None, 9.95e-3, 1) == pytest.approx([9.85e-3])
-    assert overlap.next_probes(10e-3, None, 9.85e-3, 2) == pytest.approx([9.55e-3])
+    assert overlap.next_probes(10e-3, 10.05e-3, None, 1) == pytest.approx([10.45e-3, 11.25e-3])
+    assert overlap.next_probes(10e-3, 11.25e-3, None, 2) == pytest.approx([12.45e-3, 14.85e-3])
+    assert overlap.next_probes(10e-3, None, 9.95e-3, 1) == pytest.approx([8.75e-3, 9.55e-3])
+    assert overlap.next_probes(10e-3, None, 8.75e-3, 2) == pytest.approx([5.15e-3, 7.55e-3])
 
 
-def test_open_bracket_jumps_to_a_guess_beyond_it():
-    assert overlap.next_probes(11e-3, 10.05e-3, None, 1) == pytest.approx([11e-3])
-    assert overlap.next_probes(9e-3, None, 9.95e-3, 1) == pytest.approx([9e-3])
+def test_open_bracket_ignores_the_guess():
+    assert overlap.next_probes(20e-3, 10.05e-3, None, 1) == pytest.approx([10.45e-3, 11.25e-3])
+    assert overlap.next_probes(0, None, 9.95e-3, 1) == pytest.approx([8.75e-3, 9.55e-3])
 
 
 def test_closed_bracket_is_split_down_to_the_resolution():
     assert overlap.next_probes(0, 9.85e-3, 10.05e-3, 0) == pytest.approx([9.95e-3])
     assert overlap.next_probes(0, 9.85e-3, 10.15e-3, 0) == pytest.approx([9.95e-3, 10.05e-3])
-    assert overlap.next_probes(0, 9.85e-3, 10.75e-3, 0) == pytest.approx([10.15e-3, 10.45e-3])
+    assert overlap.next_probes(0, 10.05e-3, 10.45e-3, 0) == pytest.approx([10.15e-3, 10.25e-3, 10.35e-3])
+    assert overlap.next_probes(0, 10.45e-3, 11.25e-3, 0) == pytest.approx([10.65e-3, 10.85e-3, 11.05e-3])
     assert overlap.next_probes(0, 9.95e-3, 10.05e-3, 0) == []
 
 
@@ -415,3 +377,62 @@ def test_a_short_chain_stays_in_one_deck():
     leads = [10e-3 * index for index in range(8)]
     shares, owners = overlap.shares_of([(2, 1e-3), (2, 1.1e-3), (3, 2e-3), (4, 3e-3)], leads)
     assert owners == [[2, 2, 3, 4]]
+
+
+def test_a_long_round_takes_more_decks():
+    leads = [10e-3 * index for index in range(8)]
+    wanted = [(index, index * 1e-3 + side * 1e-4) for index in range(8) for side in range(4)]
+    shares, owners = overlap.shares_of(wanted, leads)
+    assert [len(o) for o in owners] == [8, 8, 8, 8]
+    assert all(len(o) <= overlap.MOST_PROBES for o in owners)
+    assert owners[1] == [2, 2, 2, 2, 3, 3, 3, 3]
+    assert shares[1][0] == (leads[2], -8)
+    assert sorted(i for o in owners for i in o) == sorted(i for i, _ in wanted)
+
+
+def test_three_probes_a_threshold_fill_two_decks():
+    leads = [10e-3 * index for index in range(8)]
+    wanted = [(index, index * 1e-3 + side * 1e-4) for index in range(8) for side in range(3)]
+    shares, owners = overlap.shares_of(wanted, leads)
+    assert [len(o) for o in owners] == [12, 12]
+    assert shares[1][0] == (leads[4], -2)
+
+
+def test_channel_shares_lead_each_run_with_the_level_before():
+    levels = [float(k) for k in range(16)]
+    shares = overlap.channel_shares(-1.0, levels)
+    assert shares == [(-1.0, levels[:8]), (7.0, levels[8:])]
+
+
+def test_channel_shares_of_an_odd_count():
+    shares = overlap.channel_shares(-1.0, [0.0, 1.0, 2.0])
+    assert shares == [(-1.0, [0.0, 1.0]), (1.0, [2.0])]
+
+
+def _channel_log(codes):
+    return "\n".join(f"conversion {k + 1} code {code}" for k, code in enumerate(codes)) + "\n"
+
+
+def test_channel_codes_in_order_without_the_leads(monkeypatch):
+    logs = {"overlap_channel_0": _channel_log([250, 239, 240]),
+            "overlap_channel_1": _channel_log([240, 271, 272])}
+    seen = {}
+
+    def fake(folder, decks):
+        seen.update(decks)
+        return {name: logs[name] for name in reversed(list(decks))}
+
+    monkeypatch.setattr(overlap, "simulate_all", fake)
+    shares = [(-1.0, [1.0, 2.0]), (2.0, [3.0, 4.0])]
+    codes = overlap.channel_codes("folder", lambda plan, title: repr(plan), shares)
+    assert [int(c) for c in codes] == [239, 240, 271, 272]
+    assert seen == {"overlap_channel_0": "[-1.0, 1.0, 2.0]", "overlap_channel_1": "[2.0, 3.0, 4.0]"}
+
+
+@pytest.mark.parametrize("log", ["", "conversion 1 code 250\nconversion 2 code 239\n",
+                                 "conversion 1 code 250\nconversion 2 code x\nconversion 3 code 240\n"])
+def test_channel_codes_refuse_a_short_or_garbled_log(monkeypatch, log):
+    monkeypatch.setattr(overlap, "simulate_all", lambda folder, decks: {
+        "overlap_channel_0": log, "overlap_channel_1": _channel_log([240, 271, 272])})
+    with pytest.raises(ValueError):
+        overlap.channel_codes("folder", lambda plan, title: "", [(-1.0, [1.0, 2.0]), (2.0, [3.0, 4.0])])
