@@ -63,6 +63,12 @@ CLOCK_PATH = [(1.08, 0.254e-9), (1.2, 0.163e-9), (1.32, 0.120e-9)]
 # residue within 0.003 mV but saved only 2% of the time points.
 ACCURATE = [".option trtol=1"]
 
+# Sparse solver of the decision probes
+# KLU was compared with the default solver on a round of nine decision probes
+# at ss_cold: 636 against 697 CPU-seconds, 29 180 against 29 193 time points,
+# every decision the same and no residue moved by more than 0.004 mV.
+SOLVER = [".option klu"]
+
 # Decision search
 # The capture latch decides nearer mid-scale than the level where the residue
 # before CLKC is zero, by 0.2, 0.3, 0.4 and 0.5 mV at D1, D2, D3 and D4 in the
@@ -158,6 +164,13 @@ def decision_clock(step):
     """Evaluation clock of the decision at a threshold."""
     name = next(n for n, s in THRESHOLDS if s == step)
     return EVALUATION[DECISION[name]]
+
+
+def end_of(plan):
+    """End of a search deck: the clock after the last segment's latch has taken
+    its decision."""
+    last = len(plan) - 1
+    return clock_zero(last) + (decision_clock(plan[last][1]) + 2) * PERIOD
 
 
 def schedule(plan, start, ramp):
@@ -293,11 +306,11 @@ def search_deck(vdd, vddd, header, netlist, kit_cells, plan, timing, accurate=Fa
         ".option reltol=1e-3",
     ]
     if accurate:
-        lines += ACCURATE
+        lines += ACCURATE + SOLVER
     lines += [
         ".control",
         "save v(topp) v(topn) v(clkc) " + " ".join(f"v(le{j}) v(ld{j})" for j in range(4)),
-        f"tran 50p {clock_zero(len(plan)):.5e} uic",
+        f"tran 50p {end_of(plan):.5e} uic",
         f"let half = {vdd / 2}",
     ]
     for k, (_, step) in enumerate(plan):

@@ -213,6 +213,18 @@ def test_accurate_decks_run_at_the_channel_time_step_control():
     assert "trtol" not in plain
     assert ".option trtol=1" in accurate.splitlines()
     assert accurate.index(".option trtol=1") < accurate.index(".control")
+    assert ".option klu" in accurate.splitlines()
+    assert "klu" not in plain
+
+
+@pytest.mark.parametrize("last, clocks", [(16, 12), (2, 15), (-8, 13)])
+def test_deck_ends_after_the_last_latch_took_its_decision(last, clocks):
+    plan = [(1e-3, 2), (2e-3, last)]
+    deck = overlap.search_deck(1.2, 1.2, "h", "n", "k", plan, TIMING)
+    end = float(re.search(r"^tran 50p (\S+) uic", deck, re.MULTILINE).group(1))
+    assert end == pytest.approx(overlap.clock_zero(1) + clocks * overlap.PERIOD, abs=1e-13)
+    taken = [float(x) for x in re.findall(r"meas tran taken\d+ find v\(le\d\) at=(\S+)", deck)]
+    assert max(taken) < end
 
 
 def test_residue_read_before_the_kick():
