@@ -451,3 +451,16 @@ Threshold search at a coarser time step than the channel
    trtol=7, from 1.49 mV at trtol=1 (code below up to 1.29 mV) and from 1.38 mV in the
    channel deck (code below up to 1.19 mV). The decision probes now run at trtol=1, which
    doubles their cost.
+
+Threshold search led astray by shifts learned from other thresholds
+   A search at ff_hot was stopped in its fourth round with D4 of both signs still on one
+   side of every probe. Each round guessed a threshold's shift from its mirror threshold
+   once that was bracketed, else from the median error of the bracketed thresholds of
+   the same sign. At ff_hot the shifts neither mirror nor agree within a sign. D2+ and
+   D3+ were bracketed 0.2 and 0.1 mV toward mid-scale from their residue-zero levels and
+   D1+ 0.35 to 0.65 mV, while D1- to D4- still read the code below 0.65 to 0.95 mV toward
+   mid-scale, and D4+ read the code below 0.05 mV toward mid-scale and the code above
+   0.85 mV beyond its residue-zero level. The open thresholds stepped 0.1, 0.3 and
+   0.9 mV a round from these guesses. The search now keeps only the first guess, looks
+   for a threshold outside its first probes 0.4 and 1.2 mV beyond the known side, and
+   splits a bracket into parts of 0.1 mV with up to three probes a round.
