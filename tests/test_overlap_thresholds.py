@@ -1,6 +1,7 @@
 """Tests of the overlap threshold bench."""
 
 import importlib.util
+import os
 import re
 import sys
 from pathlib import Path
@@ -448,3 +449,28 @@ def test_channel_codes_refuse_a_short_or_garbled_log(monkeypatch, log):
         "overlap_channel_0": log, "overlap_channel_1": _channel_log([240, 271, 272])})
     with pytest.raises(ValueError):
         overlap.channel_codes("folder", lambda plan, title: "", [(-1.0, [1.0, 2.0]), (2.0, [3.0, 4.0])])
+
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    tool = tmp_path / "bin" / "ngspice"
+    tool.parent.mkdir()
+    tool.write_text('#!/bin/sh\ncat "$2"\ngrep -q fail "$2" && exit 3\nexit 0\n')
+    tool.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tool.parent}:{os.environ['PATH']}")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    return folder
+
+
+def test_simulate_all_returns_every_output_by_name(fake_ngspice, monkeypatch):
+    monkeypatch.setattr(overlap, "WORKERS", 2)
+    decks = {f"deck_{k}": f"residue 0 {k}e-3\n" for k in range(3)}
+    outputs = overlap.simulate_all(fake_ngspice, decks)
+    assert outputs == decks
+    assert (fake_ngspice / "deck_2.sp").read_text() == decks["deck_2"]
+
+
+def test_simulate_all_fails_on_a_failed_run(fake_ngspice):
+    with pytest.raises(ValueError, match="exited with 3 on deck_1"):
+        overlap.simulate_all(fake_ngspice, {"deck_0": "fine\n", "deck_1": "fail\n"})
