@@ -75,23 +75,24 @@ SOLVER = [".option klu"]
 # search at ss_cold: the capacitor moved just before the decision is the
 # larger, and its kick on the floating top plates the larger, the higher the
 # bit. The first probes straddle that shift. At ff_hot both RZ outputs rise
-# for these small inputs and the latch takes the earlier, and the search read
-# the thresholds from 0.8 mV beyond that guess to 1.0 mV inside it, the
-# negative ones all further toward mid-scale and the positive ones mostly
-# less, so no shift learned on one threshold fits another. A threshold
-# outside its first probes is looked for 0.4 and 1.2 mV beyond the known
-# side, which brackets such errors in one round.
+# for these small inputs and the latch takes the earlier. A search there put
+# D1- to D4- more than 0.45 mV further toward mid-scale than that guess, D2+
+# and D3+ 0.1 and 0.3 mV less far and D4+ 0.45 to 1.35 mV less far, so no
+# shift learned on one threshold fits another. A threshold outside its first
+# probes is looked for 0.4 and 1.2 mV beyond the known side.
 SHIFT_STEP_V = 0.1e-3
 HALF_WIDTH_V = 0.05e-3
 LADDER_V = (0.4e-3, 1.2e-3)
 RESOLUTION_V = 0.1e-3
-MOST_SPLITS = 3
+MOST_SPLITS = 2
 ROUNDS = 8
 WORKERS = 2
 SPLIT_AT = 4
 
-# Probes a search deck, so that no run takes more than about 15 minutes
-MOST_PROBES = 12
+# Probes a search deck
+# A decision probe took about 100 CPU-seconds at ff_hot (15.1 CPU-minutes for a
+# lead and eight probes), so eleven segments keep a run within 20 minutes.
+MOST_PROBES = 10
 
 # Channel run in this many decks at once, each led by the level before its first
 CHANNEL_DECKS = 2
@@ -521,22 +522,27 @@ class Deck:
         return search_deck(self.vdd, self.vddd, *self.files, plan, self.timing, accurate)
 
 
-def _halves(chain):
-    """A chain cut in two at its middle threshold, or itself if it holds one."""
-    indices = sorted({index for index, _ in chain})
-    if len(indices) < 2:
-        return [chain]
-    middle = indices[len(indices) // 2]
-    return [[p for p in chain if p[0] < middle], [p for p in chain if p[0] >= middle]]
+def _parts(chain, count):
+    """A chain cut at thresholds into about count parts of equal probes, none
+    over MOST_PROBES unless one threshold holds more."""
+    size = len(chain) / count
+    parts = [[]]
+    for index in sorted({index for index, _ in chain}):
+        probes = [p for p in chain if p[0] == index]
+        held = len(parts[-1])
+        if parts[-1] and (held >= size - 1e-9 or held + len(probes) > MOST_PROBES):
+            parts.append([])
+        parts[-1] += probes
+    return parts
 
 
 def shares_of(wanted, lead_levels):
     """Group probes [(index, level)] into decks, in THRESHOLDS order and
     ascending level. Probes of consecutive thresholds form a chain, which a
     conversion at the level before its first threshold in the channel run
-    leads; a chain of more than SPLIT_AT probes is cut in two at a threshold,
-    so that two workers share it, and again until no part holds more than
-    MOST_PROBES. Returns the decks as (lead, segments) and the threshold index
+    leads; a chain of more than SPLIT_AT probes is cut at thresholds into
+    parts for every worker, more if a part would hold more than MOST_PROBES.
+    Returns the decks as (lead, segments) and the threshold index
     of each segment."""
     chains = []
     for index, level in sorted(wanted):
@@ -545,11 +551,10 @@ def shares_of(wanted, lead_levels):
         chains[-1].append((index, level))
     cut = []
     for chain in chains:
-        parts = _halves(chain) if len(chain) > SPLIT_AT else [chain]
-        while any(len(part) > MOST_PROBES and len(_halves(part)) > 1 for part in parts):
-            parts = [half for part in parts
-                     for half in (_halves(part) if len(part) > MOST_PROBES else [part])]
-        cut += parts
+        if len(chain) > SPLIT_AT:
+            cut += _parts(chain, max(WORKERS, math.ceil(len(chain) / MOST_PROBES)))
+        else:
+            cut.append(chain)
 
     # Fill the decks in order, about equally, each chain still led by its own conversion
     count = max(min(WORKERS, len(cut)), math.ceil(len(wanted) / MOST_PROBES))

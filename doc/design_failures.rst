@@ -463,4 +463,4 @@ Threshold search led astray by shifts learned from other thresholds
    0.85 mV beyond its residue-zero level. The open thresholds stepped 0.1, 0.3 and
    0.9 mV a round from these guesses. The search now keeps only the first guess, looks
    for a threshold outside its first probes 0.4 and 1.2 mV beyond the known side, and
-   splits a bracket into parts of 0.1 mV with up to three probes a round.
+   splits a bracket into parts of 0.1 mV with up to two probes a round.

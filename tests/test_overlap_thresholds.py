@@ -290,8 +290,8 @@ def test_open_bracket_ignores_the_guess():
 def test_closed_bracket_is_split_down_to_the_resolution():
     assert overlap.next_probes(0, 9.85e-3, 10.05e-3, 0) == pytest.approx([9.95e-3])
     assert overlap.next_probes(0, 9.85e-3, 10.15e-3, 0) == pytest.approx([9.95e-3, 10.05e-3])
-    assert overlap.next_probes(0, 10.05e-3, 10.45e-3, 0) == pytest.approx([10.15e-3, 10.25e-3, 10.35e-3])
-    assert overlap.next_probes(0, 10.45e-3, 11.25e-3, 0) == pytest.approx([10.65e-3, 10.85e-3, 11.05e-3])
+    assert overlap.next_probes(0, 10.05e-3, 10.35e-3, 0) == pytest.approx([10.15e-3, 10.25e-3])
+    assert overlap.next_probes(0, 10.45e-3, 11.25e-3, 0) == pytest.approx([10.45e-3 + 0.8e-3 / 3, 10.45e-3 + 1.6e-3 / 3])
     assert overlap.next_probes(0, 9.95e-3, 10.05e-3, 0) == []
 
 
@@ -403,12 +403,13 @@ def test_a_long_round_takes_more_decks():
     assert sorted(i for o in owners for i in o) == sorted(i for i, _ in wanted)
 
 
-def test_three_probes_a_threshold_fill_two_decks():
+def test_three_probes_a_threshold_fill_three_decks():
     leads = [10e-3 * index for index in range(8)]
     wanted = [(index, index * 1e-3 + side * 1e-4) for index in range(8) for side in range(3)]
     shares, owners = overlap.shares_of(wanted, leads)
-    assert [len(o) for o in owners] == [12, 12]
-    assert shares[1][0] == (leads[4], -2)
+    assert [len(o) for o in owners] == [9, 9, 6]
+    assert shares[1][0] == (leads[3], -4)
+    assert shares[2][0] == (leads[6], 4)
 
 
 def test_channel_shares_lead_each_run_with_the_level_before():
