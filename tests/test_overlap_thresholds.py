@@ -1,6 +1,7 @@
 """Tests of the overlap threshold bench."""
 
 import importlib.util
+import os
 import re
 import sys
 from pathlib import Path
@@ -46,31 +47,58 @@ def test_pairs_straddle_each_threshold_with_adjacent_codes():
     thresholds = [step * 4e-3 for _, step in overlap.THRESHOLDS]
     levels, ideal, names = overlap.pair_levels(thresholds)
     assert len(levels) == 16
-    assert levels[6] == pytest.approx(-32e-3 - 0.2e-3)
-    assert levels[7] == pytest.approx(-32e-3 + 0.2e-3)
-    assert ideal[6:8] == [247, 248]
-    assert ideal[0:2] == [271, 272]
-    assert names[7] == "D3- +0.2mV"
+    assert levels[2] == pytest.approx(-32e-3 - 0.2e-3)
+    assert levels[3] == pytest.approx(-32e-3 + 0.2e-3)
+    assert ideal[2:4] == [247, 248]
+    assert ideal[0:2] == [239, 240]
+    assert ideal[14:16] == [271, 272]
+    assert names[3] == "D3- +0.2mV"
 
 
-def test_threshold_placed_where_residue_meets_offset():
-    vdd = 1.2
-    plan = overlap.segments(vdd)
-    gain, offset = 0.98, 0.05e-3
-    truth = [step * 2 * vdd / 512 * 0.95 for _, step in overlap.THRESHOLDS]
-    # Residue of each segment from a linear front end
-    edges = truth + [truth[0]]
-    residues = [gain * (level - edge) + offset for (level, _), edge in zip(plan, edges)]
-    found, found_gain = overlap.place(plan, residues, offset)
-    assert found_gain == pytest.approx(gain)
-    assert found == pytest.approx(truth, abs=1e-9)
+def test_thresholds_in_ascending_levels():
+    steps = [step for _, step in overlap.THRESHOLDS]
+    assert steps == sorted(steps)
+    assert len(set(steps)) == 8
 
 
-def test_implausible_gain_fails():
-    plan = overlap.segments(1.2)
-    residues = [0.0] * len(plan)
-    with pytest.raises(ValueError, match="gain"):
-        overlap.place(plan, residues, 0.0)
+def test_residue_plan_holds_the_positive_thresholds_near_their_levels():
+    plan = overlap.residue_plan(1.2)
+    lsb = 2.4 / 512
+    assert [step for _, step in plan] == [2, 4, 8, 16]
+    assert plan[3][0] == pytest.approx(0.9 * 16 * lsb)
+    assert plan[0][0] == pytest.approx(0.9 * 2 * lsb)
+
+
+def test_zero_residue_levels_mirror_the_positive_thresholds():
+    plan = overlap.residue_plan(1.2)
+    truth = {2: 8.1e-3, 4: 16.3e-3, 8: 32.9e-3, 16: 66.0e-3}
+    residues = [overlap.GAIN * (level - truth[step]) for level, step in plan]
+    zeros = overlap.place(plan, residues)
+    expected = [truth[abs(step)] * (1 if step > 0 else -1) for _, step in overlap.THRESHOLDS]
+    assert zeros == pytest.approx(expected, abs=1e-9)
+
+
+def test_a_positive_residue_puts_the_zero_below_the_level():
+    plan = [(10e-3, 2), (20e-3, 4), (40e-3, 8), (80e-3, 16)]
+    zeros = overlap.place(plan, [1e-3, -1e-3, 0.0, 2e-3])
+    assert zeros[4] == pytest.approx(10e-3 - 1e-3 / overlap.GAIN)
+    assert zeros[5] == pytest.approx(20e-3 + 1e-3 / overlap.GAIN)
+    assert zeros[2] == pytest.approx(-zeros[5])
+    assert zeros[0] == pytest.approx(-80e-3 + 2e-3 / overlap.GAIN)
+
+
+@pytest.mark.parametrize("cut", [1, -1])
+def test_place_refuses_a_missing_residue(cut):
+    plan = overlap.residue_plan(1.2)
+    residues = [1e-3] * len(plan)
+    with pytest.raises(ValueError):
+        overlap.place(plan, residues[:cut] if cut < 0 else residues[cut:])
+
+
+def test_place_refuses_a_missing_threshold():
+    plan = overlap.residue_plan(1.2)[:-1]
+    with pytest.raises(ValueError, match="no residue"):
+        overlap.place(plan, [1e-3] * len(plan))
 
 
 def test_score_counts_far_codes_and_shared_pairs():
@@ -100,11 +128,14 @@ def test_read_values_refuses_missing_or_garbled(text):
         overlap.read_values(text, "residue", 2)
 
 
-def test_read_offset():
-    assert overlap.read_offset("x\noffset -3.05e-07\n") == pytest.approx(-3.05e-7)
-    for text in (None, "", "offset\n", "offset abc\n", "offset 1\noffset 2\n"):
-        with pytest.raises(ValueError):
-            overlap.read_offset(text)
+def test_thresholds_expected_toward_mid_scale():
+    assert overlap.estimate(30e-3, 8, 0.3e-3) == pytest.approx(29.7e-3)
+    assert overlap.estimate(-30e-3, -8, 0.3e-3) == pytest.approx(-29.7e-3)
+
+
+def test_first_shift_grows_with_the_bit():
+    assert [overlap.first_shift(name) for name in ("D1", "D2", "D3", "D4")] == pytest.approx(
+        [0.2e-3, 0.3e-3, 0.4e-3, 0.5e-3])
 
 
 TIMING = (0.3e-9, 1.0e-9)
@@ -112,7 +143,7 @@ TIMING = (0.3e-9, 1.0e-9)
 
 def test_search_deck_samples_each_level_and_forces_its_code():
     vdd = 1.08
-    plan = overlap.segments(vdd)
+    plan = overlap.residue_plan(vdd)
     deck = overlap.search_deck(vdd, vdd, "h", "n", "k", plan, TIMING)
     positive, negative = _pwl(deck, "Vsigp"), _pwl(deck, "Vsign")
     sample, cen = _pwl(deck, "Vsample"), _pwl(deck, "Vcen")
@@ -143,7 +174,7 @@ def test_search_deck_samples_each_level_and_forces_its_code():
 
 def test_latches_armed_for_their_own_clock_and_handed_to_the_register():
     vdd = 1.2
-    plan = overlap.segments(vdd)
+    plan = overlap.residue_plan(vdd)
     deck = overlap.search_deck(vdd, vdd, "h", "n", "k", plan, TIMING)
     period = overlap.PERIOD
     start, ramp = TIMING
@@ -167,7 +198,7 @@ def test_latches_armed_for_their_own_clock_and_handed_to_the_register():
 
 
 def test_search_deck_times_increase():
-    plan = overlap.segments(1.08)
+    plan = overlap.residue_plan(1.08)
     deck = overlap.search_deck(1.08, 1.08, "h", "n", "k", plan, (0.28e-9, 1.16e-9))
     names = ["Vsigp", "Vsign", "Vsample", "Vcen"] + [f"V{x}{j}" for x in "ed" for j in range(4, 8)]
     names += [f"V{x}{j}" for x in ("arm", "sel", "re", "rd") for j in range(4)]
@@ -176,9 +207,38 @@ def test_search_deck_times_increase():
         assert all(b > a for a, b in zip(times, times[1:])), name
 
 
+def test_accurate_decks_run_at_the_channel_time_step_control():
+    plan = overlap.residue_plan(1.2)
+    plain = overlap.search_deck(1.2, 1.2, "h", "n", "k", plan, TIMING)
+    accurate = overlap.search_deck(1.2, 1.2, "h", "n", "k", plan, TIMING, accurate=True)
+    assert "trtol" not in plain
+    assert ".option trtol=1" in accurate.splitlines()
+    assert accurate.index(".option trtol=1") < accurate.index(".control")
+    assert ".option klu" in accurate.splitlines()
+    assert "klu" not in plain
+
+
+@pytest.mark.parametrize("last, clocks", [(16, 12), (2, 15), (-8, 13)])
+def test_deck_ends_after_the_last_latch_took_its_decision(last, clocks):
+    plan = [(1e-3, 2), (2e-3, last)]
+    deck = overlap.search_deck(1.2, 1.2, "h", "n", "k", plan, TIMING)
+    end = float(re.search(r"^tran 50p (\S+) uic", deck, re.MULTILINE).group(1))
+    assert end == pytest.approx(overlap.clock_zero(1) + clocks * overlap.PERIOD, abs=1e-13)
+    taken = [float(x) for x in re.findall(r"meas tran taken\d+ find v\(le\d\) at=(\S+)", deck)]
+    assert max(taken) < end
+
+
+def test_residue_read_before_the_kick():
+    plan = overlap.residue_plan(1.2)
+    deck = overlap.search_deck(1.2, 1.2, "h", "n", "k", plan, TIMING).splitlines()
+    assert "let tb0 = tc0 - 5.000e-11" in deck
+    assert "meas tran rp0 find v(topp) at=$&tb0" in deck
+    assert "meas tran rn0 find v(topn) at=$&tb0" in deck
+
+
 def test_every_register_bit_is_set_before_the_next_clear():
     vdd = 1.08
-    plan = overlap.segments(vdd)
+    plan = overlap.residue_plan(vdd)
     deck = overlap.search_deck(vdd, vdd, "h", "n", "k", plan, TIMING)
     start, ramp = TIMING
     for k in range(1, len(plan)):
@@ -211,16 +271,28 @@ def test_logic_timing_refuses_a_missing_law():
         overlap.logic_timing(CASES / "no_such_file.sp", 1.2)
 
 
-def test_first_probes_straddle_the_estimate():
-    probes = overlap.next_probes(10e-3, None, None)
-    assert probes == pytest.approx([9.55e-3, 9.85e-3, 10.15e-3, 10.45e-3])
+def test_first_probes_straddle_the_guess():
+    assert overlap.next_probes(10e-3, None, None, 0) == pytest.approx([9.95e-3, 10.05e-3])
 
 
-def test_probes_follow_the_bracket():
-    assert overlap.next_probes(0, 9.85e-3, 10.15e-3) == pytest.approx([9.95e-3, 10.05e-3])
-    assert overlap.next_probes(0, 9.95e-3, 10.05e-3) == []
-    assert overlap.next_probes(0, None, 9.55e-3) == pytest.approx([9.15e-3, 8.35e-3])
-    assert overlap.next_probes(0, 10.45e-3, None) == pytest.approx([10.85e-3, 11.65e-3])
+def test_open_bracket_steps_further_each_round():
+    assert overlap.next_probes(10e-3, 10.05e-3, None, 1) == pytest.approx([10.45e-3, 11.25e-3])
+    assert overlap.next_probes(10e-3, 11.25e-3, None, 2) == pytest.approx([12.45e-3, 14.85e-3])
+    assert overlap.next_probes(10e-3, None, 9.95e-3, 1) == pytest.approx([8.75e-3, 9.55e-3])
+    assert overlap.next_probes(10e-3, None, 8.75e-3, 2) == pytest.approx([5.15e-3, 7.55e-3])
+
+
+def test_open_bracket_ignores_the_guess():
+    assert overlap.next_probes(20e-3, 10.05e-3, None, 1) == pytest.approx([10.45e-3, 11.25e-3])
+    assert overlap.next_probes(0, None, 9.95e-3, 1) == pytest.approx([8.75e-3, 9.55e-3])
+
+
+def test_closed_bracket_is_split_down_to_the_resolution():
+    assert overlap.next_probes(0, 9.85e-3, 10.05e-3, 0) == pytest.approx([9.95e-3])
+    assert overlap.next_probes(0, 9.85e-3, 10.15e-3, 0) == pytest.approx([9.95e-3, 10.05e-3])
+    assert overlap.next_probes(0, 10.05e-3, 10.35e-3, 0) == pytest.approx([10.15e-3, 10.25e-3])
+    assert overlap.next_probes(0, 10.45e-3, 11.25e-3, 0) == pytest.approx([10.45e-3 + 0.8e-3 / 3, 10.45e-3 + 1.6e-3 / 3])
+    assert overlap.next_probes(0, 9.95e-3, 10.05e-3, 0) == []
 
 
 def test_bracket_in_either_order():
@@ -254,7 +326,7 @@ def test_read_decisions_refuses_missing_garbled_or_empty_latch(text):
 class _FakeDeck:
     vdd = 1.08
 
-    def __call__(self, plan):
+    def __call__(self, plan, accurate=False):
         return "\n".join(f"{level!r}" for level, _ in plan)
 
 
@@ -263,18 +335,143 @@ def _fake_simulate(folder, decks):
     for name, text in decks.items():
         lines = []
         for k, level in enumerate(float(x) for x in text.split()):
-            residue = level - 1e-3 + (0.01e-3 if k == 0 else 0)
+            residue = level - 1e-3 + (0.5e-3 if k == 0 else 0)
             lines += [f"residue {k} {residue}", f"captured {k} 1.08",
                       f"decision {k} {1.08 if residue > 0 else 0}"]
         outputs[name] = "\n".join(reversed(lines))
     return outputs
 
 
-def test_run_plan_keeps_plan_order_and_drops_warm_ups(monkeypatch):
+def test_run_decks_keeps_order_and_drops_the_leading_segment(monkeypatch):
     monkeypatch.setattr(overlap, "simulate_all", _fake_simulate)
-    monkeypatch.setattr(overlap, "WORKERS", 3)
-    plan = [(level * 1e-3, 2) for level in (0.5, 1.5, 0.2, 2.5, 0.9, 1.1, 3.0)]
-    residues, decisions, memory = overlap.run_plan("folder", "probe", plan, _FakeDeck())
-    assert residues == pytest.approx([level - 1e-3 for level, _ in plan])
-    assert decisions == [0, 1, 0, 1, 0, 1, 1]
-    assert memory == pytest.approx([0.01e-3] * 3)
+    shares = [((0.9e-3, -2), [(0.5e-3, -2), (1.5e-3, -2), (0.2e-3, -2)]),
+              ((0.7e-3, 2), [(2.5e-3, 2), (0.9e-3, 2)])]
+    results = overlap.run_decks("folder", "probe", shares, _FakeDeck(), True)
+    assert results[0][0] == pytest.approx([-0.5e-3, 0.5e-3, -0.8e-3])
+    assert results[0][1] == [0, 1, 0]
+    assert results[1][0] == pytest.approx([1.5e-3, -0.1e-3])
+    assert results[1][1] == [1, 0]
+
+
+def test_a_full_round_is_split_between_two_workers():
+    leads = [10e-3 * index for index in range(8)]
+    wanted = [(index, index * 1e-3 + side) for index in range(8) for side in (0.1e-3, 0.2e-3)]
+    shares, owners = overlap.shares_of(wanted[::-1], leads)
+    assert owners == [[0, 0, 1, 1, 2, 2, 3, 3], [4, 4, 5, 5, 6, 6, 7, 7]]
+    assert shares[0][0] == (leads[0], -16)
+    assert shares[1][0] == (leads[4], -2)
+    assert shares[1][1][:2] == [(4.1e-3, 2), (4.2e-3, 2)]
+
+
+def test_consecutive_thresholds_share_a_chain():
+    leads = [10e-3 * index for index in range(8)]
+    shares, owners = overlap.shares_of([(4, 2e-3), (3, 1e-3), (6, 3e-3)], leads)
+    assert owners == [[3, 4], [6]]
+    assert shares[0] == ((leads[3], -4), [(1e-3, -2), (2e-3, 2)])
+    assert shares[1] == ((leads[6], 4), [(3e-3, 8)])
+
+
+def test_a_skipped_threshold_gets_a_lead_of_its_own():
+    leads = [10e-3 * index for index in range(8)]
+    shares, owners = overlap.shares_of([(0, 1e-3), (2, 2e-3), (4, 3e-3)], leads)
+    assert owners == [[0, None, 2], [4]]
+    assert shares[0] == ((leads[0], -16), [(1e-3, -16), (leads[2], -8), (2e-3, -4)])
+    assert shares[1] == ((leads[4], -2), [(3e-3, 2)])
+
+
+def test_one_probe_a_threshold_still_uses_both_workers():
+    leads = [10e-3 * index for index in range(8)]
+    shares, owners = overlap.shares_of([(index, index * 1e-3) for index in range(8)], leads)
+    assert owners == [[0, 1, 2, 3], [4, 5, 6, 7]]
+    assert [lead for lead, _ in shares] == [(leads[0], -16), (leads[4], -2)]
+
+
+def test_a_short_chain_stays_in_one_deck():
+    leads = [10e-3 * index for index in range(8)]
+    shares, owners = overlap.shares_of([(2, 1e-3), (2, 1.1e-3), (3, 2e-3), (4, 3e-3)], leads)
+    assert owners == [[2, 2, 3, 4]]
+
+
+def test_a_long_round_takes_more_decks():
+    leads = [10e-3 * index for index in range(8)]
+    wanted = [(index, index * 1e-3 + side * 1e-4) for index in range(8) for side in range(4)]
+    shares, owners = overlap.shares_of(wanted, leads)
+    assert [len(o) for o in owners] == [8, 8, 8, 8]
+    assert all(len(o) <= overlap.MOST_PROBES for o in owners)
+    assert owners[1] == [2, 2, 2, 2, 3, 3, 3, 3]
+    assert shares[1][0] == (leads[2], -8)
+    assert sorted(i for o in owners for i in o) == sorted(i for i, _ in wanted)
+
+
+def test_three_probes_a_threshold_fill_three_decks():
+    leads = [10e-3 * index for index in range(8)]
+    wanted = [(index, index * 1e-3 + side * 1e-4) for index in range(8) for side in range(3)]
+    shares, owners = overlap.shares_of(wanted, leads)
+    assert [len(o) for o in owners] == [9, 9, 6]
+    assert shares[1][0] == (leads[3], -4)
+    assert shares[2][0] == (leads[6], 4)
+
+
+def test_channel_shares_lead_each_run_with_the_level_before():
+    levels = [float(k) for k in range(16)]
+    shares = overlap.channel_shares(-1.0, levels)
+    assert shares == [(-1.0, levels[:8]), (7.0, levels[8:])]
+
+
+def test_channel_shares_of_an_odd_count():
+    shares = overlap.channel_shares(-1.0, [0.0, 1.0, 2.0])
+    assert shares == [(-1.0, [0.0, 1.0]), (1.0, [2.0])]
+
+
+def _channel_log(codes):
+    return "\n".join(f"conversion {k + 1} code {code}" for k, code in enumerate(codes)) + "\n"
+
+
+def test_channel_codes_in_order_without_the_leads(monkeypatch):
+    logs = {"overlap_channel_0": _channel_log([250, 239, 240]),
+            "overlap_channel_1": _channel_log([240, 271, 272])}
+    seen = {}
+
+    def fake(folder, decks):
+        seen.update(decks)
+        return {name: logs[name] for name in reversed(list(decks))}
+
+    monkeypatch.setattr(overlap, "simulate_all", fake)
+    shares = [(-1.0, [1.0, 2.0]), (2.0, [3.0, 4.0])]
+    codes = overlap.channel_codes("folder", lambda plan, title: repr(plan), shares)
+    assert [int(c) for c in codes] == [239, 240, 271, 272]
+    assert seen == {"overlap_channel_0": "[-1.0, 1.0, 2.0]", "overlap_channel_1": "[2.0, 3.0, 4.0]"}
+
+
+@pytest.mark.parametrize("log", ["", "conversion 1 code 250\nconversion 2 code 239\n",
+                                 "conversion 1 code 250\nconversion 2 code x\nconversion 3 code 240\n"])
+def test_channel_codes_refuse_a_short_or_garbled_log(monkeypatch, log):
+    monkeypatch.setattr(overlap, "simulate_all", lambda folder, decks: {
+        "overlap_channel_0": log, "overlap_channel_1": _channel_log([240, 271, 272])})
+    with pytest.raises(ValueError):
+        overlap.channel_codes("folder", lambda plan, title: "", [(-1.0, [1.0, 2.0]), (2.0, [3.0, 4.0])])
+
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    tool = tmp_path / "bin" / "ngspice"
+    tool.parent.mkdir()
+    tool.write_text('#!/bin/sh\ncat "$2"\ngrep -q fail "$2" && exit 3\nexit 0\n')
+    tool.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tool.parent}:{os.environ['PATH']}")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    return folder
+
+
+def test_simulate_all_returns_every_output_by_name(fake_ngspice, monkeypatch):
+    monkeypatch.setattr(overlap, "WORKERS", 2)
+    decks = {f"deck_{k}": f"residue 0 {k}e-3\n" for k in range(3)}
+    outputs = overlap.simulate_all(fake_ngspice, decks)
+    assert outputs == decks
+    assert (fake_ngspice / "deck_2.sp").read_text() == decks["deck_2"]
+
+
+def test_simulate_all_fails_on_a_failed_run(fake_ngspice):
+    with pytest.raises(ValueError, match="exited with 3 on deck_1"):
+        overlap.simulate_all(fake_ngspice, {"deck_0": "fine\n", "deck_1": "fail\n"})
