@@ -75,11 +75,12 @@ SOLVER = [".option klu"]
 # search at ss_cold: the capacitor moved just before the decision is the
 # larger, and its kick on the floating top plates the larger, the higher the
 # bit. The first probes straddle that shift. At ff_hot both RZ outputs rise
-# for these small inputs and the latch takes the earlier. A search there put
-# D1- to D4- more than 0.45 mV further toward mid-scale than that guess, D2+
-# and D3+ 0.1 and 0.3 mV less far and D4+ 0.45 to 1.35 mV less far, so no
-# shift learned on one threshold fits another. A threshold outside its first
-# probes is looked for 0.4 and 1.2 mV beyond the known side.
+# for these small inputs and the latch takes the earlier. There the thresholds
+# sat 1.2, 1.3, 1.4 and 1.5 mV toward mid-scale from their residue-zero levels
+# at D4- to D1-, and 0.1, 0.1, 0.2 and 0.4 mV at D4+ to D1+, which is an offset
+# of 0.55 to 0.6 mV common to every bit on top of a shift toward mid-scale of
+# 0.65 to 0.95 mV. A threshold outside its first probes is looked for 0.4 and
+# 1.2 mV beyond the known side.
 SHIFT_STEP_V = 0.1e-3
 HALF_WIDTH_V = 0.05e-3
 LADDER_V = (0.4e-3, 1.2e-3)
