@@ -462,8 +462,9 @@ Threshold search at a coarser time step than the channel
    the decision follows the time step. The residues before the D3- decision agreed
    within 0.01 mV, but the latch took the code above from a residue of 1.01 mV at
    trtol=7, from 1.49 mV at trtol=1 (code below up to 1.29 mV) and from 1.38 mV in the
-   channel deck (code below up to 1.19 mV). The decision probes now run at trtol=1, which
-   doubles their cost.
+   channel deck (code below up to 1.19 mV). The decision probes now run at trtol=1, at
+   70 to 100 CPU-seconds a segment against about 50 for a residue segment at trtol=7
+   (runs of the threshold bench at ss_cold and ff_hot on commit 4beaaf7).
 
 Threshold search led astray by shifts learned from other thresholds
    A search at ff_hot was stopped in its fourth round with D4 of both signs still on one
