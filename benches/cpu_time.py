@@ -161,10 +161,17 @@ def totals(rows, root):
     return dict(by_run), sum(by_run.values()), dict(outside)
 
 
+# Sign-off checks that run a layout tool in a folder of their own
+LAYOUT_CHECKS = ("drc", "lvs", "pex")
+
+
 def bench_of(run):
     """(configuration, bench) of a run folder below the sign-off folder: a
-    fault's reruns count under 'fault NAME: BENCH'. None for anything else."""
+    fault's reruns count under 'fault NAME: BENCH', and a check of the
+    sign-off's own (drc, lvs) under its name. None for anything else."""
     parts = run.split("/")
+    if len(parts) == 2 and parts[1] in LAYOUT_CHECKS:
+        return parts[0], parts[1]
     if len(parts) >= 4 and parts[1] == "spec":
         return parts[0], parts[2]
     if len(parts) >= 6 and parts[1] == "faults" and parts[3:5] == ["run", "spec"]:

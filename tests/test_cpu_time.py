@@ -72,8 +72,9 @@ def test_a_missing_file_fails(tmp_path):
 def test_runs_are_grouped_by_bench_and_fault():
     by_run = {"wessar/spec/convert/tt": 600.0, "wessar/spec/convert/ss_cold": 900.0,
               "wessar/faults/bridge_one_unit/run/spec/model/tt_sample_1": 30.0,
-              "cdac/spec/cdac_dnl/tt": 20.0}
+              "cdac/spec/cdac_dnl/tt": 20.0, "cdac/drc": 18.0}
     benches = cpu_time.by_bench(by_run)
+    assert benches[("cdac", "drc")] == [18.0]
     assert sorted(benches[("wessar", "convert")]) == [600.0, 900.0]
     assert benches[("wessar", "fault bridge_one_unit: model")] == [30.0]
     assert benches[("cdac", "cdac_dnl")] == [20.0]
