@@ -36,39 +36,39 @@ that are not met stand in `signoff/pending` with their figures.
 
 <!-- results: written by make datasheet -->
 
-Written by `make datasheet` from the sign-off run of 2026-12-21 00:20 UTC (`signoff run` on each configuration, as `make test` runs it).
+Written by `make datasheet` from the sign-off run of 2026-12-21 16:15 UTC (`signoff run` on each configuration, as `make test` runs it).
 
 Configuration `wessar`, verdict PASS:
 
 | row | limit | figures | source | status |
 |---|---|---|---|---|
-| function_typical | at most 2 LSB | tt 0.6173 | transistors, extracted cdac | pass |
-| function | at most 2 LSB | tt 0.6173; ss_cold 0.5508; ff_hot 0.4393 | transistors, extracted cdac | pass |
+| function_typical | at most 2 LSB | tt 0.3853 | transistors, extracted cdac | pass |
+| function | at most 2 LSB | tt 0.3853; ss_cold 0.5405; ff_hot 0.3697 | transistors, extracted cdac | pass |
 | staircase | at most 2 LSB | tt 0.6667; ss_cold 0.8; ff_hot 0.6 | transistors, extracted cdac | pass |
-| settle | at most 0.5 LSB | tt temp=-40 0.003627; tt temp=27 0.004267; tt temp=85 0.0032; ss_cold temp=-40 0.4702; ss_cold temp=27 0.3484; ss_cold temp=85 0.3425; ff_hot temp=-40 0.002327; ff_hot temp=27 0.003491; ff_hot temp=85 0.003491 | transistors, extracted cdac | pass |
+| settle | at most 0.5 LSB | tt temp=-40 0.00448; tt temp=27 0.00448; tt temp=85 0.00128; ss_cold temp=-40 0.4699; ss_cold temp=27 0.3488; ss_cold temp=85 0.3431; ff_hot temp=-40 0.004073; ff_hot temp=27 0.002521; ff_hot temp=85 0.003297 | transistors, extracted cdac | pass |
 | comparator_delay | at most 1.2 ns | tt temp=-40 0.6581; tt temp=27 0.6786; tt temp=85 0.7129; ss_cold temp=-40 1.109; ss_cold temp=27 1.115; ss_cold temp=85 1.126; ff_hot temp=-40 0.4424; ff_hot temp=27 0.4858; ff_hot temp=85 0.6113 | schematic | pass |
-| comparator_offset | sigma at most 2.5 mV | tt, sigma of 30 samples 1.859; ss_cold, sigma of 30 samples 1.518; ff_hot, sigma of 30 samples 2.246 | schematic | pass |
-| comparator_offset_stretch | sigma at most 1.5 mV | tt, sigma of 30 samples 1.859; ss_cold, sigma of 30 samples 1.518; ff_hot, sigma of 30 samples 2.246 | schematic | stretch |
-| dnl | at most 0.5 LSB | tt 0.2188 (worst of 10 samples); ss_cold 0.2663 (worst of 10 samples); ff_hot 0.1854 (worst of 10 samples) | model, extracted weights | pass |
-| inl | at most 1 LSB | tt 0.3064 (worst of 10 samples); ss_cold 0.3354 (worst of 10 samples); ff_hot 0.2345 (worst of 10 samples) | model, extracted weights | pass |
-| sndr | at least 50 dB | tt 55.07 (worst of 10 samples); ss_cold 54.82 (worst of 10 samples); ff_hot 55.26 (worst of 10 samples) | model, extracted weights | pass |
-| sfdr_stretch | at least 60 dB | tt 70.3 (worst of 10 samples); ss_cold 70.09 (worst of 10 samples); ff_hot 71.38 (worst of 10 samples) | model, extracted weights | stretch |
-| power | at most 0.3 mW | tt 0.248 | transistors, extracted cdac | pass |
+| comparator_offset | sigma at most 2.5 mV | tt, sigma of 30 samples 1.868; ss_cold, sigma of 30 samples 1.52; ff_hot, sigma of 30 samples 2.263 | schematic | pass |
+| comparator_offset_stretch | sigma at most 1.5 mV | tt, sigma of 30 samples 1.868; ss_cold, sigma of 30 samples 1.52; ff_hot, sigma of 30 samples 2.263 | schematic | stretch |
+| dnl | at most 0.5 LSB | tt 0.2188 (worst of 10 samples); ss_cold 0.2917 (worst of 10 samples); ff_hot 0.209 (worst of 10 samples) | model, extracted weights | pass |
+| inl | at most 1 LSB | tt 0.3064 (worst of 10 samples); ss_cold 0.3385 (worst of 10 samples); ff_hot 0.2486 (worst of 10 samples) | model, extracted weights | pass |
+| sndr | at least 50 dB | tt 55.06 (worst of 10 samples); ss_cold 54.8 (worst of 10 samples); ff_hot 55.26 (worst of 10 samples) | model, extracted weights | pass |
+| sfdr_stretch | at least 60 dB | tt 70.12 (worst of 10 samples); ss_cold 70.08 (worst of 10 samples); ff_hot 71.37 (worst of 10 samples) | model, extracted weights | stretch |
+| power | at most 0.3 mW | tt 0.246 | transistors, extracted cdac | pass |
 | agreement | at most 1 LSB | tt 1; ss_cold 1; ff_hot 1 | model against extracted | pass |
 | logic_bench | at most 0 failures | tt 0 | RTL and model (Verilator) | pass |
 | logic_reset | at most 0 outputs | tt 0 | RTL (Icarus) | pass |
 | flow_routed | at most 0 violations | tt 0 | routed logic | pass |
 | flow_setup_slack | at least 0 ns | tt 0.0775 | routed logic | pass |
 | flow_hold_slack | at least 0 ns | tt 0.0868 | routed logic | pass |
-| dac_settle | at most 0.125 LSB | tt temp=-40 6.4e-05; tt temp=27 6.4e-05; tt temp=85 8.533e-05; ss_cold temp=-40 0.002892; ss_cold temp=27 0.006021; ss_cold temp=85 0.006139; ff_hot temp=-40 0.0001164; ff_hot temp=27 0.0001745; ff_hot temp=85 0.0003685 | transistors, extracted cdac | pass |
-| oxide | at most 1.65 V | tt temp=-40 1.417; tt temp=27 1.415; tt temp=85 1.412; ss_cold temp=-40 1.355; ss_cold temp=27 1.324; ss_cold temp=85 1.293; ff_hot temp=-40 1.536; ff_hot temp=27 1.535; ff_hot temp=85 1.538 | transistors, extracted cdac | pass |
-| start_up | at most 300 ns | tt 225.9; ss_cold 219.2; ff_hot 261 | transistors, extracted cdac | pass |
-| reset_cut | at most 0 errors | tt 0; ss_cold 0; ff_hot 0 | transistors, extracted cdac | pass |
-| overlap_settle | at most 0.125 LSB | tt 0.0213; ss_cold 0.0076; ff_hot 0.0281 | transistors, extracted cdac | pass |
-| comparator_hysteresis | at most 0.2 mV | tt 0.003; ss_cold 0.1; ff_hot 0.003 | schematic | pass |
 | overlap_thresholds | at most 0 | ss_cold 0 | transistors, extracted cdac | pass |
+| start_up | at most 80 ns | tt 18.42; ss_cold 22.83; ff_hot 15.29 | transistors, extracted cdac | pass |
+| reset_cut | at most 0 errors | tt 0; ss_cold 0; ff_hot 0 | transistors, extracted cdac | pass |
 | overlap_fallback | at most 0 | tt 0; ss_cold 0; ff_hot 0 | schematic | pass |
 | overlap_fallback_seen | at least 4 | ss_cold 4 | schematic | pass |
+| dac_settle | at most 0.125 LSB | tt temp=-40 0.0001067; tt temp=27 0.0001067; tt temp=85 6.4e-05; ss_cold temp=-40 0.003247; ss_cold temp=27 0.006661; ss_cold temp=85 0.006447; ff_hot temp=-40 1.939e-05; ff_hot temp=27 5.818e-05; ff_hot temp=85 0.0002715 | transistors, extracted cdac | pass |
+| oxide | at most 1.65 V | tt temp=-40 1.416; tt temp=27 1.415; tt temp=85 1.412; ss_cold temp=-40 1.355; ss_cold temp=27 1.323; ss_cold temp=85 1.294; ff_hot temp=-40 1.534; ff_hot temp=27 1.529; ff_hot temp=85 1.532 | transistors, extracted cdac | pass |
+| overlap_settle | at most 0.125 LSB | tt 0.0213; ss_cold 0.0076; ff_hot 0.0282 | transistors, extracted cdac | pass |
+| comparator_hysteresis | at most 0.2 mV | tt 0.003; ss_cold 0.1; ff_hot 0.003 | schematic | pass |
 
 Configuration `cdac`, verdict PASS:
 
