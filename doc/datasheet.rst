@@ -137,8 +137,8 @@ also watches VCM from the release of RST_N until the first SAMPLE begins, and an
 2 mV in that window extends t_start to its end. t_start must not exceed 80 ns (row
 ``start_up``), and every channel bench releases RST_N 82.5 ns after the start of its supply
 ramp, 1.5 ns after a clock edge. The figures below come from ``signoff sim`` of the
-``startup`` bench at each corner, with the blocks from their schematics and the extracted
-cdac.
+``startup`` bench in the ``.ci/run`` of commit 7c587e4, with the blocks from their
+schematics and the extracted cdac.
 
 .. list-table::
    :header-rows: 1
@@ -150,23 +150,23 @@ cdac.
      - reset current, VDDA and VREFP (mA)
      - VCM at the end of the first SAMPLE (mV)
    * - tt
-     - 18.5
+     - 18.4
      - -0.09
-     - 0.36
+     - 0.37
      - 0.311
-     - +28.9
+     - +29.3
    * - ss_cold
      - 22.8
      - -0.08
-     - 0.43
+     - 0.42
      - 0.257
-     - +17.8
+     - +18.1
    * - ff_hot
-     - 15.2
+     - 15.3
      - +0.19
-     - 0.64
+     - 0.63
      - 0.376
-     - +37.2
+     - +37.5
 
 The window ends as the first SAMPLE begins because the clear in every SAMPLE moves VCM
 through the boosted VCM switches, and the main divider does not remove that within a
@@ -195,16 +195,20 @@ figure and reason.
 
 The own row ``overlap_thresholds`` converts DC levels 0.2 mV either side of the D4 to D1
 thresholds through the whole channel, after a search has placed each threshold to 0.1 mV on
-the capture latches' own decisions in the channel's front end. At ss_cold, its row's
-corner, every one of the 16 codes was the ideal one, so each pair read two codes
-(``signoff sim``, schematic blocks with the extracted cdac, 77 CPU-minutes). ``make overlap``
-runs it at ff_hot too, where every code was within 1 LSB of the ideal one but four pairs
-(D4+, D3-, D2- and D1-) read one code, the upper level one code low (103 CPU-minutes).
-There the channel decides those thresholds more than 0.2 mV away from where the search
-places them. Not traced: a 6-level channel run in which each negative level followed a
-conversion of the positive side still read one code low, and the first conversion after
-start-up at the D3- level read the right code, so a state that builds up over conversions
-at ff_hot is the first suspect.
+the capture latches' own decisions in the channel's front end. The search converts the
+thresholds in ascending order, as the channel run does, and leads every deck with one
+conversion that stands for the one before it in the channel, because the first conversion
+after a reset is held 0.10 LSB off at ff_hot (see the design failures). Its decision decks
+run at the channel's trtol of 1, because at ff_hot the capture latch takes the earlier of
+two rising RZ outputs and the decision follows the time step. At ss_cold, the row's corner,
+every one of the 16 codes was the ideal one in the ``.ci/run`` of commit 7c587e4 (schematic
+blocks with the extracted cdac), with each threshold 0.2 to 0.5 mV nearer mid-scale than
+the level at which its residue is zero. ``make overlap`` runs the bench at ff_hot too. There
+the thresholds sit 1.2 to 1.5 mV nearer mid-scale than their residue-zero levels on the
+negative side and 0.1 to 0.4 mV on the positive side, and a run of the bench on commit
+4beaaf7 read every one of the 16 codes right, with each pair reading two codes (154
+CPU-minutes, 89 minutes of wall time). The search has changed since then only in how it
+groups its probes into decks.
 
 The noise figures are estimates. ngspice has no periodic noise analysis and its devices
 are silent in a transient, so the model draws a sampled noise whose rms value is the
@@ -304,57 +308,70 @@ slow corner with the high supply comes close (1.614 V of 1.65 V).
 Verification cost
 -----------------
 
-Each bench runs one ngspice thread a run. The CPU times below were measured with
-``signoff sim`` on one core each, on the design as signed off here.
+Every ngspice run takes one thread. ``make cost`` runs ``make test`` while it records the
+CPU time of every process started below it, read from /proc, and writes the table below
+(``doc/verification_cost.rst``) with the run it comes from. The budget is 240 CPU-minutes
+for ``make test``, aiming at 200, 30 minutes of wall time on 8 cores, and 20 minutes for
+any one ngspice run.
+
+.. include:: verification_cost.rst
+
+The run in that table took 334.5 CPU-minutes and 4670 s (77.8 minutes) of wall time on 8
+cores, with two more ngspice runs of the threshold bench beside it throughout, so it misses
+both the CPU budget and the wall time. Its ngspice runs all stayed under 20 minutes: the
+longest were the threshold bench's channel decks (about 17 minutes each) and the convert
+decks (16 to 18 minutes each). The record of ``make test`` on commit f182613, made the
+same way on a machine running other simulations, read 441.8 CPU-minutes below the
+sign-off folder with four whole-channel runs cut short by time-outs, and the datasheet of
+that commit counted about 470 CPU-minutes from the runs below.
 
 .. list-table::
    :header-rows: 1
 
    * - bench
-     - runs in ``make test``
-     - CPU time a run
-   * - convert (whole channel, 16 conversions)
-     - 3
-     - 30 to 35 min
-   * - staircase (whole channel, 16 levels, then the model)
-     - 3
-     - 30 to 37 min, and about 1 min for the model
-   * - overlap_thresholds (front-end search, then 16 levels)
-     - 1
-     - about 77 min on three workers (48 min of wall time)
-   * - startup (whole channel, reset and 3 conversions)
-     - 3
-     - 13 to 14 min
-   * - overlap_fallback (comparator, multiplexers, drivers, logic)
-     - 3
-     - 5.6 to 6.9 min
-   * - settle
-     - 9
-     - about 3.8 min
-   * - overlap_settle
-     - 3
-     - about 1.3 min
-   * - comp_delay
-     - 9, and 9 for the planted fault
-     - about 30 s
-   * - comp_hysteresis
-     - 3
-     - 40 to 55 s
-   * - comp_offset
-     - 90 samples
-     - about 7 s a sample
-   * - cdac_dnl (``signoff/cdac.toml``)
-     - 3
-     - about 22 s
-   * - model (block simulations, then the model)
-     - 30 samples, and 30 for the planted bridge fault
-     - about 1 min at tt
-   * - logic (Verilator around the model, Icarus)
-     - 1, and 1 for the planted logic fault
-     - about 10 s
-   * - flow (stock OpenROAD flow of the logic)
-     - 1
-     - about 3.3 min
+     - CPU-minutes a run, f182613
+     - CPU-minutes a run, 7c587e4
+     - what changed
+   * - convert (3 runs)
+     - 30 to 35
+     - 31.8 to 35.4
+     - reset of 80 ns, KLU, and two decks at once (15% more iterations than one deck)
+   * - staircase (3)
+     - 30 to 37
+     - 17.0 to 19.4
+     - reset of 80 ns, xtrtol=5 and KLU
+   * - overlap_thresholds (1, ss_cold)
+     - about 77
+     - 58.8
+     - search 25.3, channel levels in two decks 33.5
+   * - startup (3)
+     - 13 to 14
+     - 4.9 to 5.9
+     - reset of 80 ns, xtrtol=5 and KLU
+   * - settle (9)
+     - about 3.8
+     - 2.3 to 3.2
+     - xtrtol=7, fewer saved nodes
+   * - model (30 samples, and 30 for the bridge fault)
+     - about 1
+     - 0.41 to 0.53, fault 0.52 to 0.79
+     - block simulations at step limits, xtrtol=7 and gmin stepping by deck
+   * - overlap_fallback (3)
+     - 5.6 to 6.9
+     - 6.1 to 6.2
+     - none
+   * - comp_offset (90 samples)
+     - about 0.12
+     - 0.06 to 0.10
+     - none
+
+One whole convert deck at ss_cold with the 80 ns reset took 57 139 time points and 208 538
+iterations, and its two halves 66 230 time points and 240 038 iterations together (the
+comparison in the simulator settings below). The sign-off starts the benches of the
+specification's rows first and the project's own rows after them, and runs the faults last.
+In the run above the own rows started 33.6 minutes in, and the threshold bench, whose
+search and channel decks run one after the other, kept two cores busy until 66 minutes
+while the rest stood idle. The faults took the last 11 minutes.
 
 Simulator settings
 ~~~~~~~~~~~~~~~~~~

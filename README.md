@@ -84,8 +84,8 @@ Hold RST_N low for at least 80 ns after the supplies are up. In that time a prec
 divider in vcmgen brings VCM within 2 mV of the references' midpoint, drawing about 0.3 mA
 from VDDA and VREFP in reset only, and every boost capacitor charges. The precharge lets go
 of VCM without moving it by more than 1 mV before the first SAMPLE. The `startup` bench
-measures this time with the release included, 15.2 to 22.8 ns over the corners
-(`signoff sim` of the `startup` bench, schematic blocks with the extracted cdac), and
+measures this time with the release included, 15.3 to 22.8 ns over the corners
+(the `.ci/run` of commit 7c587e4, schematic blocks with the extracted cdac), and
 cuts a conversion with a reset.
 
 ## Use
