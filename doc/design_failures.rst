@@ -417,15 +417,13 @@ Bisection edge moved by the step limit at ff_hot
 
 Fallback bench on the supply law's clock-to-output
    The fallback deck still ramps its logic outputs over twice 0.25 ns scaled with the
-   eighth power of 1.2 V over the logic supply (0.25 ns at tt), while every channel deck
-   takes the routed logic's 0.62, 0.39 and 0.26 ns. With the routed figures at tt the
-   four band inputs fired both RZ outputs instead of leaving them low through CLKC, so
-   ``overlap_fallback_seen`` read 0 of 4 while ``overlap_fallback`` stayed at 0
-   mismatches (``signoff sim`` on commit d81f214 with the deck changed). The band is found
-   on the comparator with four unarmed capture latches, and the later ARM and SEL edges
-   of the routed timing load OP and ON differently during the evaluation, so the balanced
-   input moves. The bench keeps the supply law until its bisection runs with the capture
-   latches armed at the routed timing.
+   eighth power of 1.2 V over the logic supply (0.58, 0.25 and 0.12 ns at ss_cold, tt and
+   ff_hot), while every channel deck takes the routed logic's 0.62, 0.39 and 0.26 ns. A
+   run at tt with the routed figures (``signoff sim`` on commit d81f214 with the deck
+   changed) read 0 mismatches, and the four band inputs fired both RZ outputs, as they do
+   at tt with the supply law, which is why ``overlap_fallback_seen`` is held at ss_cold
+   only. The change is not in yet, because it needs the runs at ss_cold, where the
+   fallback must be seen four times, and at ff_hot.
 
 Threshold search
 ----------------
