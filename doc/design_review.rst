@@ -303,7 +303,9 @@ the second phase was worked through once more.
        levels are converted in two decks at once, each led by the conversion before its
        share.
      - ``make cost`` and the datasheet's verification cost section, which names the run
-       it comes from.
+       it comes from. The ``.ci/run`` of 7c587e4 took 334.5 CPU-minutes and 77.8
+       minutes, so the budget stays open (``verification_budget`` in
+       ``signoff/pending``).
    * - R4-2
      - Every channel log reads "Reducing trtol to 1 for xspice 'A' devices": the
        co-simulated logic sets the analog truncation tolerance of the whole circuit,
@@ -349,7 +351,8 @@ the second phase was worked through once more.
        xtrtol=7 and gmin stepping, each checked against the parameters it reads),
        settle at xtrtol=7 with fewer saved nodes, and the benches ordered so the longest
        start first.
-     - ``make cost``, whose total stands in the datasheet.
+     - ``make cost``, whose total stands in the datasheet: model and settle came to 59
+       CPU-minutes with the bridge fault, the whole-channel runs to 231.
    * - R4-7
      - A one-row ABBA input pair with shared diffusions would give dp two drain strips
        and dn one, about 15% more capacitance and an offset near 4 mV.
