@@ -245,15 +245,12 @@ def fallback_deck(vdd, vddd, header, netlist, kit_cells, library, band_v, edge_v
         lines.append(f"Xin{name.lower()} {name}_buf {name} VDDD 0 sg13g2_buf_1")
     lines += [
         f"Ainputs [{' '.join(n + '_buf' for n in inputs)}] [{' '.join(n + '_dig' for n in inputs)}] logic_in",
-        ".model logic_in adc_bridge(in_low={0.4*vddd} in_high={0.6*vddd} rise_delay=1p fall_delay=1p)",
         "",
         "* co-simulated logic with the channel's output timing",
         f"Alogic [{' '.join(n + '_dig' for n in inputs)}] [{' '.join(n + '_dig' for n in outputs)}] logic_cosim",
         f'.model logic_cosim d_cosim(simulation="{library}" delay=1p)',
-        ".param tq_logic={0.25n*pow(1.2/vddd, 8)}",
+        f".include {ROOT / 'spice' / 'logic_timing.sp'}",
         f"Aoutputs [{' '.join(n + '_dig' for n in driven)}] [{' '.join(n + '_ramp' for n in driven)}] logic_out",
-        f".model logic_out dac_bridge(out_low=0 out_high={vddd} out_undef={vddd / 2} input_load=1f"
-        " t_rise={2*tq_logic} t_fall={2*tq_logic})",
     ]
     for name in driven:
         lines.append(f"Xout{name.lower()} {name} {name}_ramp VDDD 0 sg13g2_buf_{strength.get(name, '1')}")

@@ -416,14 +416,14 @@ Bisection edge moved by the step limit at ff_hot
    edge evaluations fired both outputs instead of one. The bisection keeps its 5 ps limit.
 
 Fallback bench on the supply law's clock-to-output
-   The fallback deck still ramps its logic outputs over twice 0.25 ns scaled with the
-   eighth power of 1.2 V over the logic supply (0.58, 0.25 and 0.12 ns at ss_cold, tt and
-   ff_hot), while every channel deck takes the routed logic's 0.62, 0.39 and 0.26 ns. A
-   run at tt with the routed figures (``signoff sim`` on commit d81f214 with the deck
-   changed) read 0 mismatches, and the four band inputs fired both RZ outputs, as they do
-   at tt with the supply law, which is why ``overlap_fallback_seen`` is held at ss_cold
-   only. The change is not in yet, because it needs the runs at ss_cold, where the
-   fallback must be seen four times, and at ff_hot.
+   The fallback deck ramped its logic outputs over twice 0.25 ns scaled with the eighth
+   power of 1.2 V over the logic supply (0.58, 0.25 and 0.12 ns at ss_cold, tt and
+   ff_hot), while every channel deck took the routed logic's 0.62, 0.39 and 0.26 ns. The
+   deck now includes the channel's logic timing. Runs of the fallback bench with it
+   (``signoff sim`` on commits d81f214 and 467a952) read 0 mismatches at tt, ss_cold and
+   ff_hot and four fallbacks at ss_cold. At tt and ff_hot the band inputs fire both RZ
+   outputs under either timing, which is why ``overlap_fallback_seen`` is held at ss_cold
+   only.
 
 Threshold search
 ----------------
