@@ -16,10 +16,10 @@ FS_HZ = 25e6
 FIN_HZ = FS_HZ * 7 / 16
 PERIOD = 1 / FS_HZ
 
-# Two decks run at once, each under the 20 minutes a run may take. The second
-# starts from its own reset with the sine shifted by LEAD samples, and its first
-# conversion stands for the one before its share, so every kept sample follows
-# the conversion it follows in one long run.
+# Two decks run at once, each under the 20 minutes a run may take, as (samples
+# the sine is advanced by, conversions). The second starts from its own reset,
+# and its first conversion stands for the one before its share, so every kept
+# sample follows the conversion it follows in one long run.
 SHARES = [(0, 8), (7, 9)]
 KEEP = [(0, 8), (1, 9)]
 
