@@ -349,8 +349,8 @@ the second phase was worked through once more.
      - medium
      - The model's block simulations cut to about half their time (step limits,
        xtrtol=7 and gmin stepping, each checked against the parameters it reads),
-       settle at xtrtol=7 with fewer saved nodes, and the benches ordered so the longest
-       start first.
+       settle at xtrtol=7 with fewer saved nodes, and the threshold bench listed first
+       among the own rows, which the sign-off starts after the specification's rows.
      - ``make cost``, whose total stands in the datasheet: model and settle came to 59
        CPU-minutes with the bridge fault, the whole-channel runs to 231.
    * - R4-7
