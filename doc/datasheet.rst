@@ -204,11 +204,11 @@ two rising RZ outputs and the decision follows the time step. At ss_cold, the ro
 every one of the 16 codes was the ideal one in the ``.ci/run`` of commit 7c587e4 (schematic
 blocks with the extracted cdac), with each threshold 0.2 to 0.5 mV nearer mid-scale than
 the level at which its residue is zero. ``make overlap`` runs the bench at ff_hot too. There
-the thresholds sit 1.2 to 1.5 mV nearer mid-scale than their residue-zero levels on the
-negative side and 0.1 to 0.4 mV on the positive side, and a run of the bench on commit
-4beaaf7 read every one of the 16 codes right, with each pair reading two codes (154
-CPU-minutes, 89 minutes of wall time). The search has changed since then only in how it
-groups its probes into decks.
+the thresholds sit 1.26 to 1.48 mV nearer mid-scale than their residue-zero levels on
+the negative side and 0.08 to 0.35 mV on the positive side, and a run of the bench on commit
+1b4e4d5 (``signoff sim`` at ff_hot, as ``make overlap`` runs it) read every one of the 16
+codes right, with each pair reading two codes. It took 142 CPU-minutes in 77 minutes of
+wall time, 109 of them in a search of six rounds.
 
 The noise figures are estimates. ngspice has no periodic noise analysis and its devices
 are silent in a transient, so the model draws a sampled noise whose rms value is the
