@@ -2,7 +2,6 @@
 """Near-Nyquist sine through the whole channel."""
 
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -143,32 +142,13 @@ def combine(logs, vdd):
     return codes, -charge / span * vdd * 1e3
 
 
-def run_decks(folder, texts):
-    """Run the decks at once, one ngspice process each; returns their logs."""
-    runs = []
-    for name, text in texts:
-        path = Path(folder) / f"{name}.sp"
-        path.write_text(text)
-        print(f"running {path}", flush=True)
-        log = open(Path(folder) / f"{name}.log", "w")
-        runs.append((name, log, subprocess.Popen(["ngspice", "-b", str(path)], cwd=folder,
-                                                 stdout=log, stderr=subprocess.STDOUT)))
-    failed = []
-    for name, log, run in runs:
-        if run.wait() != 0:
-            failed.append(f"ngspice exited with {run.returncode} on {name}")
-        log.close()
-    if failed:
-        raise ValueError("; ".join(failed))
-    return [(Path(folder) / f"{name}.log").read_text() for name, _ in texts]
-
-
 def main():
     try:
         folder, header, netlist, vdd, _, kit = deck_run.environment()
-        texts = [(f"convert_{number}", deck(vdd, header, netlist, kit, shift, conversions, start, number == 0))
-                 for number, ((shift, conversions), start) in enumerate(zip(SHARES, POWER_FROM))]
-        logs = run_decks(folder, texts)
+        texts = {f"convert_{number}": deck(vdd, header, netlist, kit, shift, conversions, start, number == 0)
+                 for number, ((shift, conversions), start) in enumerate(zip(SHARES, POWER_FROM))}
+        outputs = deck_run.simulate_all(folder, texts, len(texts))
+        logs = [outputs[name] for name in texts]
         codes, power = combine(logs, vdd)
         fit = measure.sine_fit(codes, FIN_HZ, FS_HZ)
         timing = {name: printed(logs[0], name) for name in ("t_q_ns", "t_d_ns", "clkc_high_ns", "t_first_eval_ns")}

@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 from pathlib import Path
+from time import monotonic
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
@@ -47,3 +48,36 @@ def simulate(folder, name, text):
     if run.returncode != 0:
         raise ValueError(f"ngspice exited with {run.returncode} on {name}")
     return run.stdout
+
+
+def simulate_all(folder, decks, workers):
+    """Run named decks in the run folder, workers at a time; returns their
+    outputs by name and prints the CPU time of each run. A failed run stops
+    the others and fails."""
+    outputs, pending, running = {}, list(decks.items()), {}
+    while pending or running:
+        while pending and len(running) < workers:
+            name, text = pending.pop(0)
+            path = Path(folder) / f"{name}.sp"
+            path.write_text(text)
+            print(f"running {path}", flush=True)
+            with open(Path(folder) / f"{name}.log", "w") as log:
+                run = subprocess.Popen(["ngspice", "-b", str(path)], cwd=folder,
+                                       stdout=log, stderr=subprocess.STDOUT)
+            running[run.pid] = (name, run, monotonic())
+
+        # Take whichever run ends first, with its own CPU time
+        pid, status, usage = os.wait4(-1, 0)
+        if pid not in running:
+            continue
+        name, run, started = running.pop(pid)
+        run.returncode = os.waitstatus_to_exitcode(status)
+        if run.returncode != 0:
+            for _, other, _ in running.values():
+                other.kill()
+                other.wait()
+            raise ValueError(f"ngspice exited with {run.returncode} on {name}")
+        print(f"{name}: {(usage.ru_utime + usage.ru_stime) / 60:.1f} CPU-minutes "
+              f"in {(monotonic() - started) / 60:.1f} minutes", flush=True)
+        outputs[name] = (Path(folder) / f"{name}.log").read_text()
+    return outputs

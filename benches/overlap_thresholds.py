@@ -2,10 +2,8 @@
 """DC levels either side of the overlapped decision thresholds."""
 
 import math
-import os
 import re
 import resource
-import subprocess
 import sys
 from pathlib import Path
 from time import monotonic
@@ -463,35 +461,8 @@ def score(codes, ideal):
 
 
 def simulate_all(folder, decks):
-    """Run named decks in the run folder, WORKERS at a time; returns their
-    outputs and prints the CPU time of each run."""
-    outputs, pending, running = {}, list(decks.items()), {}
-    while pending or running:
-        while pending and len(running) < WORKERS:
-            name, text = pending.pop(0)
-            path = Path(folder) / f"{name}.sp"
-            path.write_text(text)
-            print(f"running {path}", flush=True)
-            with open(Path(folder) / f"{name}.log", "w") as log:
-                run = subprocess.Popen(["ngspice", "-b", str(path)], cwd=folder,
-                                       stdout=log, stderr=subprocess.STDOUT)
-            running[run.pid] = (name, run, monotonic())
-
-        # Take whichever run ends first, with its own CPU time
-        pid, status, usage = os.wait4(-1, 0)
-        if pid not in running:
-            continue
-        name, run, started = running.pop(pid)
-        run.returncode = os.waitstatus_to_exitcode(status)
-        if run.returncode != 0:
-            for _, other, _ in running.values():
-                other.kill()
-                other.wait()
-            raise ValueError(f"ngspice exited with {run.returncode} on {name}")
-        print(f"{name}: {(usage.ru_utime + usage.ru_stime) / 60:.1f} CPU-minutes "
-              f"in {(monotonic() - started) / 60:.1f} minutes", flush=True)
-        outputs[name] = (Path(folder) / f"{name}.log").read_text()
-    return outputs
+    """Run named decks in the run folder, WORKERS at a time; returns their outputs."""
+    return deck_run.simulate_all(folder, decks, WORKERS)
 
 
 def run_decks(folder, name, shares, deck, accurate):
