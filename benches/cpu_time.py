@@ -168,7 +168,7 @@ LAYOUT_CHECKS = ("drc", "lvs", "pex")
 def bench_of(run):
     """(configuration, bench) of a run folder below the sign-off folder: a
     fault's reruns count under 'fault NAME: BENCH', and a check of the
-    sign-off's own (drc, lvs) under its name. None for anything else."""
+    sign-off's own (drc, lvs, pex) under its name. None for anything else."""
     parts = run.split("/")
     if len(parts) == 2 and parts[1] in LAYOUT_CHECKS:
         return parts[0], parts[1]
