@@ -28,10 +28,54 @@ POWER_FROM = [2, 1]
 
 # Settings of this deck
 # KLU factors the channel's matrix in about a third of the default solver's
-# time. trtol stays where the logic's XSPICE devices put it (1): a looser one
-# moves the sampling edge by a few picoseconds, which the sine's slope turns
-# into held samples more than 0.1 LSB off.
+# time. Around each sampling edge trtol stays where the logic's XSPICE devices
+# put it (1): a looser one there moves the sampling edge by a few picoseconds,
+# which the sine's slope turns into held samples more than 0.1 LSB off. Away
+# from it the input is held or does not matter, and trtol is 5, as on the
+# channel decks with DC inputs.
 SETTINGS = [".option reltol=1e-3 klu"]
+TRTOL_EDGE = 1
+TRTOL_HELD = 5
+
+# SAMPLE falls on the falling clock edge 12.275 ns after the release of RST_N
+# and every conversion after it; the edge window opens 1.25 ns before that
+# clock edge, while SAMPLE is still high, and closes 2.75 ns after it, past the
+# sampler's turn-off at every corner (1.3 ns after the edge at ss_cold).
+SAMPLE_EDGE_S = 12.275e-9
+WINDOW_BEFORE_S = 1.25e-9
+WINDOW_AFTER_S = 2.75e-9
+
+
+def edge_windows(conversions):
+    """(open, close) of each sampling edge's window, in seconds after the
+    release of RST_N."""
+    return [(SAMPLE_EDGE_S + k * PERIOD - WINDOW_BEFORE_S, SAMPLE_EDGE_S + k * PERIOD + WINDOW_AFTER_S)
+            for k in range(conversions)]
+
+
+def stepping(conversions):
+    """Control lines that run the transient at TRTOL_HELD and stop at each
+    window's edges to run it at TRTOL_EDGE inside."""
+    lines = [f"set xtrtol={TRTOL_HELD}"]
+    for number, (start, stop) in enumerate(edge_windows(conversions)):
+        lines.append(f"let topen = trelease + {start:.6e}")
+        lines.append("stop when time > $&topen")
+        lines.append("tran 50p $&tstop uic" if number == 0 else "resume")
+        lines += [f"set xtrtol={TRTOL_EDGE}", "delete all", f"let tclose = trelease + {stop:.6e}",
+                  "stop when time > $&tclose", "resume", f"set xtrtol={TRTOL_HELD}", "delete all"]
+    lines.append("resume")
+    return lines
+
+
+def window_check(conversions):
+    """Control lines that print each SAMPLE fall's place in its window, as a
+    fraction of the window (0 at its opening, 1 at its close)."""
+    lines = []
+    for number, (start, stop) in enumerate(edge_windows(conversions), 1):
+        lines += [f"meas tran tsample{number} when v(xdut.sample)=$&hd fall={number}",
+                  f"let place = (tsample{number} - trelease - {start:.6e}) / {stop - start:.6e}",
+                  f'echo "sampling_edge {number} place $&place"']
+    return lines
 
 
 def phase_degrees(shift):
@@ -66,12 +110,19 @@ def deck(vdd, header, netlist, kit_cells, shift, conversions, power_from, timing
         "+ v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)",
         "+ v(xdut.arm3) v(xdut.clkc) v(xdut.sample)",
         f"let tstop = trelease + {conversions * PERIOD + 10.5e-9:.4e}",
-        "tran 50p $&tstop uic",
+    ]
+    lines += stepping(conversions)
+    lines += [
         "rusage all",
         "let h = v(half)[0]",
         "let vsup = 2*h",
         f"let conversions = {conversions}",
         f"source {HERE / 'read_codes.ngs'}",
+        "",
+        "* each SAMPLE fall inside its window of trtol 1",
+    ]
+    lines += window_check(conversions)
+    lines += [
         "",
         "* supply currents over whole conversions",
         f"meas tran tfirst when v(dvalid)=$&hd rise={power_from}",
@@ -122,6 +173,28 @@ def printed(text, name):
         raise ValueError(f"garbled {name}: {found[0]!r}") from None
 
 
+# SAMPLE must cross mid-rail at least 1.25 ns after a window opens and 1 ns
+# before it closes, so that the sampler turns off inside it
+PLACE_RANGE = (WINDOW_BEFORE_S / (WINDOW_BEFORE_S + WINDOW_AFTER_S),
+               1 - 1e-9 / (WINDOW_BEFORE_S + WINDOW_AFTER_S))
+
+
+def check_windows(text, conversions):
+    """Raise ValueError unless the deck printed the place of each of its
+    conversions' SAMPLE falls, and each lies inside PLACE_RANGE."""
+    found = re.findall(r"^sampling_edge (\d+) place (\S+)\s*$", text, re.MULTILINE)
+    if [int(number) for number, _ in found] != list(range(1, conversions + 1)):
+        raise ValueError(f"{len(found)} sampling edges placed, not {conversions}")
+    for number, value in found:
+        try:
+            place = float(value)
+        except ValueError:
+            raise ValueError(f"garbled place of sampling edge {number}: {value!r}") from None
+        if not PLACE_RANGE[0] <= place <= PLACE_RANGE[1]:
+            raise ValueError(f"sampling edge {number} at {place:.3f} of its window, "
+                             f"outside {PLACE_RANGE[0]:.3f} to {PLACE_RANGE[1]:.3f}")
+
+
 def combine(logs, vdd):
     """Codes of the whole sine and the analog power, from the logs of the
     shares in order. Each share's power is weighted by the time it spans, and
@@ -149,6 +222,8 @@ def main():
                  for number, ((shift, conversions), start) in enumerate(zip(SHARES, POWER_FROM))}
         outputs = deck_run.simulate_all(folder, texts, len(texts))
         logs = [outputs[name] for name in texts]
+        for text, (_, conversions) in zip(logs, SHARES):
+            check_windows(text, conversions)
         codes, power = combine(logs, vdd)
         fit = measure.sine_fit(codes, FIN_HZ, FS_HZ)
         timing = {name: printed(logs[0], name) for name in ("t_q_ns", "t_d_ns", "clkc_high_ns", "t_first_eval_ns")}

@@ -415,8 +415,8 @@ Settings by deck
      - settings
      - CPU-s before and after, at the corner measured
    * - convert
-     - reltol 1e-3, KLU, in two decks at once
-     - 2087 to 1841 (ss_cold, whole deck; iterations unchanged), then 15% more for the split
+     - reltol 1e-3, KLU, in two decks at once, trtol 1 around each sampling edge and xtrtol=5 elsewhere
+     - 2087 to 1841 (ss_cold, whole deck; iterations unchanged), then 15% more for the split, then 38% fewer iterations with the windows
    * - staircase (``benches/channel_settings.sp``)
      - reltol 1e-3, xtrtol=5, KLU
      - 2124 to 1002 (ss_cold, whole deck; 253 731 to 148 205 iterations)
@@ -720,13 +720,62 @@ LSB is 4.22 mV at ss_cold and 5.16 mV at ff_hot.
      - 0.317 mV (0.061 LSB)
      - equal
 
-The convert deck keeps trtol at 1 and takes KLU, which factors its matrix in about a third
-of the time and leaves the iterations as they were (factor and solve took 87 instead of
-238 s of the whole run). A looser trtol moves the clock and SAMPLE edges by 4 to 12 ps,
-and the sine's slope, up to 66 mV/ns at ss_cold, turns that into held samples: xtrtol=3
-passed on the short deck and failed on the whole one. The convert deck as committed read
-the same 16 codes at ss_cold as the runs above and a function figure of 0.5508 LSB, as in
-the sign-off run (``signoff sim``, 1628 CPU-s on a quieter machine).
+The convert deck takes KLU, which factors its matrix in about a third of the time and
+leaves the iterations as they were (factor and solve took 87 instead of 238 s of the whole
+run). A looser trtol moves the clock and SAMPLE edges by 4 to 12 ps, and the sine's slope,
+up to 66 mV/ns at ss_cold, turns that into held samples: xtrtol=3 passed on the short deck
+and failed on the whole one. Once SAMPLE has fallen, the held charge no longer follows the
+input, and the decisions see a still residue, as in the staircase. So the deck runs at
+trtol 1 only in a window around each sampling edge and at xtrtol=5 elsewhere. The window
+opens 1.25 ns before the falling clock edge that ends the sampling phase (12.275 ns after
+RST_N is released, then every 40 ns) and closes 2.75 ns after it. The transient stops at
+each window edge, and ``set xtrtol``, ``delete all`` and ``resume`` change the setting,
+which ngspice confirms at each resume. The deck prints where SAMPLE crossed mid-rail in each
+window, and the bench fails unless that lies at least 1.25 ns after the window opens and
+1 ns before it closes. It lay at 0.64 of the window at ss_cold and at 0.44 at ff_hot.
+
+The windows were compared with trtol 1 throughout on the same decks. The decks are those
+that ``signoff sim`` wrote for commit e0ce716 with the windows added, run by ngspice on a
+machine running six to ten simulations on eight cores. The residues are read as CLKC
+crosses mid-rail and, before the comparator's kickback, as it crosses a tenth of the
+supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - corner
+     - CPU-s, trtol 1 and windows
+     - iterations, trtol 1 and windows
+     - largest residue move, at mid-rail and at a tenth
+     - codes
+   * - convert, samples 1 to 8
+     - ss_cold
+     - 923 and 605
+     - 113 883 and 70 394
+     - 0.058 and 0.059 LSB
+     - equal
+   * - convert, samples 8 to 16
+     - ss_cold
+     - 1023 and 630
+     - 126 155 and 78 052
+     - 0.049 and 0.057 LSB
+     - equal
+   * - convert, samples 1 to 4
+     - ff_hot
+     - 607 and 346
+     - 72 352 and 46 673
+     - 0.138 and 0.013 LSB
+     - equal
+
+The one move above 0.1 LSB at ff_hot is read at mid-rail, 20 ps into the kickback of the
+third evaluation of conversion 3, which the step control shifts by a few picoseconds. Before
+the kickback that residue moved by 0.013 LSB, and the staircase was taken on the same
+reading. The whole bench with the windows read the same 16 codes as the sign-off run of
+e85a959 at every corner, so the same function figures (0.3853, 0.5405 and 0.3697 LSB at tt,
+ss_cold and ff_hot). At tt the analog power moved from 0.24599 to 0.24629 mW and the
+logic's clock-to-output from 0.6119 to 0.6098 ns. Its two decks took 36 to 39% fewer
+iterations than in that run at every corner.
 
 The staircase holds each input level still while SAMPLE falls. It takes xtrtol=5 and KLU
 (``benches/channel_settings.sp``), and KLU left every residue of the xtrtol=5 runs as it

@@ -69,3 +69,50 @@ def test_deck_lengths_and_timing_lines():
     assert "t_q_ns" in first and "t_q_ns" not in second
     assert "rise=2\n" in first.split("* supply currents")[1].split("\n", 2)[1] + "\n"
     assert " 0 0 22.5)" in second
+
+
+def places(values):
+    return "".join(f"sampling_edge {k} place {v}\n" for k, v in enumerate(values, 1))
+
+
+def test_windows_follow_the_sampling_edges():
+    # the first opens 1.25 ns before the edge 12.275 ns after release
+    windows = convert.edge_windows(3)
+    assert windows[0] == pytest.approx((11.025e-9, 15.025e-9))
+    assert windows[2][0] - windows[1][0] == pytest.approx(40e-9)
+    assert all(stop - start == pytest.approx(4e-9) for start, stop in windows)
+
+
+def test_stepping_runs_trtol_1_inside_each_window_only():
+    lines = convert.stepping(2)
+    assert lines[0] == "set xtrtol=5"
+    assert lines.count("tran 50p $&tstop uic") == 1
+    assert lines.count("resume") == 4
+    assert lines.count("set xtrtol=1") == 2
+    assert lines[lines.index("set xtrtol=1") - 1] == "tran 50p $&tstop uic"
+    assert lines[-2:] == ["delete all", "resume"]
+    assert "let topen = trelease + 5.102500e-08" in lines
+
+
+def test_window_check_accepts_edges_inside_the_range():
+    convert.check_windows(places([0.64, 0.51, 0.313, 0.749]), 4)
+
+
+@pytest.mark.parametrize("text", [
+    places([0.64, 0.5]),
+    places([0.64, 0.2, 0.6]),
+    places([0.64, 0.6, 0.8]),
+    places([0.64, "nan?", 0.6]),
+    places([0.64, 0.6, 0.6]).replace("sampling_edge 2", "sampling_edge 4"),
+    "",
+])
+def test_window_check_fails_on_a_missing_early_late_or_garbled_edge(text):
+    with pytest.raises(ValueError):
+        convert.check_windows(text, 3)
+
+
+def test_deck_checks_every_sampling_edge():
+    text = convert.deck(1.2, "h", "n", "k", 7, 9, 1, False)
+    assert text.count("fall=9\n") == 1
+    assert 'echo "sampling_edge 9 place $&place"' in text
+    assert text.index("set xtrtol=5") < text.index("tran 50p") < text.index("rusage all")
