@@ -48,9 +48,13 @@ Xwq q 0 cparasitic c=5f
 Xwqb qb 0 cparasitic c=5f
 Xwclkc clkc 0 cparasitic c=5f
 
+* KLU solver
+.option klu
+
 .control
 save v(q) v(half)
-tran 10p 72.5n
+* A step of up to 20 ps left every read of Q on its side.
+tran 10p 72.5n 0 20p
 let h = v(half)[0]
 let levels = vector(7)
 let levels[0] = 1
