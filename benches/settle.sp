@@ -117,6 +117,9 @@ Xcmp topp topn 0 0 q qb op on clkc vdda 0 comparator
 .param tprobe=3n
 .include $ROOT/benches/timing_probe.sp
 
+* KLU solver
+.option klu
+
 .control
 save v(topp) v(topn) v(sample) v(e7) v(half) v(vinp) v(vinn) v(vdda) v(vddd) v(vcm)
 + v(pclk) v(pq) v(pclkc) v(e6) v(e5) v(e4) v(e3) v(e2) v(e1) v(e0)
@@ -137,8 +140,9 @@ save v(topp) v(topn) v(sample) v(e7) v(half) v(vinp) v(vinn) v(vdda) v(vddd) v(v
 * real sampling window
 * The timing probe's XSPICE bridges make ngspice lower trtol to 1 for the
 * whole circuit. Put the analog default back for both runs.
+* The run ends about 1.4 ns after the C7 step's settled value is read.
 set xtrtol=7
-tran 10p 52n uic
+tran 10p 50n uic
 let h = v(half)[0]
 set hv = "$&h"
 let lsb = 4*h/512
@@ -267,7 +271,8 @@ alterparam tsamp=25n
 reset
 delete all
 save v(topp) v(topn) v(sample)
-tran 10p 62n uic
+* The run ends about 0.6 ns after the last hold value is read.
+tran 10p 61.5n uic
 let vdt = v(topp) - v(topn)
 meas tran tfa when v(sample)=$hv fall=2
 meas tran tfb when v(sample)=$hv fall=3
