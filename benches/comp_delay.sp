@@ -61,6 +61,9 @@ Xwq q 0 cparasitic c=5f
 Xwqb qb 0 cparasitic c=5f
 Xwclkc clkc 0 cparasitic c=5f
 
+* KLU solver
+.option klu
+
 .control
 save v(clk) v(clkc) v(q) v(half) v(op) v(on) v(e0) v(e1) i(vinp)
 
@@ -71,7 +74,8 @@ let cin_ff = cin * 1e15
 echo "cin_ff = $&cin_ff"
 
 * four evaluations: set, +2 mV, set, -2 mV
-tran 5p 13.5n
+* A step of up to 10 ps moved the resolve time by 3.2 ps at most.
+tran 5p 13.5n 0 10p
 let h = v(half)[0]
 meas tran tclk2 when v(clk)=$&h rise=2
 meas tran tc2 when v(clkc)=$&h rise=2
