@@ -82,7 +82,10 @@ def input_wave(vdd, band_v, edge_v):
 
 
 def stop_time():
-    return first_clock_zero() + (len(CONVERSIONS) * CLOCKS + 1) * PERIOD + 1e-9
+    """End of the run, 1 ns after the clock 0 that follows the last
+    conversion. That conversion's DVALID rises within its clock 15 and is
+    read 1.2 ns later, about 1.2 ns before the end at ss_cold."""
+    return first_clock_zero() + len(CONVERSIONS) * CLOCKS * PERIOD + 1e-9
 
 
 def boundary_deck(vdd, vddd, header, netlist, kit_cells):
@@ -259,8 +262,8 @@ def fallback_deck(vdd, vddd, header, netlist, kit_cells, library, band_v, edge_v
     saved = " ".join(f"v({name.upper()})" for name in SIGNALS)
     lines += [
         "",
-        "* loosen reltol for the co-simulated logic, as the channel benches do",
-        ".option reltol=1e-3",
+        "* loosen reltol for the co-simulated logic, as the channel benches do, and take KLU",
+        ".option reltol=1e-3 klu",
         ".control",
         f"save {saved}",
         f"tran 50p {stop_time():.5e} uic",
@@ -350,6 +353,8 @@ def check(waves, vdd, conversions=CONVERSIONS):
         if read.size == 0:
             raise ValueError(f"conversion {c + 1} has no DVALID")
         read_time = read[0] + 1.2e-9
+        if read_time > t[-1]:
+            raise ValueError(f"conversion {c + 1} is read after the end of the waveforms")
 
         for m in OVERLAPPED:
             j = m - 1

@@ -79,6 +79,10 @@ def test_first_conversion_starts_after_the_counter_is_loaded():
     assert fallback.first_clock_zero() == pytest.approx(16e-9)
 
 
+def test_run_ends_one_nanosecond_after_the_next_clock_zero():
+    assert fallback.stop_time() == pytest.approx(137e-9)
+
+
 def test_band_and_edge_residues_oppose_the_decision_before():
     values = fallback.residues(1e-6, 1e-4)
     assert len(values) == 9 * len(fallback.CONVERSIONS)
@@ -146,6 +150,18 @@ def test_missing_or_garbled_waveforms_fail():
     waves["dvalid"] = np.zeros_like(waves["time"])
     with pytest.raises(ValueError):
         fallback.check(waves, VDD, CONVERSIONS)
+
+
+def test_a_run_that_ends_before_the_last_read_fails():
+    waves = make_waves()
+    last_read = 5e-9 + 31 * T + TQ + 1.2e-9
+    kept = waves["time"] < last_read - 0.5e-9
+    short = {name: values[kept] for name, values in waves.items()}
+    with pytest.raises(ValueError, match="after the end"):
+        fallback.check(short, VDD, CONVERSIONS)
+    kept = waves["time"] < last_read + 0.5e-9
+    short = {name: values[kept] for name, values in waves.items()}
+    assert fallback.check(short, VDD, CONVERSIONS)[0] == 0
 
 
 def test_read_boundary():
