@@ -1084,6 +1084,83 @@ staircase bench at ss_cold, with xtrtol=5 and before KLU was added, read the sig
 run's codes, 0.8 LSB for ``staircase`` and 1 LSB for ``agreement`` (``signoff sim``,
 1005 CPU-s with the model).
 
+Block benches
+^^^^^^^^^^^^^
+
+The block benches and the fallback decks were compared again deck by deck at ss_cold, on
+decks that ``signoff sim`` and the fallback bench wrote for commit e0ce716 (schematic
+blocks, and the extracted cdac where a deck holds the array), with ``rusage all`` after
+each ``tran``. A printed figure
+may move by at most 1% of its row's margin and a residue of the fallback deck by at most
+0.05 mV. Every change below was then run through ``signoff sim`` at tt, ss_cold and ff_hot
+(settle at tt 27 C, ss_cold -40 C and 27 C and ff_hot -40 C, comp_delay at tt 27 C, ss_cold
+85 C and ff_hot 27 C), and every figure stayed within its bar against the last sign-off run.
+The machine ran other simulations throughout, so the iterations are given as the
+measure of cost. KLU leaves them as they are and shows in ngspice's factor and solve
+times.
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - setting
+     - iterations, before and after
+     - figures before and after
+     - taken
+   * - settle, -40 C
+     - KLU, runs end at 50 ns and 61.5 ns instead of 52 ns and 62 ns
+     - 32 279 to 31 641 (factor and solve 12.5 s to 5.7 s)
+     - equal in six digits (0.469926 LSB, 0.00324741 LSB, 1.35463 V)
+     - yes
+   * -
+     - the settled run with steps of up to 50 ps
+     - 16 053 to 7 367 in that run
+     - settle 0.469926 to 0.454637 LSB
+     - no
+   * - overlap_settle
+     - KLU, steps of up to 50 ps
+     - 8 351 to 5 566
+     - 0.0075564 to 0.0070646 LSB (ff_hot 0.0281588 to 0.0279637)
+     - yes
+   * - comp_hysteresis
+     - KLU, steps of up to 20 ps
+     - 25 916 to 20 263
+     - 0.1 mV, every read of Q on the same side
+     - yes
+   * - comp_delay, 85 C
+     - KLU, steps of up to 10 ps
+     - 8 176 to 4 607
+     - 1.12631 ns equal (ff_hot 27 C 0.48578 to 0.48259 ns), t_d 0.6007 to 0.6017 ns
+     - yes
+   * -
+     - KLU, steps of up to 20 ps
+     - 8 176 to 3 536
+     - 1.12631 to 1.12578 ns
+     - no, 10 ps costs little more
+   * - fallback, co-simulated
+     - KLU, run ends at 137 ns instead of 139.5 ns
+     - 35 741 to 35 235 (factor and solve 9.8 s to 7.2 s)
+     - residues within 0.00065 mV, every decision unchanged
+     - yes
+   * - fallback, bisection
+     - KLU
+     - 83 658 with KLU
+     - balanced 97.534 to 100.220 uV, edge 168.186 to 168.528 uV
+     - no
+   * - startup
+     - steps of up to 250 ps
+     - 39 607 to 36 565
+     - one residue 0.154 LSB, in the conversion the reset cuts, the others within 0.056
+       LSB, codes equal, start-up 22.828 to 22.635 ns
+     - no
+
+The fallback check now fails a run that ends before its last code is read. KLU changes
+the balanced input of the bisection by 11 of its steps, so the comparator's balance point
+follows the solver's rounding, and that deck keeps its settings. The startup deck keeps
+its settings, because its last code is read 1.5 ns before the run ends and a larger
+step moved one residue past 0.1 LSB. The offset deck is shared with the model's block
+simulations and was not changed.
+
 Design notes
 ------------
 
