@@ -3,6 +3,7 @@
 
 import math
 import re
+import resource
 import sys
 from pathlib import Path
 
@@ -76,8 +77,10 @@ def weights_deck(vdd, header, netlist, kit):
     # needs the switches on, and the drivers' boost has no DC solution.
     # Start each operating point with gmin stepping, because the plain Newton
     # start never converges on the floating top plates and only costs time.
+    # Gmin steps of 100 instead of 10 reach the same point in fewer iterations.
+    # Leave KLU off here, because with it the operating points stall for minutes.
     lines = includes("wessar model: cdac bit weights", header, netlist, kit) + cdac_lines(vdd)
-    lines += [".option noopiter", ".control", "save v(topp) v(topn)"]
+    lines += [".option noopiter gminfactor=100", ".control", "save v(topp) v(topn)"]
     for j in range(BITS):
         lines += [
             f"alter vup{j} = {vdd}", f"alter vupb{j} = 0", f"alter vcmg{j} = 0",
@@ -252,8 +255,10 @@ def hysteresis_deck(vdd, vddd, header, netlist, kit, levels_mv=HYSTERESIS_LEVELS
     return "\n".join(lines) + "\n"
 
 
-def wrapped(name, body_file, header, netlist, kit):
-    return "\n".join(includes(f"wessar model: {name}", header, netlist, kit) + bench_body(body_file)) + "\n"
+def wrapped(name, body_file, header, netlist, kit, options=()):
+    """A bench deck under the model's title and includes, with its own options."""
+    lines = includes(f"wessar model: {name}", header, netlist, kit) + list(options) + bench_body(body_file)
+    return "\n".join(lines) + "\n"
 
 
 def differential_weights(values, ctotal):
@@ -291,7 +296,12 @@ def comparator_noise(density, window):
 def extract(folder, header, netlist, kit, vdd, vddd, seed, corner):
     """Simulate the blocks at this corner and sample and return the model parameters."""
     def run(name, text, names):
-        return figures(deck_run.simulate(folder, name, text), names)
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        output = deck_run.simulate(folder, name, text)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        seconds = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+        print(f"{name}: {seconds:.2f} CPU-seconds", flush=True)
+        return figures(output, names)
 
     # cdac weights and top-plate load
     names = [f"k{a}{b}{j}" for a in "pn" for b in "pn" for j in range(BITS)] + ["ctotal"]
@@ -305,7 +315,10 @@ def extract(folder, header, netlist, kit, vdd, vddd, seed, corner):
           f"C7 {caps['p'][7] * 1e15:.2f} / {caps['n'][7] * 1e15:.2f} fF", flush=True)
 
     # comparator offset, hysteresis and noise
-    offset = run("model_offset", wrapped("offset", "comp_offset.sp", header, netlist, kit), ["vos_mv"])
+    # Start each of the search's operating points with gmin stepping, because the
+    # plain Newton start fails on the comparator's latch and only costs time.
+    offset = run("model_offset", wrapped("offset", "comp_offset.sp", header, netlist, kit,
+                                         options=[".option noopiter"]), ["vos_mv"])
     band = run("model_hysteresis", hysteresis_deck(vdd, vddd, header, netlist, kit, center_mv=offset["vos_mv"]),
                ["unresolved_mv"])
     density = run("model_comparator_noise", comparator_noise_deck(vdd, header, netlist, kit),
@@ -324,7 +337,7 @@ def extract(folder, header, netlist, kit, vdd, vddd, seed, corner):
     # settling: sampler, MSB capacitor, overlapped capacitor
     track = run("model_sampler", wrapped("sampler", "model_sampler.sp", header, netlist, kit),
                 ["track_err_lsb", "step_lsb", "gain"])
-    steps = run("model_steps", wrapped("steps", "model_steps.sp", header, netlist, kit),
+    steps = run("model_steps", wrapped("steps", "model_steps.sp", header, netlist, kit, options=[".option klu"]),
                 ["window7_ns", "step7_lsb", "step3_lsb", "residual7", "residual3"])
     tau = sampler_tau(track["track_err_lsb"], SAMPLE_WINDOW_S, track["step_lsb"])
     if not 0.9 < track["gain"] < 1.02:
