@@ -207,6 +207,8 @@ def hysteresis_deck(vdd, vddd, header, netlist, kit, levels_mv=HYSTERESIS_LEVELS
     """Smallest input about the offset that the comparator resolves from either held state."""
     # Each level takes four evaluations, 2.5 ns apart: +10 mV, -level, -10 mV,
     # +level, all about the offset found by the bisection (center_mv).
+    if not levels_mv or any(b >= a for a, b in zip(levels_mv, levels_mv[1:])) or min(levels_mv) <= 0:
+        raise ValueError(f"hysteresis levels must be positive and falling, got {levels_mv}")
     points = []
     for k, level in enumerate(levels_mv):
         for step, value in enumerate((10.0, -level, -10.0, level)):
@@ -235,15 +237,22 @@ def hysteresis_deck(vdd, vddd, header, netlist, kit, levels_mv=HYSTERESIS_LEVELS
         "Xwclkc clkc 0 cparasitic c=15f",
         ".control",
         "save v(q)",
-        f"tran 10p {stop:.4e}",
         "let unresolved = 0",
     ]
+
+    # Stop the transient after each level and go on only while every level so far
+    # resolved. A later level can raise the figure only by missing a 10 mV input,
+    # which the first level has already tried after the same kind of history.
     half = vdd / 2
     for k, level in enumerate(levels_mv):
         reads = [2.5e-9 + (4 * k + step) * 2.5e-9 + 2.4e-9 for step in range(4)]
-        for step, when in enumerate(reads):
-            lines.append(f"meas tran q{step} find v(q) at={when:.5e}")
-        lines += [
+        pause = [f"stop when time > {reads[-1] + 0.05e-9:.5e}"] if k < len(levels_mv) - 1 else []
+        if k == 0:
+            body = pause + [f"tran 10p {stop:.4e} 0 50p"]
+        else:
+            body = ["delete all"] + pause + ["resume"]
+        body += [f"meas tran q{step} find v(q) at={when:.5e}" for step, when in enumerate(reads)]
+        body += [
             f"if q0 < {half} or q2 > {half}",
             "  let unresolved = max(unresolved, 10)",
             "end",
@@ -251,6 +260,7 @@ def hysteresis_deck(vdd, vddd, header, netlist, kit, levels_mv=HYSTERESIS_LEVELS
             f"  let unresolved = max(unresolved, {level})",
             "end",
         ]
+        lines += body if k == 0 else ["if unresolved = 0"] + [f"  {line}" for line in body] + ["end"]
     lines += ["let unresolved_mv = unresolved", 'echo "unresolved_mv = $&unresolved_mv"', ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -2,6 +2,7 @@
 
 import math
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -134,3 +135,66 @@ def test_seed_of_a_run(monkeypatch):
     monkeypatch.setenv("SIGNOFF_SEED", "seven")
     with pytest.raises(ValueError):
         model_bench.seed()
+
+
+# hysteresis run, stopped after the first level missed
+def stop_times(deck):
+    return [float(value) for value in re.findall(r"stop when time > (\S+)", deck)]
+
+
+def test_hysteresis_stops_between_levels():
+    deck = block_params.hysteresis_deck(1.2, 1.2, "h", "n", "k", [0.3, 0.1, 0.03])
+    assert stop_times(deck) == pytest.approx([12.45e-9, 22.45e-9])
+    assert "tran 10p 3.2500e-08 0 50p" in deck
+    assert deck.count("resume") == 2
+    assert deck.count("if unresolved = 0") == 2
+
+
+def test_hysteresis_levels_must_fall():
+    for levels in ([0.01, 0.1], [0.1, 0.1], [], [0.1, -0.01]):
+        with pytest.raises(ValueError):
+            block_params.hysteresis_deck(1.2, 1.2, "h", "n", "k", levels)
+
+
+def run_control(deck, pattern, tmp_path):
+    """Run the deck's control section on a latch output that follows pattern,
+    one value a clock, and return the figure and the last simulated time."""
+    control = deck[deck.index(".control"):deck.index(".endc")]
+    points = ["0 0"]
+    for slot, value in enumerate(pattern):
+        edge = 2.5e-9 + slot * 2.5e-9
+        points += [f"{edge:.5e} {points[-1].split()[1]}", f"{edge + 10e-12:.5e} {value}"]
+    text = "\n".join(["hysteresis control on a stub latch", "Vq q 0 pwl(" + " ".join(points) + ")", "Rq q 0 1k",
+                      control + 'let last = time[length(time) - 1]', 'echo "last_s = $&last"', ".endc", ".end"])
+    path = tmp_path / "stub.sp"
+    path.write_text(text + "\n")
+    run = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    found = block_params.figures(run.stdout, ["unresolved_mv", "last_s"])
+    return found["unresolved_mv"], found["last_s"]
+
+
+RESOLVED = [1.2, 0.0, 0.0, 1.2]
+
+
+def test_hysteresis_control_all_levels_resolved(tmp_path):
+    deck = block_params.hysteresis_deck(1.2, 1.2, "h", "n", "k", [0.3, 0.1, 0.03])
+    figure, last = run_control(deck, RESOLVED * 3, tmp_path)
+    assert figure == 0
+    assert last == pytest.approx(32.5e-9, rel=1e-3)
+
+
+def test_hysteresis_control_stops_at_the_first_level_missed(tmp_path):
+    deck = block_params.hysteresis_deck(1.2, 1.2, "h", "n", "k", [0.3, 0.1, 0.03])
+    figure, last = run_control(deck, RESOLVED + [1.2, 0.0, 0.0, 0.0] + RESOLVED, tmp_path)
+    assert figure == pytest.approx(0.1)
+    assert 22.4e-9 < last < 22.5e-9
+    figure, _ = run_control(deck, RESOLVED + RESOLVED + [1.2, 1.2, 0.0, 1.2], tmp_path)
+    assert figure == pytest.approx(0.03)
+
+
+def test_hysteresis_control_missed_large_input(tmp_path):
+    deck = block_params.hysteresis_deck(1.2, 1.2, "h", "n", "k", [0.3, 0.1, 0.03])
+    figure, last = run_control(deck, [0.0, 0.0, 0.0, 1.2] + RESOLVED * 2, tmp_path)
+    assert figure == 10
+    assert last < 12.5e-9
