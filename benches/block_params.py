@@ -243,12 +243,14 @@ def hysteresis_deck(vdd, vddd, header, netlist, kit, levels_mv=HYSTERESIS_LEVELS
     # Stop the transient after each level and go on only while every level so far
     # resolved. A later level can raise the figure only by missing a 10 mV input,
     # which the first level has already tried after the same kind of history.
+    # Keep the 10 ps step limit that the tran line implies, because with 50 ps the
+    # deck read the next level down at tt and at ss_cold.
     half = vdd / 2
     for k, level in enumerate(levels_mv):
         reads = [2.5e-9 + (4 * k + step) * 2.5e-9 + 2.4e-9 for step in range(4)]
         pause = [f"stop when time > {reads[-1] + 0.05e-9:.5e}"] if k < len(levels_mv) - 1 else []
         if k == 0:
-            body = pause + [f"tran 10p {stop:.4e} 0 50p"]
+            body = pause + [f"tran 10p {stop:.4e}"]
         else:
             body = ["delete all"] + pause + ["resume"]
         body += [f"meas tran q{step} find v(q) at={when:.5e}" for step, when in enumerate(reads)]

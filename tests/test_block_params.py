@@ -145,7 +145,7 @@ def stop_times(deck):
 def test_hysteresis_stops_between_levels():
     deck = block_params.hysteresis_deck(1.2, 1.2, "h", "n", "k", [0.3, 0.1, 0.03])
     assert stop_times(deck) == pytest.approx([12.45e-9, 22.45e-9])
-    assert "tran 10p 3.2500e-08 0 50p" in deck
+    assert "\ntran 10p 3.2500e-08\n" in deck
     assert deck.count("resume") == 2
     assert deck.count("if unresolved = 0") == 2
 
