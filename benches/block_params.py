@@ -179,6 +179,7 @@ def comparator_noise_deck(vdd, header, netlist, kit):
 
 def comparator_window_deck(vdd, vddd, header, netlist, kit):
     """Integration time: CLKC rising to the pair drains a quarter of VDD down."""
+    # Stop on the first point past the drains' crossing, which is all the figure needs.
     lines = includes("wessar model: comparator integration time", header, netlist, kit) + [
         f"Vdd vdd 0 {vdd}",
         f"Vddd vddd 0 {vddd}",
@@ -190,6 +191,7 @@ def comparator_window_deck(vdd, vddd, header, netlist, kit):
         "Xdut inp inn clk vddd q qb op on clkc vdd 0 comparator",
         ".control",
         "save v(clkc) v(xdut.dp)",
+        f"stop when v(xdut.dp) < {0.75 * vdd}",
         "tran 5p 2.5n",
         f"meas tran tclkc when v(clkc)={vdd / 2} rise=1",
         f"meas tran tdrain when v(xdut.dp)={0.75 * vdd} fall=1",
