@@ -269,10 +269,22 @@ def hysteresis_deck(vdd, vddd, header, netlist, kit, levels_mv=HYSTERESIS_LEVELS
     return "\n".join(lines) + "\n"
 
 
-def wrapped(name, body_file, header, netlist, kit, options=()):
-    """A bench deck under the model's title and includes, with its own options."""
-    lines = includes(f"wessar model: {name}", header, netlist, kit) + list(options) + bench_body(body_file)
+def wrapped(name, body_file, header, netlist, kit, prefix=()):
+    """A bench deck under the model's title and includes, with prefix lines
+    (options, a control block) ahead of the bench's own."""
+    lines = includes(f"wessar model: {name}", header, netlist, kit) + list(prefix) + bench_body(body_file)
     return "\n".join(lines) + "\n"
+
+
+def offset_settings(vdd):
+    """Options and breakpoints ahead of the offset bench's own control block."""
+    # Start each of the search's operating points with gmin stepping, because the
+    # plain Newton start fails on the comparator's latch and only costs time.
+    # Stop each comparison once the outputs have split to within a fifth of the
+    # rails, because the latch then holds its decision to the end of the clock.
+    high, low = 0.8 * vdd, 0.2 * vdd
+    return [".option noopiter", ".control", f"stop when v(op) > {high:g} when v(on) < {low:g}",
+            f"stop when v(on) > {high:g} when v(op) < {low:g}", ".endc"]
 
 
 def differential_weights(values, ctotal):
@@ -329,10 +341,8 @@ def extract(folder, header, netlist, kit, vdd, vddd, seed, corner):
           f"C7 {caps['p'][7] * 1e15:.2f} / {caps['n'][7] * 1e15:.2f} fF", flush=True)
 
     # comparator offset, hysteresis and noise
-    # Start each of the search's operating points with gmin stepping, because the
-    # plain Newton start fails on the comparator's latch and only costs time.
     offset = run("model_offset", wrapped("offset", "comp_offset.sp", header, netlist, kit,
-                                         options=[".option noopiter"]), ["vos_mv"])
+                                         prefix=offset_settings(vdd)), ["vos_mv"])
     band = run("model_hysteresis", hysteresis_deck(vdd, vddd, header, netlist, kit, center_mv=offset["vos_mv"]),
                ["unresolved_mv"])
     density = run("model_comparator_noise", comparator_noise_deck(vdd, header, netlist, kit),
@@ -351,7 +361,7 @@ def extract(folder, header, netlist, kit, vdd, vddd, seed, corner):
     # settling: sampler, MSB capacitor, overlapped capacitor
     track = run("model_sampler", wrapped("sampler", "model_sampler.sp", header, netlist, kit),
                 ["track_err_lsb", "step_lsb", "gain"])
-    steps = run("model_steps", wrapped("steps", "model_steps.sp", header, netlist, kit, options=[".option klu"]),
+    steps = run("model_steps", wrapped("steps", "model_steps.sp", header, netlist, kit, prefix=[".option klu"]),
                 ["window7_ns", "step7_lsb", "step3_lsb", "residual7", "residual3"])
     tau = sampler_tau(track["track_err_lsb"], SAMPLE_WINDOW_S, track["step_lsb"])
     if not 0.9 < track["gain"] < 1.02:

@@ -198,3 +198,25 @@ def test_hysteresis_control_missed_large_input(tmp_path):
     figure, last = run_control(deck, [0.0, 0.0, 0.0, 1.2] + RESOLVED * 2, tmp_path)
     assert figure == 10
     assert last < 12.5e-9
+
+
+# offset search settings
+def test_offset_stops_on_either_decision():
+    lines = block_params.offset_settings(1.2)
+    assert "stop when v(op) > 0.96 when v(on) < 0.24" in lines
+    assert "stop when v(on) > 0.96 when v(op) < 0.24" in lines
+    assert lines.index(".control") < lines.index(".endc")
+
+
+def test_offset_stop_follows_the_supply():
+    assert "stop when v(op) > 0.864 when v(on) < 0.216" in block_params.offset_settings(1.08)
+
+
+def test_wrapped_puts_prefix_between_includes_and_bench():
+    deck = block_params.wrapped("offset", "comp_offset.sp", "h.spice", "n.spice", "k.spice",
+                                prefix=block_params.offset_settings(1.2)).splitlines()
+    assert deck[0] == "wessar model: offset"
+    assert deck[1:4] == [".include h.spice", ".include n.spice", ".include k.spice"]
+    assert deck[4] == ".option noopiter"
+    controls = [k for k, line in enumerate(deck) if line.strip() == ".control"]
+    assert len(controls) == 2 and controls[0] < deck.index(".endc") < controls[1]
