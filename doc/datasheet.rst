@@ -1084,6 +1084,86 @@ staircase bench at ss_cold, with xtrtol=5 and before KLU was added, read the sig
 run's codes, 0.8 LSB for ``staircase`` and 1 LSB for ``agreement`` (``signoff sim``,
 1005 CPU-s with the model).
 
+A later round made the block simulations cheaper without moving any figure of the model.
+Each change keeps the waveform up to the point where the deck reads its figure, or starts
+the same operating point in fewer iterations, so every parameter is the same to the six
+digits that the decks print (the bit weights to within 1.6e-6 of a weight) and the model
+converts the same codes. The bar is that strict because the model's codes follow any move
+of a parameter through its noise draws. A 100 ps step limit on the sampler deck moved the
+time constant by 0.12% and DNL by 0.014 LSB (tt, mismatch sample 1), and a 35 ps limit on
+the steps deck moved the C3 residual by 0.7% and SFDR by 0.10 dB (ss_cold, sample 1), so
+neither deck took a step limit. Iterations of the changed decks, from ngspice's rusage on
+the decks of mismatch sample 1 before and after:
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - change
+     - tt
+     - ss_cold
+     - ff_hot
+   * - hysteresis
+     - stops after the first level the comparator misses
+     - 20 902 to 12 848
+     - 18 616 to 7953
+     - 22 793 to 9470
+   * - offset (``comp_offset.sp``)
+     - gmin stepping first, stops each comparison once OP and ON have split
+     - 11 916 to 8600
+     - 10 933 to 8244
+     - 10 997 to 7273
+   * - bit weights
+     - gmin steps of 100 instead of 10
+     - 3387 to 3009
+     - 3607 to 3030
+     - 1334 to 1071
+   * - integration window
+     - stops once the pair drains cross
+     - 1710 to 1107
+     - 1692 to 1260
+     - 1589 to 921
+   * - C7 and C3 steps
+     - KLU
+     - 5170, factor and solve 0.84 to 0.75 s
+     - 4866, 0.75 to 0.57 s
+     - 5216, 1.26 to 0.88 s
+
+A later level of the hysteresis deck can raise its figure only by missing a 10 mV input,
+which the first level has already tried after the same kind of history. With a 50 ps step
+limit the deck read 0.003 mV instead of 0.01 mV at tt and 0.03 mV instead of 0.1 mV at
+ss_cold (both without mismatch), so it keeps 10 ps. Once OP and ON are within a fifth of
+the rails the latch holds its decision until the clock falls, so the offset search reads
+the same decisions earlier. KLU stalls the weights deck's operating points (412 CPU-s and
+a failed run at tt). The whole bench read the same dnl, inl, sndr and sfdr before and
+after at tt, ss_cold and ff_hot with mismatch samples 1 and 2, and at tt and ss_cold
+without mismatch, and the same offset and hysteresis at each. Run side by side, two
+samples at each corner (``signoff sim ... model --samples 2 -j 1``, user and system time
+of the whole command), it took:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - CPU-s before
+     - CPU-s after
+   * - tt
+     - 86.7
+     - 76.1
+   * - ss_cold
+     - 80.1
+     - 63.7
+   * - ff_hot
+     - 77.1
+     - 66.3
+   * - tt, bridge fault
+     - 57.7
+     - 50.0
+
+The runs are of commits e0ce716 and 33a14ef, with schematic blocks and the extracted
+cdac. Under the bridge fault both read the same DNL, 1.370 and 1.407 LSB for the two
+samples, against the row's 0.5 LSB.
+
 Design notes
 ------------
 
