@@ -312,9 +312,11 @@ the second phase was worked through once more.
        and the 300 ns reset cost as many time points a nanosecond as the conversions.
      - medium
      - Settings chosen deck by deck by comparison (R4-10): xtrtol=5 and KLU on the
-       staircase and startup decks, KLU alone on the convert deck, xtrtol=7 on settle,
-       and the reset cut to 80 ns (R4-9). Trapezoidal integration and looser trtol on
-       the convert deck were tried and refused.
+       staircase and startup decks, KLU on the convert deck with trtol 1 only in a
+       4 ns window around each sampling edge and xtrtol=5 elsewhere (36 to 39% fewer
+       iterations), xtrtol=7 on settle, and the reset cut to 80 ns (R4-9).
+       Trapezoidal integration, looser trtol throughout and a 200 ps step limit on the
+       convert deck were tried and refused.
      - The datasheet's simulator settings section, with each comparison.
    * - R4-3
      - ``make overlap`` at ff_hot: four pairs read one code. The search's first
