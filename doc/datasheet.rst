@@ -777,6 +777,12 @@ ss_cold and ff_hot). At tt the analog power moved from 0.24599 to 0.24629 mW and
 logic's clock-to-output from 0.6119 to 0.6098 ns. Its two decks took 36 to 39% fewer
 iterations than in that run at every corner.
 
+Two more settings were tried with the windows on the short deck at ss_cold (four
+conversions, 40 869 iterations). A step limit of 200 ps instead of 50 ps saved 5.5% of the
+iterations but moved a residue read at mid-rail by 0.116 LSB, and xtrtol=10 during the
+reset saved 3.7% with every residue within 0.042 LSB. Neither was taken: the first fails
+the bar, and the second is not worth another stop in every channel deck.
+
 The staircase holds each input level still while SAMPLE falls. It takes xtrtol=5 and KLU
 (``benches/channel_settings.sp``), and KLU left every residue of the xtrtol=5 runs as it
 was. At xtrtol=7 and ff_hot the comparator's kickback, which starts within 20 ps of CLKC
