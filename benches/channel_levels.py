@@ -44,9 +44,11 @@ def source_lines(vdd, levels):
 
 # Simulator settings of each deck by its title. Only the staircase was compared
 # against the settings before, at every residue (datasheet, Simulator
-# settings). Any other deck keeps the loosened reltol alone, because the
-# threshold search places its levels 0.2 mV from a threshold and was not
-# compared at that bar.
+# settings). Any other deck keeps the loosened reltol alone. The threshold
+# bench's decks were compared at ss_cold at their bar of 0.05 mV, and neither
+# KLU nor xtrtol=5 outside windows around the sampling edge and D4..D1 met it.
+# A reltol of 0.999e-3 missed it as well, so that bar lies below the run's own
+# numerical spread (datasheet, Threshold bench).
 SETTINGS = {"staircase": HERE / "channel_settings.sp"}
 RELTOL_ONLY = [".option reltol=1e-3"]
 
