@@ -94,6 +94,8 @@ SPLIT_AT = 4
 MOST_PROBES = 10
 
 # Channel run in this many decks at once, each led by the level before its first
+# A third deck adds its own reset and leading conversion, about 13% more time
+# points at ss_cold, and shortens the longest deck by only about 18%.
 CHANNEL_DECKS = 2
 
 
