@@ -1084,6 +1084,72 @@ staircase bench at ss_cold, with xtrtol=5 and before KLU was added, read the sig
 run's codes, 0.8 LSB for ``staircase`` and 1 LSB for ``agreement`` (``signoff sim``,
 1005 CPU-s with the model).
 
+Threshold bench
+^^^^^^^^^^^^^^^
+
+The threshold bench converts its 16 levels in two channel decks of nine conversions each
+(a leading conversion and eight levels) at reltol 1e-3, trtol 1 and the default sparse
+solver. Both decks that ``signoff sim`` wrote for commit e0ce716 were compared at
+ss_cold on the levels that the search placed (thresholds at 6.8351, 14.7483, 30.4483 and
+61.8454 mV of either sign), with schematic blocks and the extracted cdac, each run changed
+only in its settings and its saved nodes. The bar is 0.05 mV at every residue before a decision, with every code
+equal. The largest moves over both decks were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting
+     - iterations, deck 0 and 1
+     - CPU-s, deck 0 and 1
+     - largest residue move
+     - largest move of a residue under 3 mV
+     - codes
+   * - settings before
+     - 125 497, 125 104
+     - 1110, 1140
+     -
+     -
+     -
+   * - reltol 0.999e-3, a change that should move nothing
+     - 125 634, 125 077
+     - 584, 582
+     - 1.976 mV
+     - 0.167 mV
+     - equal
+   * - KLU
+     - 125 557, 125 301
+     - 882, 872
+     - 0.957 mV
+     - 0.125 mV
+     - equal
+   * - KLU, xtrtol=5 outside windows of trtol 1
+     - 93 322, 92 945
+     - 464, 451
+     - 1.197 mV
+     - 0.306 mV
+     - equal
+
+Every setting fails, so the decks keep their settings. The largest moves come on a
+residue read 2.5 ns after a decision taken within 1 mV of its threshold, while the
+capacitor that the decision moved is still settling. Because even the reltol change
+moves residues under 3 mV by up to 0.17 mV, the 0.05 mV bar lies below the spread of
+these runs, and no setting can be shown to meet it on these decks. KLU leaves the
+iterations as they were and saves only the factoring (22 s of solve time against 9 s),
+about 1% of a deck. The windows keep trtol 1 from 1.25 ns before to 2.75 ns after each
+sampling edge and from 1.98 ns before the CLKC edge of D4 to 0.73 ns before that of D0.
+They save 26% of the iterations, but the residues of D8 to D5 between the windows move
+by up to 0.13 mV in most conversions and by 0.28 mV once, against at most 0.012 mV for
+the reltol change and KLU.
+
+The settings-before runs ran inside the bench on a machine busy with other simulations,
+the reltol and window runs beside no other run, so the iterations are the measure of cost. The
+whole bench took 65.6 CPU-minutes and 35.0 minutes (search 28.1 CPU-minutes in 15.9
+minutes, channel decks 18.5 and 19.0 CPU-minutes in 19.1 minutes) and read 0 misses.
+Split three ways, each deck would hold its own reset (17% of a deck's time points) and
+one more leading conversion, so the channel run would take about 13% more CPU time for a
+longest deck about 18% shorter, about 3.5 minutes of the bench's wall time. The bench
+keeps two decks.
+
 Design notes
 ------------
 
