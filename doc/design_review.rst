@@ -383,3 +383,12 @@ the second phase was worked through once more.
        0.1 LSB on a channel deck and 0.05 mV on the threshold and fallback decks, with
        every code unchanged.
      - ``benches/residues.py`` and its tests; the comparisons in the datasheet.
+
+The comparisons that R4-10 asks for turned up one more case on the threshold bench's
+channel decks (datasheet, Threshold bench). A reltol of 0.999e-3 instead of 1e-3, a change
+that should move nothing, moved residues under 3 mV by up to 0.17 mV at ss_cold, and
+residues still settling after a near-threshold decision by up to 2 mV. So the 0.05 mV bar
+lies below these decks' own numerical spread, no setting can be shown to meet it there,
+and the row's 0.2 mV placement is only about 1.2 times that spread. Every code stayed the
+same in each comparison. The decks keep their settings; how far the row's codes depend on
+the spread has not been measured beyond these runs and stays open.
