@@ -137,7 +137,7 @@ also watches VCM from the release of RST_N until the first SAMPLE begins, and an
 2 mV in that window extends t_start to its end. t_start must not exceed 80 ns (row
 ``start_up``), and every channel bench releases RST_N 82.5 ns after the start of its supply
 ramp, 1.5 ns after a clock edge. The figures below come from ``signoff sim`` of the
-``startup`` bench in the ``.ci/run`` of commit 7c587e4, with the blocks from their
+``startup`` bench in the ``.ci/run`` of commit ae06d1f, with the blocks from their
 schematics and the extracted cdac.
 
 .. list-table::
@@ -201,7 +201,7 @@ conversion that stands for the one before it in the channel, because the first c
 after a reset is held 0.10 LSB off at ff_hot (see the design failures). Its decision decks
 run at the channel's trtol of 1, because at ff_hot the capture latch takes the earlier of
 two rising RZ outputs and the decision follows the time step. At ss_cold, the row's corner,
-every one of the 16 codes was the ideal one in the ``.ci/run`` of commit 7c587e4 (schematic
+every one of the 16 codes was the ideal one in the ``.ci/run`` of commit ae06d1f (schematic
 blocks with the extracted cdac), with each threshold 0.2 to 0.5 mV nearer mid-scale than
 the level at which its residue is zero. ``make overlap`` runs the bench at ff_hot too. There
 the thresholds sit 1.26 to 1.48 mV nearer mid-scale than their residue-zero levels on
@@ -316,62 +316,88 @@ any one ngspice run.
 
 .. include:: verification_cost.rst
 
-The run in that table took 334.5 CPU-minutes and 4670 s (77.8 minutes) of wall time on 8
-cores, with two more ngspice runs of the threshold bench beside it throughout, so it misses
-both the CPU budget and the wall time. Its ngspice runs all stayed under 20 minutes: the
-longest were the threshold bench's channel decks (about 17 minutes each) and the convert
-decks (16 to 18 minutes each). The record of ``make test`` on commit f182613, made the
-same way on a machine running other simulations, read 441.8 CPU-minutes below the
-sign-off folder with four whole-channel runs cut short by time-outs, and the datasheet of
-that commit counted about 470 CPU-minutes from the runs below.
+The run in that table, the ``.ci/run`` of commit ae06d1f on a clean clone with no other
+simulation on the machine, took 176.3 CPU-minutes and 2362 s (39.4 minutes) of wall time
+on 8 cores. It meets the CPU budget and its aim, and misses the wall time. Its longest
+ngspice run took 11.4 CPU-minutes (the staircase at ff_hot). The ``.ci/run`` of commit
+7c587e4 took 334.5 CPU-minutes and 77.8 minutes, beside two more ngspice runs, so 11 to 13
+simulations shared the 8 cores for most of it. That load alone makes a run cost more: the
+staircase, whose settings did not change between the two runs, took 17.0 to 19.4
+CPU-minutes a run then and 10.1 to 11.7 now. The iterations are the measure that the load
+does not move, and the sampling windows of the convert deck cut them by 36 to 39%. The
+record of ``make test`` on commit f182613, made on a machine running other simulations,
+read 441.8 CPU-minutes below the sign-off folder with four whole-channel runs cut short by
+time-outs.
 
 .. list-table::
    :header-rows: 1
 
    * - bench
      - CPU-minutes a run, f182613
-     - CPU-minutes a run, 7c587e4
+     - CPU-minutes a run, 7c587e4 (loaded)
+     - CPU-minutes a run, ae06d1f
      - what changed
    * - convert (3 runs)
      - 30 to 35
      - 31.8 to 35.4
-     - reset of 80 ns, KLU, and two decks at once (15% more iterations than one deck)
+     - 11.4 to 13.2
+     - reset of 80 ns, KLU, two decks at once, then trtol 1 only around the sampling edges
    * - staircase (3)
      - 30 to 37
      - 17.0 to 19.4
+     - 10.1 to 11.7
      - reset of 80 ns, xtrtol=5 and KLU
    * - overlap_thresholds (1, ss_cold)
      - about 77
      - 58.8
-     - search 25.3, channel levels in two decks 33.5
+     - 37.0
+     - search 16.0 and channel levels in two decks 21.0
    * - startup (3)
      - 13 to 14
      - 4.9 to 5.9
+     - 3.0 to 3.5
      - reset of 80 ns, xtrtol=5 and KLU
    * - settle (9)
      - about 3.8
      - 2.3 to 3.2
-     - xtrtol=7, fewer saved nodes
+     - 1.45 to 1.60
+     - xtrtol=7, fewer saved nodes, then KLU and shorter runs
    * - model (30 samples, and 30 for the bridge fault)
      - about 1
      - 0.41 to 0.53, fault 0.52 to 0.79
-     - block simulations at step limits, xtrtol=7 and gmin stepping by deck
+     - 0.33 to 0.46, fault 0.31 to 0.35
+     - step limits, xtrtol=7 and gmin stepping by deck, then early stops and KLU
    * - overlap_fallback (3)
      - 5.6 to 6.9
      - 6.1 to 6.2
-     - none
+     - 3.8 to 4.0
+     - KLU and a shorter run on the co-simulated deck
    * - comp_offset (90 samples)
      - about 0.12
      - 0.06 to 0.10
+     - 0.04 to 0.09
      - none
 
 One whole convert deck at ss_cold with the 80 ns reset took 57 139 time points and 208 538
 iterations, and its two halves 66 230 time points and 240 038 iterations together (the
-comparison in the simulator settings below). The sign-off starts the benches of the
-specification's rows first and the project's own rows after them, and runs the faults last.
-In the run above the own rows started 33.6 minutes in, and the threshold bench, whose
-search and channel decks run one after the other, kept two cores busy until 66 minutes
-while the rest stood idle. The faults took the last 11 minutes.
+comparison in the simulator settings below), 148 446 with the sampling windows. The
+sign-off starts the benches of the specification's rows first and the project's own rows
+after them, and runs the faults last. In the run above the specification's rows kept all
+8 cores busy for their 101.6 CPU-minutes, and the own rows started 13.5 minutes in. The
+threshold bench's residue deck, decision round and channel decks then ran one after the
+other until 33.6 minutes (2.2, 7.2 and 10.7 minutes), while the other own rows were done by
+18 minutes and most cores stood idle. The faults took the last 5.8 minutes, the bridge
+fault's 30 model runs two at a time.
+
+One run of the threshold bench at ss_cold (``signoff sim`` on commit ae06d1f with the
+bench changed) tried four decks at a time instead of two, for the decision round and for
+the channel levels. The four channel decks took 6.6 minutes instead of 10.7, for 26.3
+CPU-minutes instead of 21.0. Cut four ways, the decision round led D2- from another
+conversion, its first probes no longer held the threshold, and the search took three
+more rounds, 12.5 minutes and 23.9 CPU-minutes instead of 9.4 and 16.0. Every code was
+still the ideal one. The chain took 19.1 minutes instead of 20.1, so the change was not
+taken. Four channel decks behind the present search would shorten the chain to about 16
+minutes and the wall time to about 35 minutes, still over the 30 minutes.
 
 Simulator settings
 ~~~~~~~~~~~~~~~~~~

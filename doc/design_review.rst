@@ -303,9 +303,9 @@ the second phase was worked through once more.
        levels are converted in two decks at once, each led by the conversion before its
        share.
      - ``make cost`` and the datasheet's verification cost section, which names the run
-       it comes from. The ``.ci/run`` of 7c587e4 took 334.5 CPU-minutes and 77.8
-       minutes, so the budget stays open (``verification_budget`` in
-       ``signoff/pending``).
+       it comes from. The ``.ci/run`` of ae06d1f took 176.3 CPU-minutes and 39.4
+       minutes, so the CPU budget is met and the wall time stays open
+       (``verification_budget`` in ``signoff/pending``).
    * - R4-2
      - Every channel log reads "Reducing trtol to 1 for xspice 'A' devices": the
        co-simulated logic sets the analog truncation tolerance of the whole circuit,

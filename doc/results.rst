@@ -1,5 +1,5 @@
 ..
-   Written by doc/datasheet.py (make datasheet) from the sign-off run of 2026-12-21 16:15 UTC,
+   Written by doc/datasheet.py (make datasheet) from the sign-off run of 2026-12-21 21:39 UTC,
    build/signoff/*/spec/values.csv and report.json. Edit the generator, not this file.
 
 Configuration ``wessar`` (verdict PASS)
@@ -30,12 +30,12 @@ Configuration ``wessar`` (verdict PASS)
      - pass
    * - settle
      - at most 0.5 LSB
-     - tt temp=-40 0.00448; tt temp=27 0.00448; tt temp=85 0.00128; ss_cold temp=-40 0.4699; ss_cold temp=27 0.3488; ss_cold temp=85 0.3431; ff_hot temp=-40 0.004073; ff_hot temp=27 0.002521; ff_hot temp=85 0.003297
+     - tt temp=-40 0.00448; tt temp=27 0.00448; tt temp=85 0.00128; ss_cold temp=-40 0.4699; ss_cold temp=27 0.3488; ss_cold temp=85 0.3431; ff_hot temp=-40 0.003879; ff_hot temp=27 0.002521; ff_hot temp=85 0.003297
      - transistors, extracted cdac
      - pass
    * - comparator_delay
      - at most 1.2 ns
-     - tt temp=-40 0.6581; tt temp=27 0.6786; tt temp=85 0.7129; ss_cold temp=-40 1.109; ss_cold temp=27 1.115; ss_cold temp=85 1.126; ff_hot temp=-40 0.4424; ff_hot temp=27 0.4858; ff_hot temp=85 0.6113
+     - tt temp=-40 0.6579; tt temp=27 0.6784; tt temp=85 0.7118; ss_cold temp=-40 1.11; ss_cold temp=27 1.115; ss_cold temp=85 1.126; ff_hot temp=-40 0.4411; ff_hot temp=27 0.4826; ff_hot temp=85 0.6077
      - schematic
      - pass
    * - comparator_offset
@@ -70,7 +70,7 @@ Configuration ``wessar`` (verdict PASS)
      - stretch, gates nothing
    * - power
      - at most 0.3 mW
-     - tt 0.246
+     - tt 0.2463
      - transistors, extracted cdac
      - pass
    * - agreement
@@ -140,7 +140,7 @@ Configuration ``wessar`` (verdict PASS)
      - pass
    * - overlap_settle
      - at most 0.125 LSB
-     - tt 0.0213; ss_cold 0.0076; ff_hot 0.0282
+     - tt 0.0212; ss_cold 0.0071; ff_hot 0.028
      - transistors, extracted cdac
      - pass
    * - comparator_hysteresis
@@ -186,19 +186,19 @@ Timing at each corner (whole channel in the convert bench, comparator in comp_de
      - 0.68
      - 1.07
    * - ss_cold, -40 C
-     - 1.07
+     - 1.06
      - 0.55
-     - 1.14
+     - 1.15
      - 0.67
      - 1.11
      - 1.66
    * - ff_hot, 85 C
-     - 0.40
+     - 0.41
      - 0.31
      - 1.14
      - 1.15
      - 0.61
-     - 0.93
+     - 0.92
 
 Noise estimates from .noise (model bench, first sample of each corner)
 

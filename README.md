@@ -36,7 +36,7 @@ that are not met stand in `signoff/pending` with their figures.
 
 <!-- results: written by make datasheet -->
 
-Written by `make datasheet` from the sign-off run of 2026-12-21 16:15 UTC (`signoff run` on each configuration, as `make test` runs it).
+Written by `make datasheet` from the sign-off run of 2026-12-21 21:39 UTC (`signoff run` on each configuration, as `make test` runs it).
 
 Configuration `wessar`, verdict PASS:
 
@@ -45,15 +45,15 @@ Configuration `wessar`, verdict PASS:
 | function_typical | at most 2 LSB | tt 0.3853 | transistors, extracted cdac | pass |
 | function | at most 2 LSB | tt 0.3853; ss_cold 0.5405; ff_hot 0.3697 | transistors, extracted cdac | pass |
 | staircase | at most 2 LSB | tt 0.6667; ss_cold 0.8; ff_hot 0.6 | transistors, extracted cdac | pass |
-| settle | at most 0.5 LSB | tt temp=-40 0.00448; tt temp=27 0.00448; tt temp=85 0.00128; ss_cold temp=-40 0.4699; ss_cold temp=27 0.3488; ss_cold temp=85 0.3431; ff_hot temp=-40 0.004073; ff_hot temp=27 0.002521; ff_hot temp=85 0.003297 | transistors, extracted cdac | pass |
-| comparator_delay | at most 1.2 ns | tt temp=-40 0.6581; tt temp=27 0.6786; tt temp=85 0.7129; ss_cold temp=-40 1.109; ss_cold temp=27 1.115; ss_cold temp=85 1.126; ff_hot temp=-40 0.4424; ff_hot temp=27 0.4858; ff_hot temp=85 0.6113 | schematic | pass |
+| settle | at most 0.5 LSB | tt temp=-40 0.00448; tt temp=27 0.00448; tt temp=85 0.00128; ss_cold temp=-40 0.4699; ss_cold temp=27 0.3488; ss_cold temp=85 0.3431; ff_hot temp=-40 0.003879; ff_hot temp=27 0.002521; ff_hot temp=85 0.003297 | transistors, extracted cdac | pass |
+| comparator_delay | at most 1.2 ns | tt temp=-40 0.6579; tt temp=27 0.6784; tt temp=85 0.7118; ss_cold temp=-40 1.11; ss_cold temp=27 1.115; ss_cold temp=85 1.126; ff_hot temp=-40 0.4411; ff_hot temp=27 0.4826; ff_hot temp=85 0.6077 | schematic | pass |
 | comparator_offset | sigma at most 2.5 mV | tt, sigma of 30 samples 1.868; ss_cold, sigma of 30 samples 1.52; ff_hot, sigma of 30 samples 2.263 | schematic | pass |
 | comparator_offset_stretch | sigma at most 1.5 mV | tt, sigma of 30 samples 1.868; ss_cold, sigma of 30 samples 1.52; ff_hot, sigma of 30 samples 2.263 | schematic | stretch |
 | dnl | at most 0.5 LSB | tt 0.2188 (worst of 10 samples); ss_cold 0.2917 (worst of 10 samples); ff_hot 0.209 (worst of 10 samples) | model, extracted weights | pass |
 | inl | at most 1 LSB | tt 0.3064 (worst of 10 samples); ss_cold 0.3385 (worst of 10 samples); ff_hot 0.2486 (worst of 10 samples) | model, extracted weights | pass |
 | sndr | at least 50 dB | tt 55.06 (worst of 10 samples); ss_cold 54.8 (worst of 10 samples); ff_hot 55.26 (worst of 10 samples) | model, extracted weights | pass |
 | sfdr_stretch | at least 60 dB | tt 70.12 (worst of 10 samples); ss_cold 70.08 (worst of 10 samples); ff_hot 71.37 (worst of 10 samples) | model, extracted weights | stretch |
-| power | at most 0.3 mW | tt 0.246 | transistors, extracted cdac | pass |
+| power | at most 0.3 mW | tt 0.2463 | transistors, extracted cdac | pass |
 | agreement | at most 1 LSB | tt 1; ss_cold 1; ff_hot 1 | model against extracted | pass |
 | logic_bench | at most 0 failures | tt 0 | RTL and model (Verilator) | pass |
 | logic_reset | at most 0 outputs | tt 0 | RTL (Icarus) | pass |
@@ -67,7 +67,7 @@ Configuration `wessar`, verdict PASS:
 | overlap_fallback_seen | at least 4 | ss_cold 4 | schematic | pass |
 | dac_settle | at most 0.125 LSB | tt temp=-40 0.0001067; tt temp=27 0.0001067; tt temp=85 6.4e-05; ss_cold temp=-40 0.003247; ss_cold temp=27 0.006661; ss_cold temp=85 0.006447; ff_hot temp=-40 1.939e-05; ff_hot temp=27 5.818e-05; ff_hot temp=85 0.0002715 | transistors, extracted cdac | pass |
 | oxide | at most 1.65 V | tt temp=-40 1.416; tt temp=27 1.415; tt temp=85 1.412; ss_cold temp=-40 1.355; ss_cold temp=27 1.323; ss_cold temp=85 1.294; ff_hot temp=-40 1.534; ff_hot temp=27 1.529; ff_hot temp=85 1.532 | transistors, extracted cdac | pass |
-| overlap_settle | at most 0.125 LSB | tt 0.0213; ss_cold 0.0076; ff_hot 0.0282 | transistors, extracted cdac | pass |
+| overlap_settle | at most 0.125 LSB | tt 0.0212; ss_cold 0.0071; ff_hot 0.028 | transistors, extracted cdac | pass |
 | comparator_hysteresis | at most 0.2 mV | tt 0.003; ss_cold 0.1; ff_hot 0.003 | schematic | pass |
 
 Configuration `cdac`, verdict PASS:
@@ -85,7 +85,7 @@ divider in vcmgen brings VCM within 2 mV of the references' midpoint, drawing ab
 from VDDA and VREFP in reset only, and every boost capacitor charges. The precharge lets go
 of VCM without moving it by more than 1 mV before the first SAMPLE. The `startup` bench
 measures this time with the release included, 15.3 to 22.8 ns over the corners
-(the `.ci/run` of commit 7c587e4, schematic blocks with the extracted cdac), and
+(the `.ci/run` of commit ae06d1f, schematic blocks with the extracted cdac), and
 cuts a conversion with a reset.
 
 ## Use
