@@ -3,7 +3,6 @@
 
 import math
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -310,12 +309,7 @@ def comparator_noise(density, window):
 def extract(folder, header, netlist, kit, vdd, vddd, seed, corner):
     """Simulate the blocks at this corner and sample and return the model parameters."""
     def run(name, text, names):
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        output = deck_run.simulate(folder, name, text)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        seconds = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
-        print(f"{name}: {seconds:.2f} CPU-seconds", flush=True)
-        return figures(output, names)
+        return figures(deck_run.simulate(folder, name, text), names)
 
     # cdac weights and top-plate load
     names = [f"k{a}{b}{j}" for a in "pn" for b in "pn" for j in range(BITS)] + ["ctotal"]

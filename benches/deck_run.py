@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 from time import monotonic
@@ -39,15 +40,25 @@ def expand(path):
 
 
 def simulate(folder, name, text):
-    """Write a deck into the run folder, run ngspice on it, and return its output."""
+    """Write a deck into the run folder, run ngspice on it, and return its
+    output. Prints the run's CPU time, as simulate_all does."""
     path = Path(folder) / f"{name}.sp"
     path.write_text(text)
     print(f"running {path}", flush=True)
+    started, cpu_start = monotonic(), children_cpu_seconds()
     run = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
     (Path(folder) / f"{name}.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
         raise ValueError(f"ngspice exited with {run.returncode} on {name}")
+    print(f"{name}: {(children_cpu_seconds() - cpu_start) / 60:.1f} CPU-minutes "
+          f"in {(monotonic() - started) / 60:.1f} minutes", flush=True)
     return run.stdout
+
+
+def children_cpu_seconds():
+    """CPU time of every process this one has waited for."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def simulate_all(folder, decks, workers):

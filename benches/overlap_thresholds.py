@@ -3,7 +3,6 @@
 
 import math
 import re
-import resource
 import sys
 from pathlib import Path
 from time import monotonic
@@ -614,12 +613,6 @@ def channel_codes(folder, deck, shares):
     return codes
 
 
-def cpu_seconds():
-    """CPU time of every simulation this process has waited for."""
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def main():
     try:
         folder, header, netlist, vdd, vddd, kit = deck_run.environment()
@@ -627,7 +620,7 @@ def main():
         timing = logic_timing(ROOT / "spice/logic_timing.sp", vddd)
         print(f"logic outputs start {timing[0] * 1e9:.3f} ns after the clock edge "
               f"and ramp over {timing[1] * 1e9:.3f} ns")
-        started, cpu_start = monotonic(), cpu_seconds()
+        started, cpu_start = monotonic(), deck_run.children_cpu_seconds()
 
         # Find where each threshold's residue is zero
         deck = Deck(vdd, vddd, header, netlist, kit, timing)
@@ -646,7 +639,7 @@ def main():
                   f"({threshold / lsb / step:.4f} of ideal), "
                   f"{toward_middle(step) * (threshold - first) * 1e3:+.4f} mV toward mid-scale "
                   f"from the residue estimate")
-        search_cpu, search_wall = cpu_seconds() - cpu_start, monotonic() - started
+        search_cpu, search_wall = deck_run.children_cpu_seconds() - cpu_start, monotonic() - started
 
         # Convert a level either side of each threshold through the channel, after
         # one conversion that stands for the pair before the first
@@ -656,7 +649,7 @@ def main():
             return channel_levels.deck(vdd, header, netlist, kit, plan, title)
 
         codes = channel_codes(folder, channel_deck, channel_shares(lead_levels[0], levels))
-        channel_cpu = cpu_seconds() - cpu_start - search_cpu
+        channel_cpu = deck_run.children_cpu_seconds() - cpu_start - search_cpu
         channel_wall = monotonic() - started - search_wall
         far, same = score(codes, ideal)
     except (KeyError, ValueError) as problem:

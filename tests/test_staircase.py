@@ -1,5 +1,6 @@
 """Tests of the staircase source and the command benches' environment."""
 
+import os
 import re
 import sys
 from pathlib import Path
@@ -127,3 +128,16 @@ def test_other_level_decks_keep_reltol_alone():
     assert "xtrtol" not in text
     assert "klu" not in text
     assert ".option reltol=1e-3" in text
+
+
+def test_simulate_prints_the_cpu_time_of_its_run(tmp_path, monkeypatch, capsys):
+    tool = tmp_path / "bin" / "ngspice"
+    tool.parent.mkdir()
+    tool.write_text('#!/bin/sh\ncat "$2"\ngrep -q fail "$2" && exit 3\nexit 0\n')
+    tool.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tool.parent}:{os.environ['PATH']}")
+    assert deck_run.simulate(tmp_path, "probe", "x = 1\n") == "x = 1\n"
+    assert (tmp_path / "probe.log").read_text() == "x = 1\n"
+    assert re.search(r"^probe: \d+\.\d CPU-minutes in \d+\.\d minutes$", capsys.readouterr().out, re.MULTILINE)
+    with pytest.raises(ValueError):
+        deck_run.simulate(tmp_path, "broken", "fail\n")
